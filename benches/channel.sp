@@ -1,0 +1,57 @@
+* Logvane channel from a two-vane mill model at 25.5 Hz, calibrating itself
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/lossy_integrator.spice
+.include spice/lossless_integrator.spice
+.include spice/channel.spice
+.include spice/search.spice
+.include spice/logvane.spice
+
+* ---- supplies and references
+vavdd avdd 0 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+vinn  inn_src  0 0.6
+rinn  inn_src  inn 1k
+vcal  vcal_src 0 0.8
+rcal  vcal_src vcal 1k
+
+* ---- bench clock, stopped at 5 ms, a few periods after done
+* The search holds its code after done and no analog block uses the clock,
+* so stopping it lets the 320 ms record take long time steps.
+vclkp clk_run 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u)
+bclk  clk_src 0 v = time < 5m ? v(clk_run) : 0
+rclk  clk_src clk 1k
+
+* ---- enable
+ven en_src 0 pwl(0 0 50u 0 50.01u {dvdd})
+ren en_src en 1k
+
+* ---- two-vane mill, 12.75 Hz rotation, so 25.5 Hz
+* Sector-shaped stator and rotor expose an area that varies linearly, so
+* each stator set's current is a trapezoid carrying odd harmonics, with
+* edges rounded by fringing; the sets are in antiphase. The differential
+* transimpedance stage gives VD = 2 R (iA - iB) with R = 10 Mohm (Analog
+* Sensor Interface for Field Mill Sensors in Atmospheric Applications,
+* Sections 2.1, 3.1 and 5). 100 pA is fair-weather level.
+ia    0 na pulse(-100p 100p 0 2m 2m 17.6078m 39.2157m)
+via   na 0 0
+ib    0 nb pulse(100p -100p 0 2m 2m 17.6078m 39.2157m)
+vib   nb 0 0
+bmill inp_src 0 v = 0.6 + 2 * 10e6 * (i(via) - i(vib))
+rinp  inp_src inp 1k
+
+* ---- channel
+xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane
+cout out 0 100f
+
+.options method=gear reltol=1e-4 klu
+.control
+tran 20u 320m 0 100u uic
+meas tran t_done_s when v(done)=0.6 rise=1
+let t_done_ms = (t_done_s - 50u) * 1e3
+print t_done_ms
+let vo = v(out) - v(inn)
+let vi = v(inp) - v(inn)
+wrdata channel.txt vo vi
+.endc
+.end

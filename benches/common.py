@@ -1,0 +1,267 @@
+# ------------------------------------------------------------------------------
+# common.py           Decks and runs shared by the command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import measure  # noqa: E402
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+STDCELLS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+OSDI = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
+
+CLOCK_HZ = 32768.0
+INN = 0.6
+VCAL = INN + 0.2
+SUPPLY_RISE = 10e-6
+EN_AT = 50e-6
+CODE_BITS = 6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings and paths that signoff hands to a command bench."""
+    names = ("DIR", "HEADER", "NETLIST", "VDD", "DVDD", "CORNER")
+    values = {name: os.environ.get(f"SIGNOFF_{name}") for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise BenchError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
+    values["VDD"] = float(values["VDD"])
+    values["DVDD"] = float(values["DVDD"])
+    return values
+
+
+def spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+        for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"):
+            handle.write(f"osdi {os.path.join(OSDI, name)}\n")
+
+
+def includes(env, levels):
+    """Header, leaf cells, kit cells and the named levels above the leaves."""
+    lines = [f".include {env['HEADER']}", f".include {env['NETLIST']}", f".include {STDCELLS}"]
+    for level in levels:
+        path = os.path.join(ROOT, "spice", f"{level}.spice")
+        if level == "search":
+            path = search_netlist(env["DIR"])
+        lines.append(f".include {path}")
+    return lines
+
+
+def search_netlist(folder):
+    """The search's netlist with its compiled logic linked into the run folder.
+
+    ngspice lowercases sim_args, so the path must be short and lower case.
+    """
+    compiled = os.path.join(ROOT, "build", "rtl", "sar.vvp")
+    if not os.path.exists(compiled):
+        raise BenchError(f"{compiled} missing: run make rtl")
+    link = os.path.join(folder, "sar.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(compiled, link)
+    with open(os.path.join(ROOT, "spice", "search.spice")) as handle:
+        text = handle.read().replace("$ROOT/build/rtl/sar.vvp", "./sar.vvp")
+    path = os.path.join(folder, "search.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def run(env, name, lines, timeout_s=1800):
+    """Run one deck in the bench's folder and return its "name = value" figures."""
+    folder = env["DIR"]
+    spiceinit(folder)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = open(log).read()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M):
+        tail = "\n".join(text.splitlines()[-30:])
+        raise BenchError(f"ngspice failed on {deck}:\n{tail}")
+    return figures(text)
+
+
+def figures(text):
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def supplies(env, avdd=None, dvdd=None):
+    """Supplies and references; avdd and dvdd may be given as source values (pwl)."""
+    return [
+        "* ---- supplies and references",
+        f"vavdd avdd 0 {avdd or env['VDD']}",
+        f"vdvdd dvdd 0 {dvdd or env['DVDD']}",
+        f"vinn inn_src 0 {INN}",
+        "rinn inn_src inn 1k",
+        f"vcal vcal_src 0 {VCAL}",
+        "rcal vcal_src vcal 1k",
+    ]
+
+
+def clock(env, stop_s=None):
+    """The bench clock through 1 kohm, with 10 ns edges; it stops at stop_s if given."""
+    period = 1 / CLOCK_HZ
+    lines = [f"vclkp clk_run 0 pulse(0 {env['DVDD']} {period / 2} 10n 10n {period / 2 - 10e-9} {period})"]
+    if stop_s is None:
+        lines.append("rclk clk_run clk 1k")
+    else:
+        lines += [f"bclk clk_src 0 v = time < {stop_s} ? v(clk_run) : 0", "rclk clk_src clk 1k"]
+    return lines
+
+
+def ramp(start_s, level, rise_s=10e-9):
+    if start_s <= 0:
+        return f"pwl(0 0 {rise_s} {level})"
+    return f"pwl(0 0 {start_s} 0 {start_s + rise_s} {level})"
+
+
+def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6e-3):
+    """Channel and search from power-up until done; prints t_done_ms and code.
+
+    Every node starts at 0 V and the supplies rise over SUPPLY_RISE, because
+    the operating point of the unpowered channel with its search does not
+    converge. t_done_ms counts from start_s, when the scenario enables the channel.
+    """
+    avdd = avdd or ramp(0, env["VDD"], SUPPLY_RISE)
+    dvdd = dvdd or ramp(0, env["DVDD"], SUPPLY_RISE)
+    lines = [f"* Logvane calibration at {env['CORNER']}"] + includes(env, ["lossy_integrator",
+             "lossless_integrator", "channel", "search", "logvane"])
+    lines += supplies(env, avdd, dvdd) + clock(env) + [
+        "vinp inp_src 0 " + str(INN),
+        "rinp inp_src inp 1k",
+        f"ven en_src 0 {en or ramp(EN_AT, env['DVDD'])}",
+        "ren en_src en 1k",
+        "xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane",
+        "cout out 0 100f",
+        ".options method=gear reltol=1e-4 klu",
+        ".control",
+        f"stop when v(done) > {env['DVDD'] / 2}",
+        f"tran 1u {stop_s} uic",
+        f"meas tran t_done_s when v(done)={env['DVDD'] / 2} rise=1",
+        "let t_done_ms = (t_done_s - %g) * 1e3" % start_s,
+        "print t_done_ms",
+    ]
+    for bit in range(CODE_BITS):
+        lines.append(f"let code{bit}_v = v(code{bit})[length(v(code{bit})) - 1]")
+        lines.append(f"print code{bit}_v")
+    lines += [".endc", ".end"]
+    return lines
+
+
+def code_from(found, dvdd):
+    try:
+        return sum((1 << bit) for bit in range(CODE_BITS) if found[f"code{bit}_v"] > dvdd / 2)
+    except KeyError as error:
+        raise BenchError(f"code bit {error} not printed") from None
+
+
+def calibrate(env, name="calibration", **scenario):
+    """Run the search transient; return (code, t_done_ms)."""
+    found = run(env, name, calibration_deck(env, **scenario))
+    if "t_done_ms" not in found:
+        raise BenchError(f"{name}: done never rose")
+    return code_from(found, env["DVDD"]), found["t_done_ms"]
+
+
+def held_channel(env, code, hprel=1):
+    """The analog channel with the search's held outputs after done, through kit buffers."""
+    levels = {"en": 1, "strobe": 0, "rst": 1, "az": 0, "cal": 0, "yrel": 1, "hprel": hprel}
+    for bit in range(CODE_BITS):
+        levels[f"code{bit}"] = (code >> bit) & 1
+    lines = ["* ---- held logic levels after done, through kit buffers on dvdd"]
+    for net, level in levels.items():
+        lines.append(f"v{net}_l {net}_l 0 {env['DVDD'] * level}")
+        lines.append(f"xb{net} {net} {net}_l dvdd 0 sg13g2_buf_1")
+    lines.append("xdut inp inn out vcal en code0 code1 code2 code3 code4 code5 "
+                 "strobe rst az cal yrel hprel ready cmp avdd dvdd 0 channel")
+    lines.append("cout out 0 100f")
+    return lines
+
+
+SETTLE_S = 1.5e-3
+
+
+def settled_state(env, code):
+    """Node voltages of the held channel after power-up, as .nodeset lines.
+
+    The channel's operating point does not converge from nothing, so it
+    starts from the end of a power-up transient in the same state. hp and y
+    start at inn, their DC level, so the highpass needs no 20 ms settling.
+    """
+    name = f"settle_code{code}"
+    lines = [f"* Logvane held channel power-up at {env['CORNER']}, code {code}"]
+    lines += includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
+    lines += supplies(env, ramp(0, env["VDD"], SUPPLY_RISE), ramp(0, env["DVDD"], SUPPLY_RISE))
+    lines += held_channel(env, code) + [
+        f"vinp inp_src 0 {INN}",
+        "rinp inp_src inp 1k",
+        f".ic v(xdut.hp)={INN} v(xdut.xhp.y)={INN}",
+        ".options method=gear reltol=1e-4 klu",
+        ".control",
+        f"tran 10u {SETTLE_S} uic",
+        "set filetype=ascii",
+        f"write {name}.raw all",
+        ".endc",
+        ".end",
+    ]
+    run(env, name, lines)
+    values = last_point(os.path.join(env["DIR"], f"{name}.raw"))
+    path = os.path.join(env["DIR"], f"{name}.nodeset")
+    with open(path, "w") as handle:
+        for node, value in values.items():
+            handle.write(f".nodeset v({node})={value:.9g}\n")
+    return path
+
+
+def last_point(path):
+    """Node voltages at the last point of an ASCII raw file."""
+    names, values, count, in_values = [], [], 0, False
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for offset in range(1, count + 1):
+                fields = lines[index + offset].split()
+                names.append((fields[1], fields[2]))
+            index += count
+        elif line.startswith("Values:"):
+            in_values = True
+            values = []
+        elif in_values and line.strip():
+            fields = line.split()
+            if len(fields) == 2:
+                values = [float(fields[1])]
+            else:
+                values.append(float(fields[0]))
+        index += 1
+    if not names or len(values) != count:
+        raise BenchError(f"{path}: unreadable raw file")
+    return {name: value for (name, kind), value in zip(names, values)
+            if kind == "voltage" and "#" not in name and name != "time"}
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

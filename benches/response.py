@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# response.py         Calibrated lowpass, highpass and midband gain
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import common
+
+UNCALIBRATED_CODE = 32
+
+
+def ac_deck(env, code, name):
+    lines = [f"* Logvane response at {env['CORNER']}, code {code}"]
+    lines += common.includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
+    lines += common.supplies(env) + common.held_channel(env, code) + [
+        f".include {common.settled_state(env, code)}",
+        f"vinp inp_src 0 dc {common.INN} ac 1",
+        "rinp inp_src inp 1k",
+        ".options reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12",
+        ".control",
+        "op",
+        "ac dec 40 0.5 20k",
+        "let gain = v(out) - v(inn)",
+        f"wrdata {name}.txt gain",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def response(env, code, name):
+    common.run(env, name, ac_deck(env, code, name))
+    path = os.path.join(env["DIR"], f"{name}.txt")
+    freq, real, imag = common.measure.read_columns(path, 3)
+    gain = common.measure.np.hypot(real, imag)
+    return {
+        "f_lp_hz": common.measure.corner_3db(freq, gain, 100.0, "high"),
+        "f_hp_hz": common.measure.corner_3db(freq, gain, 100.0, "low"),
+        "gain_db": common.measure.gain_at(freq, gain, 100.0),
+    }
+
+
+def main():
+    env = common.environment()
+    code, t_done_ms = common.calibrate(env)
+    calibrated = response(env, code, "ac_calibrated")
+    uncalibrated = response(env, UNCALIBRATED_CODE, "ac_code32")
+    common.print_figures({
+        "f_lp_hz": calibrated["f_lp_hz"],
+        "f_hp_hz": calibrated["f_hp_hz"],
+        "gain_db": calibrated["gain_db"],
+        "code": code,
+        "t_done_ms": t_done_ms,
+        "f_lp_uncal_hz": uncalibrated["f_lp_hz"],
+    })
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (common.BenchError, common.measure.MeasureError) as error:
+        print(f"response: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,179 @@
+Filter loop stability bench
+* ------------------------------------------------------------------------------
+* stability.sp        Loop gain of the highpass and integrator loops
+* ------------------------------------------------------------------------------
+
+.include spice/ota.spice
+.include spice/lossless_integrator.spice
+.include spice/lossy_integrator.spice
+
+* ---- supplies and reference
+vavdd   avdd 0 {vdd}
+vvss    vss  0 0
+vinn    sn   0   dc 1.0
+rinn    sn   inn 1k
+rinp    sn   inp 1k
+
+* ---- tails from unit tail diodes
+* The highpass runs at the bias block's typical currents. The integrators run
+* at the DAC's end codes, 0 and 63, which give 33 nA and 86 nA.
+xdiode_a vbias_a vbias_a avdd avdd sg13_hv_pmos w=1u l=20u
+xdiode_b vbias_b vbias_b avdd avdd sg13_hv_pmos w=1u l=20u
+xdiode_t vtail   vtail   avdd avdd sg13_hv_pmos w=1u l=20u
+ibias_a vbias_a vss 60n
+ibias_b vbias_b vss 240n
+itail   vtail   vss 33.3n
+
+* ==============================================================================
+* ---- highpass copy, broken at the Na outputs
+* ==============================================================================
+* The Na units see no signal at their outputs, which their 76 dB gain makes
+* exact. The probe current is what Na returns for the current injected into y.
+
+xha01   inp hph yna vbias_a avdd vss ota
+xha02   inp hph yna vbias_a avdd vss ota
+xha03   inp hph yna vbias_a avdd vss ota
+xha04   inp hph yna vbias_a avdd vss ota
+xha05   inp hph yna vbias_a avdd vss ota
+xha06   inp hph yna vbias_a avdd vss ota
+xha07   inp hph yna vbias_a avdd vss ota
+xha08   inp hph yna vbias_a avdd vss ota
+xha09   inp hph yna vbias_a avdd vss ota
+xha10   inp hph yna vbias_a avdd vss ota
+xha11   inp hph yna vbias_a avdd vss ota
+xha12   inp hph yna vbias_a avdd vss ota
+xha13   inp hph yna vbias_a avdd vss ota
+xha14   inp hph yna vbias_a avdd vss ota
+xha15   inp hph yna vbias_a avdd vss ota
+xha16   inp hph yna vbias_a avdd vss ota
+xha17   inp hph yna vbias_a avdd vss ota
+xha18   inp hph yna vbias_a avdd vss ota
+xha19   inp hph yna vbias_a avdd vss ota
+xha20   inp hph yna vbias_a avdd vss ota
+vph     yna yh  dc 0
+iih     vss yh  dc 0 ac 1
+xhb     hph yh  yh  vbias_b avdd vss ota
+
+xhc1    yh  hph cap_cmim w=81.65u l=81.65u
+xhc2    yh  hph cap_cmim w=81.65u l=81.65u
+xhc3    yh  hph cap_cmim w=81.65u l=81.65u
+xhc4    yh  hph cap_cmim w=81.65u l=81.65u
+xhcy1   yh  inn cap_cmim w=57.7u l=57.7u
+xhcy2   yh  inn cap_cmim w=57.7u l=57.7u
+
+xhr01   hph hr01 vss rhigh w=0.5u l=1691u b=0
+xhr02   hr01 hr02 vss rhigh w=0.5u l=1691u b=0
+xhr03   hr02 hr03 vss rhigh w=0.5u l=1691u b=0
+xhr04   hr03 hr04 vss rhigh w=0.5u l=1691u b=0
+xhr05   hr04 hr05 vss rhigh w=0.5u l=1691u b=0
+xhr06   hr05 hr06 vss rhigh w=0.5u l=1691u b=0
+xhr07   hr06 hr07 vss rhigh w=0.5u l=1691u b=0
+xhr08   hr07 hr08 vss rhigh w=0.5u l=1691u b=0
+xhr09   hr08 hr09 vss rhigh w=0.5u l=1691u b=0
+xhr10   hr09 inn  vss rhigh w=0.5u l=1691u b=0
+
+* released switches
+xhys_n  yh  vss  hph vss  sg13_hv_nmos w=0.5u l=0.5u
+xhys_p  yh  avdd hph avdd sg13_hv_pmos w=0.5u l=0.5u
+xhhs_n  hph vss  inn vss  sg13_hv_nmos w=0.5u l=0.5u
+xhhs_p  hph avdd inn avdd sg13_hv_pmos w=0.5u l=0.5u
+
+* next stage, the lossy integrator's four input units with their output held
+xhl1    hph inn hlo vtail avdd vss ota
+xhl2    hph inn hlo vtail avdd vss ota
+xhl3    hph inn hlo vtail avdd vss ota
+xhl4    hph inn hlo vtail avdd vss ota
+vhlo    hlo 0 dc 1.0
+cwh     yh  vss 20f
+
+* ==============================================================================
+* ---- lossy integrator copy, broken at the resistor unit output
+* ==============================================================================
+
+xli1    inn inn lo  vtail avdd vss ota
+xli2    inn inn lo  vtail avdd vss ota
+xli3    inn inn lo  vtail avdd vss ota
+xli4    inn inn lo  vtail avdd vss ota
+xlf     inn lo  lfa vtail avdd vss ota
+vpl     lfa lo  dc 0
+iil     vss lo  dc 0 ac 1
+xlc1    lo  inn cap_cmim w=81.65u l=81.65u
+cwl     lo  vss 10f
+xlload  lo  inn llo vtail avdd vss lossless_integrator
+cllo    llo vss 100f
+
+* ==============================================================================
+* ---- lossless integrator copy, broken at the unit output
+* ==============================================================================
+
+xsu     inn so  sfa vtail avdd vss ota
+vps     sfa so  dc 0
+iis     vss so  dc 0 ac 1
+xsc2    so  inn cap_cmim w=81.65u l=81.65u
+cws     so  vss 5f
+cso     so  vss 100f
+
+.options method=gear reltol=1e-4 klu
+
+.nodeset v(hph)=1 v(yh)=1 v(lo)=1 v(so)=1 v(llo)=1
+
+.control
+set filetype=ascii
+
+* ---- code 0
+ac dec 20 1 100meg
+
+let th = -i(vph)/(1 + i(vph))
+let tl = -i(vpl)/(1 + i(vpl))
+let ts = -i(vps)/(1 + i(vps))
+wrdata loop_highpass.txt th
+wrdata loop_lossy_code0.txt tl
+wrdata loop_lossless_code0.txt ts
+
+let mh = mag(th)
+let ml = mag(tl)
+let ms = mag(ts)
+let ph = 180/pi*cph(th)
+let pl = 180/pi*cph(tl)
+let ps = 180/pi*cph(ts)
+meas ac fu_h when mh=1 fall=last
+meas ac fu_l when ml=1 fall=last
+meas ac fu_s when ms=1 fall=last
+meas ac ph_h find ph at=fu_h
+meas ac ph_l find pl at=fu_l
+meas ac ph_s find ps at=fu_s
+let pm_h  = 180 + ph_h
+let pm_l0 = 180 + ph_l
+let pm_s0 = 180 + ph_s
+
+* ---- code 63
+alter itail dc = 85.8n
+ac dec 20 1 100meg
+
+let tl = -i(vpl)/(1 + i(vpl))
+let ts = -i(vps)/(1 + i(vps))
+wrdata loop_lossy.txt tl
+wrdata loop_lossless.txt ts
+
+let ml = mag(tl)
+let ms = mag(ts)
+let pl = 180/pi*cph(tl)
+let ps = 180/pi*cph(ts)
+meas ac fu_l when ml=1 fall=last
+meas ac fu_s when ms=1 fall=last
+meas ac ph_l find pl at=fu_l
+meas ac ph_s find ps at=fu_s
+
+* ---- worst of the two codes
+let pm_l63 = 180 + ph_l
+let pm_s63 = 180 + ph_s
+let pm_l0  = ac1.pm_l0
+let pm_s0  = ac1.pm_s0
+let pm_highpass_deg = ac1.pm_h
+let pm_lossy_deg    = (pm_l0 lt pm_l63)*pm_l0 + (pm_l0 ge pm_l63)*pm_l63
+let pm_lossless_deg = (pm_s0 lt pm_s63)*pm_s0 + (pm_s0 ge pm_s63)*pm_s63
+let f_unity_highpass_hz = ac1.fu_h
+print pm_highpass_deg pm_lossy_deg pm_lossless_deg f_unity_highpass_hz
+.endc
+
+.end

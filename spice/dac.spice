@@ -1,0 +1,44 @@
+* ------------------------------------------------------------------------------
+* dac.spice           Six-bit tail current DAC on a fixed offset
+* ------------------------------------------------------------------------------
+
+.subckt dac code0 code1 code2 code3 code4 code5 en vbn_dac vtail avdd vss
+
+* ---- unit sinks on vbn_dac
+* Every unit is one finger of W = 1u, L = 10u, so the bits and the offset
+* ratio exactly to the reference diode in the bias block.
+* k0 is 44, not 40, because the unit's g goes as I^0.59 and 40 gives a
+* first step of 1.5% of g.
+xk0     dk vbn_dac vss vss  sg13_hv_nmos w=44u l=10u ng=44   $ 0.79 nA units at gm/ID 28
+xu0     d0 vbn_dac vss vss  sg13_hv_nmos w=1u  l=10u ng=1
+xu1     d1 vbn_dac vss vss  sg13_hv_nmos w=2u  l=10u ng=2
+xu2     d2 vbn_dac vss vss  sg13_hv_nmos w=4u  l=10u ng=4
+xu3     d3 vbn_dac vss vss  sg13_hv_nmos w=8u  l=10u ng=8
+xu4     d4 vbn_dac vss vss  sg13_hv_nmos w=16u l=10u ng=16
+xu5     d5 vbn_dac vss vss  sg13_hv_nmos w=32u l=10u ng=32
+
+* ---- code switches
+xsk     sum en    dk vss    sg13_hv_nmos w=0.5u l=1u        $ matches the code switches
+xs0     sum code0 d0 vss    sg13_hv_nmos w=0.5u l=1u
+xs1     sum code1 d1 vss    sg13_hv_nmos w=0.5u l=1u
+xs2     sum code2 d2 vss    sg13_hv_nmos w=0.5u l=1u
+xs3     sum code3 d3 vss    sg13_hv_nmos w=0.5u l=1u
+xs4     sum code4 d4 vss    sg13_hv_nmos w=0.5u l=1u
+xs5     sum code5 d5 vss    sg13_hv_nmos w=0.5u l=1u
+
+* ---- tail diode
+xse     vtail en sum vss    sg13_hv_nmos w=0.5u l=1u
+xpd     vtail vtail avdd avdd sg13_hv_pmos w=1u l=20u       $ unit tail device
+xpu     vtail en avdd avdd  sg13_hv_pmos w=0.5u l=0.5u
+
+* ---- estimated wire loads (removed when drawn)
+cw_sum  sum vss 10f
+cw_dk   dk  vss 3f
+cw_d0   d0  vss 2f
+cw_d1   d1  vss 2f
+cw_d2   d2  vss 2f
+cw_d3   d3  vss 3f
+cw_d4   d4  vss 3f
+cw_d5   d5  vss 4f
+
+.ends dac

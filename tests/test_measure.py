@@ -1,0 +1,184 @@
+# ------------------------------------------------------------------------------
+# test_measure.py     Known-answer tests of the measurement code
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ---- corner finder
+
+def bandpass(freq, low_hz, high_hz, gain):
+    s = 1j * freq
+    return gain * (s / low_hz) / (1 + s / low_hz) / (1 + s / high_hz)
+
+
+def test_corners_of_first_order_bandpass():
+    freq = np.geomspace(0.5, 20e3, 400)
+    response = np.abs(bandpass(freq, 8.0, 1000.0, 4.0))
+    assert measure.corner_3db(freq, response, 100.0, "high") == pytest.approx(1008, rel=0.01)
+    assert measure.corner_3db(freq, response, 100.0, "low") == pytest.approx(7.94, rel=0.01)
+
+
+def test_corner_sides_are_not_swapped():
+    freq = np.geomspace(0.5, 20e3, 400)
+    response = np.abs(bandpass(freq, 20.0, 500.0, 1.0))
+    assert measure.corner_3db(freq, response, 100.0, "high") > 400
+    assert measure.corner_3db(freq, response, 100.0, "low") < 25
+
+
+def test_gain_at_reference():
+    freq = np.geomspace(1, 1e4, 200)
+    assert measure.gain_at(freq, np.full(200, 4.0), 100.0) == pytest.approx(12.041, abs=0.001)
+    assert measure.gain_at(freq, np.full(200, 2.0), 100.0) == pytest.approx(6.021, abs=0.001)
+
+
+def test_corner_missing_fails():
+    freq = np.geomspace(1, 1e4, 200)
+    with pytest.raises(measure.MeasureError):
+        measure.corner_3db(freq, np.ones(200), 100.0, "high")
+
+
+# ---- phase margin
+
+def two_pole_loop(freq, dc_gain, pole1, pole2):
+    s = 1j * freq
+    return dc_gain / (1 + s / pole1) / (1 + s / pole2)
+
+
+def analytic_margin(dc_gain, pole1, pole2):
+    low, high = pole1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole_loop(middle, dc_gain, pole1, pole2)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+
+
+@pytest.mark.parametrize("pole2", [1e4, 1e5, 1e6])
+def test_phase_margin_of_two_pole_loop(pole2):
+    freq = np.geomspace(1, 1e9, 3000)
+    loop = two_pole_loop(freq, 1000.0, 10.0, pole2)
+    expected = analytic_margin(1000.0, 10.0, pole2)
+    assert measure.phase_margin(freq, loop.real, loop.imag) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_refuses_positive_feedback_sign():
+    freq = np.geomspace(1, 1e9, 3000)
+    loop = -two_pole_loop(freq, 1000.0, 10.0, 1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, loop.real, loop.imag)
+
+
+# ---- distortion
+
+def test_thd_of_known_harmonics():
+    time = np.linspace(0, 0.4, 40001)
+    f0 = 25.5
+    wave = 0.02 * np.sin(2 * np.pi * f0 * time) + 0.0002 * np.sin(2 * np.pi * 3 * f0 * time)
+    assert measure.thd_db(time, wave, f0, 4) == pytest.approx(-40.0, abs=0.1)
+    wave = 0.02 * np.sin(2 * np.pi * f0 * time) + 0.0004 * np.cos(2 * np.pi * 2 * f0 * time)
+    assert measure.thd_db(time, wave, f0, 4) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_thd_on_uneven_time_steps():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([[0, 0.2], rng.uniform(0, 0.2, 30000)]))
+    f0 = 25.5
+    wave = np.sin(2 * np.pi * f0 * time) + 0.003 * np.sin(2 * np.pi * 5 * f0 * time)
+    assert measure.thd_db(time, wave, f0, 4) == pytest.approx(20 * math.log10(0.003), abs=0.2)
+
+
+def test_thd_short_record_fails():
+    time = np.linspace(0, 0.1, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, np.sin(2 * np.pi * 25.5 * time), 25.5, 4)
+
+
+# ---- noise
+
+def test_white_noise_integral():
+    freq = np.geomspace(1, 1e4, 300)
+    rms = measure.integrated_noise(freq, np.full(300, 1e-6), 8.0, 1000.0)
+    assert rms == pytest.approx(1e-6 * math.sqrt(992.0), rel=0.005)
+
+
+def test_flicker_noise_integral():
+    freq = np.geomspace(1, 1e4, 300)
+    density = 1e-6 / np.sqrt(freq)
+    rms = measure.integrated_noise(freq, density, 8.0, 1000.0)
+    assert rms == pytest.approx(1e-6 * math.sqrt(math.log(1000 / 8.0)), rel=0.005)
+
+
+def test_noise_band_outside_sweep_fails():
+    freq = np.geomspace(10, 1e4, 300)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, np.full(300, 1e-6), 8.0, 1000.0)
+
+
+# ---- worst case
+
+def test_worst_in_both_orders():
+    assert measure.worst([3.1, 4.2], "max") == 4.2
+    assert measure.worst([4.2, 3.1], "max") == 4.2
+    assert measure.worst([61.0, 72.5], "min") == 61.0
+    assert measure.worst([72.5, 61.0], "min") == 61.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], "max")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+# ---- files and command line
+
+def test_command_line_response(tmp_path, capsys):
+    freq = np.geomspace(1, 1e4, 300)
+    response = bandpass(freq, 8.0, 1000.0, 4.0)
+    path = tmp_path / "ac.txt"
+    np.savetxt(path, np.column_stack([freq, response.real, response.imag]))
+    assert measure.main(["response", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f_lp_hz"]) == pytest.approx(1008, rel=0.01)
+    assert float(printed["f_hp_hz"]) == pytest.approx(7.94, rel=0.01)
+    assert float(printed["gain_db"]) == pytest.approx(12.04 - 0.04, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["garbled_wrdata.txt", "short_wrdata.txt", "missing.txt"])
+def test_command_line_bad_input_fails(name):
+    assert measure.main(["response", os.path.join(CASES, name)]) == 1
+
+
+def test_command_line_worst_from_log(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("iavdd_enlow_na = 12.5\nother = 3\niavdd_nodvdd_na = 48.25\n")
+    assert measure.main(["worst", str(log), "--names", "iavdd_enlow_na", "iavdd_nodvdd_na",
+                         "--sense", "max", "--name", "iavdd_na"]) == 0
+    assert capsys.readouterr().out.strip() == "iavdd_na = 48.25"
+    log.write_text("iavdd_enlow_na = 48.25\niavdd_nodvdd_na = 12.5\n")
+    assert measure.main(["worst", str(log), "--names", "iavdd_enlow_na", "iavdd_nodvdd_na",
+                         "--sense", "max", "--name", "iavdd_na"]) == 0
+    assert capsys.readouterr().out.strip() == "iavdd_na = 48.25"
+
+
+def test_command_line_worst_missing_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("iavdd_enlow_na = 12.5\n")
+    assert measure.main(["worst", str(log), "--names", "iavdd_enlow_na", "iavdd_nodvdd_na",
+                         "--sense", "max", "--name", "iavdd_na"]) == 1
+    log.write_text("iavdd_enlow_na = 12.5\niavdd_nodvdd_na = n/a\n")
+    assert measure.main(["worst", str(log), "--names", "iavdd_enlow_na", "iavdd_nodvdd_na",
+                         "--sense", "max", "--name", "iavdd_na"]) == 1

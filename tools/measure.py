@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# measure.py          Logvane measurements from ngspice data files
+# ------------------------------------------------------------------------------
+"""Corner frequency, THD, integrated noise, phase margin and worst-case picks.
+
+Each subcommand reads an ngspice wrdata file and prints "name = number".
+A missing file, a short record or a curve that never crosses its level is
+an error, so that a bench that could not measure fails.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---- data files
+
+def read_columns(path, count):
+    """Columns of a wrdata file: scale first, then the values in pairs."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] < count:
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                           f"need {count} columns")
+    if not np.all(np.isfinite(data[:, :count])):
+        raise MeasureError(f"{path}: value that is not a number")
+    return [data[:, index] for index in range(count)]
+
+
+# ---- frequency response
+
+def corner_3db(freq, gain, reference_hz, side):
+    """-3 dB frequency below ("low") or above ("high") reference_hz.
+
+    gain is a magnitude (not dB). Interpolation is in log frequency and dB.
+    """
+    freq = np.asarray(freq, float)
+    gain_db = 20 * np.log10(np.abs(np.asarray(gain, float)))
+    if not freq[0] <= reference_hz <= freq[-1]:
+        raise MeasureError(f"reference {reference_hz} Hz outside the sweep")
+    reference_db = np.interp(math.log10(reference_hz), np.log10(freq), gain_db)
+    level = reference_db - 3.0103
+    index = int(np.searchsorted(freq, reference_hz))
+    if side == "high":
+        candidates = range(index, len(freq) - 1)
+    elif side == "low":
+        candidates = range(index - 1, 0, -1)
+    else:
+        raise MeasureError(f"side must be low or high, not {side}")
+    for point in candidates:
+        near, far = (point, point + 1) if side == "high" else (point, point - 1)
+        if gain_db[near] >= level > gain_db[far]:
+            share = (gain_db[near] - level) / (gain_db[near] - gain_db[far])
+            log_f = math.log10(freq[near]) + share * (math.log10(freq[far]) - math.log10(freq[near]))
+            return 10 ** log_f
+    raise MeasureError(f"gain never falls 3 dB on the {side} side")
+
+
+def gain_at(freq, gain, at_hz):
+    freq = np.asarray(freq, float)
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(f"{at_hz} Hz outside the sweep")
+    gain_db = 20 * np.log10(np.abs(np.asarray(gain, float)))
+    return float(np.interp(math.log10(at_hz), np.log10(freq), gain_db))
+
+
+# ---- stability
+
+def phase_margin(freq, loop_real, loop_imag):
+    """Phase margin in degrees of a negative-feedback loop gain T.
+
+    T is given so that it is positive at low frequency (the return ratio).
+    The margin is 180 degrees plus T's phase where |T| first falls through 1.
+    """
+    loop = np.asarray(loop_real, float) + 1j * np.asarray(loop_imag, float)
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    if loop.real[0] <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    for point in range(len(freq) - 1):
+        if magnitude[point] >= 1 > magnitude[point + 1]:
+            low, high = math.log10(magnitude[point]), math.log10(magnitude[point + 1])
+            share = low / (low - high)
+            crossing = phase[point] + share * (phase[point + 1] - phase[point])
+            return 180.0 + crossing
+    raise MeasureError("loop gain never falls through 1")
+
+
+# ---- distortion
+
+def harmonics(time, value, fundamental_hz, periods, count=5):
+    """Amplitudes of the fundamental and its harmonics over the last whole periods."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    span = periods / fundamental_hz
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than {periods} periods")
+    samples = 64 * periods * (count + 1)
+    grid = time[-1] - span + span * np.arange(samples) / samples
+    uniform = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(uniform - uniform.mean()) * 2 / samples
+    return [abs(spectrum[periods * order]) for order in range(1, count + 1)]
+
+
+def thd_db(time, value, fundamental_hz, periods, count=5):
+    amplitudes = harmonics(time, value, fundamental_hz, periods, count)
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0])
+
+
+# ---- noise
+
+def integrated_noise(freq, density, low_hz, high_hz):
+    """RMS of a noise density (V/sqrt(Hz)) integrated from low_hz to high_hz."""
+    freq = np.asarray(freq, float)
+    density = np.asarray(density, float)
+    if freq[0] > low_hz * (1 + 1e-6) or freq[-1] < high_hz * (1 - 1e-6):
+        raise MeasureError(f"sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz misses the band")
+    grid = np.geomspace(low_hz, high_hz, 2000)
+    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density ** 2)))
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+# ---- worst case
+
+def worst(values, sense):
+    """The worst of several figures: the largest for "max" limits, else the smallest."""
+    values = [float(v) for v in values]
+    if not values or any(not math.isfinite(v) for v in values):
+        raise MeasureError("no figures, or one that is not a number")
+    return max(values) if sense == "max" else min(values)
+
+
+def figures_in(path, names):
+    """Values printed as "name = number" in a log, by name; each must be there."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed line {line!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# ---- command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    response = commands.add_parser("response", help="wrdata of one complex gain: freq re im")
+    response.add_argument("file")
+    response.add_argument("--reference", type=float, default=100.0)
+    response.add_argument("--prefix", default="")
+
+    margin = commands.add_parser("pm", help="wrdata of a loop gain: freq re im")
+    margin.add_argument("file")
+    margin.add_argument("--name", default="pm_deg")
+
+    distortion = commands.add_parser("thd", help="wrdata of a transient: time value")
+    distortion.add_argument("file")
+    distortion.add_argument("--f0", type=float, required=True)
+    distortion.add_argument("--periods", type=int, default=4)
+    distortion.add_argument("--name", default="thd_db")
+
+    noise = commands.add_parser("noise", help="wrdata of an output noise density: freq value")
+    noise.add_argument("file")
+    noise.add_argument("--low", type=float, default=8.0)
+    noise.add_argument("--high", type=float, default=1000.0)
+    noise.add_argument("--name", default="vout_uv")
+
+    pick = commands.add_parser("worst", help="the worst of figures printed in a log")
+    pick.add_argument("file")
+    pick.add_argument("--names", nargs="+", required=True)
+    pick.add_argument("--sense", choices=["max", "min"], required=True)
+    pick.add_argument("--name", required=True)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "response":
+            freq, real, imag = read_columns(args.file, 3)
+            gain = np.hypot(real, imag)
+            print(f"{args.prefix}f_lp_hz = {corner_3db(freq, gain, args.reference, 'high'):.6g}")
+            print(f"{args.prefix}f_hp_hz = {corner_3db(freq, gain, args.reference, 'low'):.6g}")
+            print(f"{args.prefix}gain_db = {gain_at(freq, gain, args.reference):.6g}")
+        elif args.command == "pm":
+            freq, real, imag = read_columns(args.file, 3)
+            print(f"{args.name} = {phase_margin(freq, real, imag):.6g}")
+        elif args.command == "thd":
+            time, value = read_columns(args.file, 2)
+            print(f"{args.name} = {thd_db(time, value, args.f0, args.periods):.6g}")
+        elif args.command == "noise":
+            freq, density = read_columns(args.file, 2)
+            print(f"{args.name} = {1e6 * integrated_noise(freq, density, args.low, args.high):.6g}")
+        elif args.command == "worst":
+            values = figures_in(args.file, args.names)
+            print(f"{args.name} = {worst(values, args.sense):.6g}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
