@@ -17,7 +17,8 @@ rcal  vcal_src vcal 1k
 
 * ---- bench clock, stopped at 5 ms, a few periods after done
 * The search holds its code after done and no analog block uses the clock,
-* so stopping it lets the 320 ms record take long time steps.
+* so stopping it lets the 160 ms record take long time steps. The gain is
+* taken over the last two periods, after the highpass has settled for 75 ms.
 vclkp clk_run 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u)
 bclk  clk_src 0 v = time < 5m ? v(clk_run) : 0
 rclk  clk_src clk 1k
@@ -44,9 +45,9 @@ rinp  inp_src inp 1k
 xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane
 cout out 0 100f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3 klu
 .control
-tran 20u 320m 0 100u uic
+tran 20u 160m 0 200u uic
 meas tran t_done_s when v(done)=0.6 rise=1
 let t_done_ms = (t_done_s - 50u) * 1e3
 print t_done_ms

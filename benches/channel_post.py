@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import measure  # noqa: E402
 
 SIGNAL_HZ = 25.5
-PERIODS = 4
+PERIODS = 2
 
 
 def main():

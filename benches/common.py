@@ -90,7 +90,7 @@ def run(env, name, lines, timeout_s=1800):
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout_s)
     text = open(log).read()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M):
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|[Tt]imestep too small", text, re.M):
         tail = "\n".join(text.splitlines()[-30:])
         raise BenchError(f"ngspice failed on {deck}:\n{tail}")
     return figures(text)
@@ -151,13 +151,19 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         "ren en_src en 1k",
         "xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane",
         "cout out 0 100f",
-        ".options method=gear reltol=1e-4 klu",
+        ".options method=gear reltol=1e-3 klu",
         ".control",
         f"stop when v(done) > {env['DVDD'] / 2}",
         f"tran 1u {stop_s} uic",
         f"meas tran t_done_s when v(done)={env['DVDD'] / 2} rise=1",
         "let t_done_ms = (t_done_s - %g) * 1e3" % start_s,
         "print t_done_ms",
+        # done and the last code bit change on the same clock edge, so the
+        # code is read 5 us later
+        "let t_read = t_done_s + 5u",
+        "delete all",
+        "stop when time > $&t_read",
+        "resume",
     ]
     for bit in range(CODE_BITS):
         lines.append(f"let code{bit}_v = v(code{bit})[length(v(code{bit})) - 1]")

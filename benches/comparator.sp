@@ -5,7 +5,7 @@ comparator: trip point, kickback on the replica capacitor and decision delay
 * ------------------------------------------------------------------------------
 
 .param dvdd   = 1.2
-.param inn    = 1.0
+.param inn    = 0.6
 .param vcal   = {inn + 0.2}
 .param tstep  = 2u
 .param slope  = {0.1m / tstep}

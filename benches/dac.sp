@@ -14,15 +14,15 @@ Logvane DAC: unit transconductance against code
 vdd     avdd 0 {vdd}
 ven     en_src 0 {vdd}
 ren     en_src en 1k
-vinn    inn 0 1.0
+vinn    inn 0 0.6
 
 * ---- bias, DAC and one unit on vtail
 * g is read as the unit's output current into a held output, so it is the
 * real unit transconductance, not a tail-current stand-in.
 xbias   en vbias_a vbias_b vbn_dac ready avdd 0 bias
 xdac    code0 code1 code2 code3 code4 code5 en vbn_dac vtail avdd 0 dac
-vinp    inp 0 dc 1.0 ac 1
-vout    out 0 1.0
+vinp    inp 0 dc 0.6 ac 1
+vout    out 0 0.6
 xunit   inp inn out vtail avdd 0 ota
 
 * ---- code lines, set from the control block

@@ -26,17 +26,17 @@ ren  en_src  en 1k
 xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane
 cout out 0 100f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3 klu
 .control
-tran 1u 5.5m uic
+tran 1u 4.4m uic
 meas tran t_done_s when v(done)=0.6 rise=1
 let t_done_ms = (t_done_s - 50u) * 1e3
 print t_done_ms
-* averaged over 1 ms after done, 32 clock periods
+* averaged over 0.5 ms after done, 16 clock periods
 let pavdd = -v(avdd) * i(vavdd)
 let pdvdd = -v(dvdd) * i(vdvdd)
-meas tran pavdd_w avg pavdd from=4.5m to=5.5m
-meas tran pdvdd_w avg pdvdd from=4.5m to=5.5m
+meas tran pavdd_w avg pavdd from=3.9m to=4.4m
+meas tran pdvdd_w avg pdvdd from=3.9m to=4.4m
 let avdd_uw = pavdd_w * 1e6
 let dvdd_uw = pdvdd_w * 1e6
 let active_uw = avdd_uw + dvdd_uw

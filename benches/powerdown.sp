@@ -30,7 +30,7 @@ ren   en_src en 1k
 xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane
 cout out 0 100f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3 klu
 .control
 tran 1u 6m uic
 meas tran ien avg i(vavdd) from=2.0m to=2.5m

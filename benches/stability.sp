@@ -10,7 +10,7 @@ Filter loop stability bench
 * ---- supplies and reference
 vavdd   avdd 0 {vdd}
 vvss    vss  0 0
-vinn    sn   0   dc 1.0
+vinn    sn   0   dc 0.6
 rinn    sn   inn 1k
 rinp    sn   inp 1k
 
@@ -83,7 +83,7 @@ xhl1    hph inn hlo vtail avdd vss ota
 xhl2    hph inn hlo vtail avdd vss ota
 xhl3    hph inn hlo vtail avdd vss ota
 xhl4    hph inn hlo vtail avdd vss ota
-vhlo    hlo 0 dc 1.0
+vhlo    hlo 0 dc 0.6
 cwh     yh  vss 20f
 
 * ==============================================================================
@@ -113,16 +113,15 @@ xsc2    so  inn cap_cmim w=81.65u l=81.65u
 cws     so  vss 5f
 cso     so  vss 100f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12 klu
 
-.nodeset v(hph)=1 v(yh)=1 v(lo)=1 v(so)=1 v(llo)=1
+.nodeset v(hph)=0.6 v(yh)=0.6 v(lo)=0.6 v(so)=0.6 v(llo)=0.6
 
 .control
 set filetype=ascii
 
 * ---- code 0
 ac dec 20 1 100meg
-
 let th = -i(vph)/(1 + i(vph))
 let tl = -i(vpl)/(1 + i(vpl))
 let ts = -i(vps)/(1 + i(vps))
@@ -130,50 +129,13 @@ wrdata loop_highpass.txt th
 wrdata loop_lossy_code0.txt tl
 wrdata loop_lossless_code0.txt ts
 
-let mh = mag(th)
-let ml = mag(tl)
-let ms = mag(ts)
-let ph = 180/pi*cph(th)
-let pl = 180/pi*cph(tl)
-let ps = 180/pi*cph(ts)
-meas ac fu_h when mh=1 fall=last
-meas ac fu_l when ml=1 fall=last
-meas ac fu_s when ms=1 fall=last
-meas ac ph_h find ph at=fu_h
-meas ac ph_l find pl at=fu_l
-meas ac ph_s find ps at=fu_s
-let pm_h  = 180 + ph_h
-let pm_l0 = 180 + ph_l
-let pm_s0 = 180 + ph_s
-
 * ---- code 63
 alter itail dc = 85.8n
 ac dec 20 1 100meg
-
 let tl = -i(vpl)/(1 + i(vpl))
 let ts = -i(vps)/(1 + i(vps))
-wrdata loop_lossy.txt tl
-wrdata loop_lossless.txt ts
-
-let ml = mag(tl)
-let ms = mag(ts)
-let pl = 180/pi*cph(tl)
-let ps = 180/pi*cph(ts)
-meas ac fu_l when ml=1 fall=last
-meas ac fu_s when ms=1 fall=last
-meas ac ph_l find pl at=fu_l
-meas ac ph_s find ps at=fu_s
-
-* ---- worst of the two codes
-let pm_l63 = 180 + ph_l
-let pm_s63 = 180 + ph_s
-let pm_l0  = ac1.pm_l0
-let pm_s0  = ac1.pm_s0
-let pm_highpass_deg = ac1.pm_h
-let pm_lossy_deg    = (pm_l0 lt pm_l63)*pm_l0 + (pm_l0 ge pm_l63)*pm_l63
-let pm_lossless_deg = (pm_s0 lt pm_s63)*pm_s0 + (pm_s0 ge pm_s63)*pm_s63
-let f_unity_highpass_hz = ac1.fu_h
-print pm_highpass_deg pm_lossy_deg pm_lossless_deg f_unity_highpass_hz
+wrdata loop_lossy_code63.txt tl
+wrdata loop_lossless_code63.txt ts
 .endc
 
 .end

@@ -80,6 +80,9 @@ module sar (
         end else begin
             case (state)
                 IDLE, WAIT: begin
+                    // The replica auto-zeroes through the whole wait, so its
+                    // hold capacitor starts the first trial settled.
+                    az <= 1'b1;
                     if (count == 4'(WAIT_PERIODS - 1)) begin
                         state     <= TRIAL;
                         count     <= '0;

@@ -2,8 +2,9 @@
 * replica.spice       Replica integrator for the Gm/C search
 * ------------------------------------------------------------------------------
 * vs = (vcal - inn)/16 from an rhigh divider; the unit integrates vs onto Cr
-* for 12 clock periods from inn. Auto-zero stores the unit's offset on caz
-* during the first reset period; vrep is tied to inn in the second.
+* for 12 clock periods from inn. vrep is tied to inn while rst is high. While
+* az is high the unit drives only caz, in unity feedback, so the stored offset
+* settles with caz/g (20 us) and not with (Cr + caz)/g.
 
 .subckt replica vcal inn vrep vtail az rst cal avdd vss
 
@@ -11,10 +12,6 @@
 xiaz  azb   az    avdd vss replica_inv
 xirst rstb  rst   avdd vss replica_inv
 xical calb  cal   avdd vss replica_inv
-* vrep is reset only once the auto-zero switch is open: the NOR's delay after
-* az falls keeps the stored offset from being pulled to inn
-xnor  zero  az    rstb avdd vss replica_nor
-xizr  zerob zero  avdd vss replica_inv
 
 * ---- divider, on only while cal is high
 * 15 + 1 units of 250 kohm (184 squares of 1360 ohm): 50 nA over 200 mV
@@ -44,25 +41,29 @@ xsin1 vs    rstb  rst   ninp  avdd vss replica_tgate
 xsbias vtail cal  calb  ntail avdd vss replica_tgate
 * off: pulls the tail gate to avdd; 2 um long to leak little into vtail's diode
 xpoff ntail cal   avdd avdd sg13_hv_pmos w=0.3u l=2u
-xunit ninp  ninm  vrep  ntail avdd vss ota
+xunit ninp  ninm  nout  ntail avdd vss ota
+* unit to Cr except while auto-zeroing
+xsout nout  azb   az    vrep  avdd vss replica_tgate
 
 * ---- auto-zero: unit in unity feedback, offset held on caz
 * NMOS alone: a PMOS diffusion on caz leaks from its avdd well and drifted the
 * held offset by 0.4 mV over one integration at ff_hot
-xsaz  vrep  az    ninm  vss   sg13_hv_nmos w=0.6u l=0.45u
+xsaz  nout  az    ninm  vss   sg13_hv_nmos w=0.6u l=0.45u
 * half-size dummy on the caz side takes back the switch's channel charge
 xdaz  ninm  azb   ninm  vss   sg13_hv_nmos w=0.3u l=0.45u
 * 2 pF holds the offset to 50 uV against the switch's charge
 xcaz  ninm  inn   cap_cmim w=36.5u l=36.5u
 
 * ---- integration capacitor
-* Cr = 0.2235 C1 plus half a DAC step (0.6%) to centre the truncation, less
-* about 60 fF of unit drain, switch and comparator gate on vrep
-xsrst vrep  zero  zerob inn   avdd vss replica_tgate
-xcr   vrep  inn   cap_cmim w=38.2u l=38.2u
+* Cr = 0.2235 C1 plus half a DAC step to centre the truncation, less the
+* parasitics on vrep, then trimmed 3.7% down: at 38.2 um the search landed
+* the lowpass corner at 1036 to 1043 Hz over the three corners.
+xsrst vrep  rst   rstb  inn   avdd vss replica_tgate
+xcr   vrep  inn   cap_cmim w=37.5u l=37.5u
 
 * ---- estimated wire loads (removed when drawn)
 cw1 vrep  vss 10f
+cw7 nout  vss 5f
 cw2 ninm  vss 5f
 cw3 ninp  vss 5f
 cw4 vs    vss 5f
@@ -76,13 +77,6 @@ cw6 vtop  vss 5f
 xp y a avdd avdd sg13_hv_pmos w=0.6u l=0.45u
 xn y a vss  vss  sg13_hv_nmos w=0.3u l=0.45u
 .ends replica_inv
-
-.subckt replica_nor y a b avdd vss
-xp1 m  a avdd avdd sg13_hv_pmos w=1.2u l=0.45u
-xp2 y  b m    avdd sg13_hv_pmos w=1.2u l=0.45u
-xn1 y  a vss  vss  sg13_hv_nmos w=0.3u l=0.45u
-xn2 y  b vss  vss  sg13_hv_nmos w=0.3u l=0.45u
-.ends replica_nor
 
 * minimum size: on-resistance far below the 4 Mohm divider and the unit's output
 .subckt replica_tgate a on off b avdd vss

@@ -74,6 +74,26 @@ def test_phase_margin_of_two_pole_loop(pole2):
     assert measure.phase_margin(freq, loop.real, loop.imag) == pytest.approx(expected, abs=0.5)
 
 
+def test_phase_margin_of_integrator_loop():
+    freq = np.geomspace(1, 1e9, 3000)
+    s = 1j * freq
+    loop = 1000.0 / s / (1 + s / 5000.0)
+    # unity gain near 980 Hz; the pole adds atan(980/5000) = 11.1 deg of lag
+    assert measure.phase_margin(freq, loop.real, loop.imag) == pytest.approx(78.9, abs=0.3)
+
+
+def test_phase_margin_of_capacitor_loop_takes_the_falling_crossing():
+    freq = np.geomspace(1, 1e9, 3000)
+    s = 1j * freq
+    loop = (s / 10.0) / (1 + s / 1000.0) / (1 + s / 2e5) * 30
+    expected = None
+    magnitude = np.abs(loop)
+    index = max(i for i in range(len(freq) - 1) if magnitude[i] >= 1 > magnitude[i + 1])
+    expected = 180 + math.degrees(np.angle(loop[index]))
+    assert measure.phase_margin(freq, loop.real, loop.imag) == pytest.approx(expected, abs=0.5)
+    assert 80 < expected < 100
+
+
 def test_phase_margin_refuses_positive_feedback_sign():
     freq = np.geomspace(1, 1e9, 3000)
     loop = -two_pole_loop(freq, 1000.0, 10.0, 1e5)

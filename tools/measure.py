@@ -78,23 +78,24 @@ def gain_at(freq, gain, at_hz):
 def phase_margin(freq, loop_real, loop_imag):
     """Phase margin in degrees of a negative-feedback loop gain T.
 
-    T is given so that it is positive at low frequency (the return ratio).
-    The margin is 180 degrees plus T's phase where |T| first falls through 1.
+    T is the return ratio: its phase at the lowest frequency lies within 135
+    degrees of zero (0 for a finite-gain loop, -90 for an integrator loop,
+    +90 for a loop through a capacitor). The margin is 180 degrees plus T's
+    phase, unwrapped from the lowest frequency, where |T| last falls through 1.
     """
     loop = np.asarray(loop_real, float) + 1j * np.asarray(loop_imag, float)
     magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain is below 1 at the lowest frequency")
-    if loop.real[0] <= 0:
-        raise MeasureError("loop gain is not positive at the lowest frequency")
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    for point in range(len(freq) - 1):
-        if magnitude[point] >= 1 > magnitude[point + 1]:
-            low, high = math.log10(magnitude[point]), math.log10(magnitude[point + 1])
-            share = low / (low - high)
-            crossing = phase[point] + share * (phase[point + 1] - phase[point])
-            return 180.0 + crossing
-    raise MeasureError("loop gain never falls through 1")
+    if abs(phase[0]) > 135:
+        raise MeasureError(f"loop phase {phase[0]:.1f} deg at the lowest frequency: positive feedback")
+    crossings = [point for point in range(len(freq) - 1)
+                 if magnitude[point] >= 1 > magnitude[point + 1]]
+    if not crossings:
+        raise MeasureError("loop gain never falls through 1")
+    point = crossings[-1]
+    low, high = math.log10(magnitude[point]), math.log10(magnitude[point + 1])
+    share = low / (low - high)
+    return 180.0 + phase[point] + share * (phase[point + 1] - phase[point])
 
 
 # ---- distortion

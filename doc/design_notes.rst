@@ -1,0 +1,138 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst    Design failures met and their fixes
+.. ----------------------------------------------------------------------------
+
+====================
+Logvane design notes
+====================
+
+Each note gives a failure met in simulation, its cause and its fix. All
+simulations named here are schematic simulations with estimated wire loads.
+
+1. Unit OTA
+===========
+
+1.1 Highpass unit out of headroom
+---------------------------------
+With the input pair at gm/ID 3.3 (W/L 1/90), the four-times unit needed a
+VSG of 1.89 V at ss_cold, so with inn at 1.1 V its tail had no room under
+avdd at 3.0 V. The pair now runs at W/L 1/40 (gm/ID 6.4) into 2:1 sink
+mirrors, which keeps g near 100 nS at a 60 nA tail, and inn moved to 0.6 V.
+
+1.2 DC gain short of 70 dB
+--------------------------
+The plain symmetrical OTA gave about 66 dB because the NMOS sink's output
+conductance was 38 pS at 15 nA. The sinks are cascoded, with the cascode
+gate from a quarter-tail bias branch inside the unit, giving 74 to 76 dB.
+
+1.3 Mirror pole too low for the Miller loop
+-------------------------------------------
+1/40 diodes with 1/80 sinks put the mirror pole at 73 kHz, so the highpass
+loop would have needed more than 45 pF. 1/20 diodes and 1/40 sinks move it
+to 183 to 209 kHz, and 10 pF from y to inn closes the loop at 24 kHz with
+81 degrees of margin.
+
+2. Bias and DAC
+===============
+
+2.1 Resistor-less core stayed off
+---------------------------------
+The start-up leg pulled only one diode node of the resistor-less core, so
+the triode device stayed off and the start-up current flowed in the
+cascode alone. The leg now pulls both diode nodes.
+
+2.2 Core stuck at ff_hot
+------------------------
+Strong 2 um injectors pulled the core 0.5 V below avdd and starved its
+cascode, so the core's copy never beat the start-up stack and the leg
+stayed on at 19.6 uA. Each injector is now a small switch in series with a
+0.5/20 um limiter gated by en.
+
+2.3 Start-up of 300 us at ss_cold
+---------------------------------
+The four-diode start-up stack charged its node with well under 1 nA. A
+50 fF kick capacitor from en, a smaller injector gate and a three-diode
+stack bring start-up to about 110 us at every corner.
+
+2.4 ready high during the avdd ramp
+-----------------------------------
+With the sense copies unpowered, the sense nodes sat near 0 V and read as
+settled. A 50 fF capacitor from avdd holds each sense node at not settled,
+and the ready gate also takes both start-up nodes.
+
+2.5 First DAC step too large
+----------------------------
+With k0 = 40 the first step was 1.50% of g, because the unit's g goes as
+I^0.59 at this inversion level. k0 = 44 gives steps of 1.35 to 1.37% and a
+span of 0.724 to 1.216.
+
+3. Replica and comparator
+=========================
+
+3.1 Replica tail off while calibrating
+--------------------------------------
+The PMOS that turns the replica tail off was gated by the complement of
+cal, so it pulled the tail line to avdd while calibrating and the unit
+never integrated. It is now gated by cal.
+
+3.2 Auto-zero hold node drift
+-----------------------------
+The auto-zero switch was a transmission gate with a PMOS dummy. At ff_hot
+the PMOS diffusions leaked from their avdd well into the 2 pF hold
+capacitor and moved the held offset by 0.38 mV in one integration, a
+residual of 216 uV against 60 uV. An NMOS switch and dummy at the 0.6 V node
+bring the residual to 25 uV at every corner.
+
+3.3 Kick on the preamplifier outputs
+------------------------------------
+The latch's tail edge kicked the 1.25 Mohm preamplifier outputs by 0.5 V
+and decided against a 15 mV input. 0.4 pF on the latch inputs and a smaller
+latch pair fixed it.
+
+3.4 Latch loading the StrongARM
+-------------------------------
+A NOR SR latch directly on the StrongARM outputs loaded them according to
+its stored state and held the old decision against 28 mV. Equal inverters
+now buffer both outputs into a NAND latch.
+
+3.5 Kick onto the reference side
+--------------------------------
+Kickback coupled through the preamplifier pair's overlap capacitance onto
+the vcal side and moved the trip point by -0.55 mV. Grounded-gate PMOS
+cascodes on the pair's drains bring it to -0.03 mV.
+
+3.6 One preamplifier stage
+--------------------------
+With one stage of gain 5.4 the comparator offset was 3.9 mV rms over six
+samples, set by the latch pair. A second identical stage gives 1.39 mV rms.
+
+4. Level shifters and logic
+===========================
+
+4.1 dvdd-absent sense on leakage
+--------------------------------
+An off hv MOS passes about 0.4 fA at ss_cold, so a sense built on a
+leakage ratio would take seconds to settle. The sense pull-up is fed from
+the latch's own high node, so it draws current only while the output is
+high and dvdd is up.
+
+4.2 Compiled search not found in a copy
+---------------------------------------
+ngspice lowercases d_cosim's sim_args, so an absolute path with capitals
+was not found. The compiled file is linked into the run folder under a
+short lower-case name.
+
+5. Benches
+==========
+
+5.1 Operating point of the whole channel
+----------------------------------------
+The channel's operating point did not converge by Newton, gmin or source
+stepping, and the transient fallback stopped with "timestep too small".
+Twenty highpass units with kit MIM capacitors and off switches beside a
+node held only by 50 Mohm made the Newton step fail. Transient benches
+start every node at 0 V and ramp the supplies (uic). The AC, noise and THD
+benches first run a power-up transient of the held channel with hp and y
+started at inn, give its end state as nodesets, and solve the operating
+point with reltol 1e-3, abstol 1 nA, vntol 100 uV and a 1 Tohm shunt on
+every node.

@@ -1,0 +1,135 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------------
+
+=====================
+Logvane design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand and ran no simulation. A second review of
+the plan added cases C1 and C2. Each row below gives the failing case, its
+severity, the fix now in the design, and the test or run that covers it. A
+run marked *pending* is listed in ``signoff/pending`` and is not yet made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The replica's input offset adds to its 12.5 mV step, so 1 mV rms of
+       offset is 8% rms of Gm/C, and a +3 mV offset calibrates to 806 Hz.
+     - high
+     - The replica unit is auto-zeroed in its first reset period, with the
+       offset held on 2 pF. Residual 25 uV at every corner (zero-input ramp).
+     - Stretch row lowpass_corner_mismatch over 20 fixed seeds (response
+       bench). Calibration at inn = 0.5 V and 0.7 V is pending.
+   * - R2
+     - StrongARM kickback on the 2.2 pF replica node moves the trip point
+       by 4 to 18% of the 200 mV ramp.
+     - high
+     - Two preamplifier stages with grounded-gate cascodes ahead of the
+       latch.
+     - Comparator bench with Cr on one input, trip point in 0.1 mV steps and
+       kick on Cr, at every corner.
+   * - R3
+     - Six bits with 3% steps cannot span a 2.39 to 1 Gm/C spread, and the
+       code lands near 5 at ff_hot.
+     - high
+     - The DAC reference comes from the resistor-less core, k0 = 44, Cr is
+       set half a step high.
+     - DAC bench printing g against code; the calibration bench prints the
+       code.
+   * - R4
+     - The search started on a fixed count, so an avdd ramp, a bias at 90%
+       or an absent dvdd gave a wrong code that was never undone.
+     - high
+     - The search waits for the synchronised ready flag and 16 periods, and
+       restarts when en or ready falls. Up shifters fall to off without dvdd.
+     - Calibration bench: avdd last, dvdd last and a 40 us en-low pulse,
+       with each code printed beside the settled one. Powerdown bench: worst
+       of en low and dvdd absent.
+   * - R5
+     - In moderate inversion Nb keeps 0.64 to 0.9 of its gm under its 80 mV
+       DC burden, so f_hp falls 8 to 36% and HD2 reaches -35 dB.
+     - high
+     - Nb runs at four times the unit tail with the pair at gm/ID 6.4.
+     - hp_section bench at -5, 0 and +5 mV DC; thd bench at 0 and +5 mV DC.
+   * - R6
+     - y is undefined while the channel is down, so at ss_cold the output
+       takes 230 ms to settle after done.
+     - medium
+     - y is tied to hp and hp to inn while down; y is released at ready and
+       hp at done.
+     - Whole channel from .ic y = 0 and y = avdd at ss_cold: pending.
+   * - R7
+     - A 300 ms channel transient with the clock running costs about 20 CPU
+       minutes.
+     - medium
+     - The channel bench stops its clock at 5 ms, after done. The power bench
+       keeps it running.
+     - CPU time of each bench, from sign-off's logs, in the closing figures
+       of the README.
+   * - R8
+     - R C of rhigh and cap_cmim moves 2.39 to 1 over the corners against
+       1.86 to 1 allowed.
+     - high
+     - Na tails from the rhigh core and Nb from the resistor-less core, so
+       K tracks rhigh.
+     - Response bench at every corner (f_hp), hp_section bench (K), bias
+       bench (both cores' currents).
+   * - R9
+     - The calibration budget's RSS was wrong, finite gain was missing, and
+       flicker noise was missing from the noise budget.
+     - medium
+     - Both budgets were recomputed in the plan.
+     - Response and noise benches at every corner. Measured lines beside the
+       budgets in the datasheet: pending.
+   * - R10
+     - With all highpass units at four times the tail on the rhigh core, the
+       Na tails leave saturation at ff, 70 C and 3.0 V.
+     - high
+     - Na at the unit tail, Nb alone at four times it.
+     - hp_section bench at every corner printing f_hp, K and each tail's
+       VDS margin; stability bench.
+   * - R11
+     - At an inversion coefficient of 20, g goes as I^0.55, so k0 = 80
+       spans g only 0.84 to 1.14 and the code pins at 63.
+     - medium
+     - k0 = 44, so g spans 0.72 to 1.21 of mid code with steps of at most
+       1.37% of g.
+     - DAC bench printing g (not current) against code at every corner.
+       The 20-seed calibration at ss_cold is pending.
+   * - R12
+     - Two self-biased cores under one start-up can leave one core off, and
+       a fixed-level ready never fires at ss_cold.
+     - high
+     - Each core has its own start-up leg and a settled sense judged
+       against itself; ready is the AND of both.
+     - Startup bench forcing each core to zero by .ic in turn, under an avdd
+       ramp and an en edge.
+   * - C1
+     - Nb at four times the tail needs 1.34 V of VGS by hand (1.87 V in the
+       gm/ID tables at ss_cold), so with inn at 1.65 V, avdd at 3.0 V and a
+       PMOS pair its tail leaves saturation.
+     - high
+     - inn moved to 0.6 V nominal (0.5 to 0.7 V); the pair runs at gm/ID 6.4
+       with 2:1 sink mirrors.
+     - hp_section bench at inn = 0.5 V and 0.7 V and at +-5 mV DC, printing
+       each tail's margin. The 3.0 V crossing at ff and 70 C is pending.
+   * - C2
+     - Capacitance at hp to stabilise the Miller loop divides against K C
+       and costs 1.1 dB of midband gain at the slow corner.
+     - high
+     - 10 pF is placed from y to inn. The loop closes at 24 kHz with 81
+       degrees of margin; its pole is outside the calibration and sits in
+       the lowpass budget.
+     - Stability bench; response bench (gain and f_lp at every corner).
