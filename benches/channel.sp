@@ -19,8 +19,9 @@ rcal  vcal_src vcal 1k
 * The search holds its code after done and no analog block uses the clock,
 * so stopping it lets the 160 ms record take long time steps. The gain is
 * taken over the last two periods, after the highpass has settled for 75 ms.
-vclkp clk_run 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u)
-bclk  clk_src 0 v = time < 5m ? v(clk_run) : 0
+* A pulse count ends the train: a running source gated off by a B-source
+* still puts a breakpoint at every edge and held the step near 1 us.
+vclk  clk_src 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u 164)
 rclk  clk_src clk 1k
 
 * ---- enable
@@ -45,9 +46,9 @@ rinp  inp_src inp 1k
 xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane
 cout out 0 100f
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-4 klu
 .control
-tran 20u 160m 0 200u uic
+tran 1u 160m 0 10u uic
 meas tran t_done_s when v(done)=0.6 rise=1
 let t_done_ms = (t_done_s - 50u) * 1e3
 print t_done_ms

@@ -83,25 +83,44 @@ capacitor and moved the held offset by 0.38 mV in one integration, a
 residual of 216 uV against 60 uV. An NMOS switch and dummy at the 0.6 V node
 bring the residual to 25 uV at every corner.
 
-3.3 Kick on the preamplifier outputs
+3.3 Auto-zero not settled in one period
+---------------------------------------
+In the whole channel the replica's decisions after the first trial were
+wrong by hundreds of millivolts. In unity feedback the unit drove Cr and the
+hold capacitor together, a time constant of (2.2 pF + 2 pF)/g = 42 us against
+a 30.5 us auto-zero period, and it started each trial from the end of the
+last ramp. The unit now drives only the hold capacitor while az is high (a
+switch opens its path to Cr, and vrep is held at inn by rst), which gives
+20 us, and the search keeps az high through its 16-period wait, so the first
+trial starts settled.
+
+3.4 Calibrated corner 4% high
+-----------------------------
+With Cr at 38.2 um square the search landed the lowpass corner at 1036 Hz
+(tt), 1043 Hz (ss_cold) and 1036 Hz (ff_hot), because the parasitics on
+vrep and the reset switch's charge were larger than estimated. Cr is now
+37.5 um square, and the corner lands at 1000, 1010 and 1007 Hz with codes 32,
+56 and 15 (response bench, schematic).
+
+3.5 Kick on the preamplifier outputs
 ------------------------------------
 The latch's tail edge kicked the 1.25 Mohm preamplifier outputs by 0.5 V
 and decided against a 15 mV input. 0.4 pF on the latch inputs and a smaller
 latch pair fixed it.
 
-3.4 Latch loading the StrongARM
+3.6 Latch loading the StrongARM
 -------------------------------
 A NOR SR latch directly on the StrongARM outputs loaded them according to
 its stored state and held the old decision against 28 mV. Equal inverters
 now buffer both outputs into a NAND latch.
 
-3.5 Kick onto the reference side
+3.7 Kick onto the reference side
 --------------------------------
 Kickback coupled through the preamplifier pair's overlap capacitance onto
 the vcal side and moved the trip point by -0.55 mV. Grounded-gate PMOS
 cascodes on the pair's drains bring it to -0.03 mV.
 
-3.6 One preamplifier stage
+3.8 One preamplifier stage
 --------------------------
 With one stage of gain 5.4 the comparator offset was 3.9 mV rms over six
 samples, set by the latch pair. A second identical stage gives 1.39 mV rms.
@@ -136,3 +155,19 @@ benches first run a power-up transient of the held channel with hp and y
 started at inn, give its end state as nodesets, and solve the operating
 point with reltol 1e-3, abstol 1 nA, vntol 100 uV and a 1 Tohm shunt on
 every node.
+
+5.2 Bench clock that never stopped
+----------------------------------
+The channel bench gated its clock off after done with a B-source, but the
+pulse source behind it kept its edges, and each edge is a breakpoint, so the
+160 ms record ran at about 1 us a step and passed 30 CPU minutes. A pulse
+count now ends the train (164 periods, about 5 ms).
+
+5.3 Time reversal in the co-simulation
+--------------------------------------
+At reltol 1e-3 the channel bench rejected a time step 0.3 ns after the
+search had already advanced, and the Icarus shim reported a time reversal at
+0.656 ms, at every maximum step tried (200, 10 and 1 us). At reltol 1e-4 the
+same bench runs clean, so the channel bench keeps 1e-4. The calibration,
+power and powerdown benches run at 1e-3 and have shown no reversal.
+
