@@ -3,7 +3,6 @@
 # calibration.py      Calibration time over enable and supply sequences
 # ------------------------------------------------------------------------------
 
-import sys
 
 import common
 
@@ -50,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (common.BenchError, common.measure.MeasureError) as error:
-        print(f"calibration: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.guard("calibration", main)

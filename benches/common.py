@@ -268,6 +268,32 @@ def last_point(path):
             if kind == "voltage" and "#" not in name and name != "time"}
 
 
+def held_deck(env, code, title, source, control, gear=False):
+    """A deck of the held channel, its state settled, with inp from source."""
+    method = "method=gear " if gear else ""
+    lines = [title] + includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
+    lines += supplies(env) + held_channel(env, code) + [
+        f".include {settled_state(env, code)}",
+        f"vinp inp_src 0 {source}",
+        "rinp inp_src inp 1k",
+        f".options {method}reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def guard(name, main):
+    """Run a bench's main; a failed simulation or measurement exits non-zero."""
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def print_figures(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

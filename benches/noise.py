@@ -6,28 +6,16 @@
 # held in its state after done, an estimate for the clocked circuit.
 
 import os
-import sys
 
 import common
 
 
 def noise_deck(env, code):
-    lines = [f"* Logvane output noise at {env['CORNER']}, code {code}"]
-    lines += common.includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
-    lines += common.supplies(env) + common.held_channel(env, code) + [
-        f".include {common.settled_state(env, code)}",
-        f"vinp inp_src 0 dc {common.INN} ac 1",
-        "rinp inp_src inp 1k",
-        ".options reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12",
-        ".control",
-        "op",
-        "noise v(out, inn) vinp dec 40 4 2k",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
-    ]
-    return lines
+    return common.held_deck(
+        env, code, f"* Logvane output noise at {env['CORNER']}, code {code}",
+        f"dc {common.INN} ac 1",
+        ["op", "noise v(out, inn) vinp dec 40 4 2k", "setplot noise1",
+         "wrdata noise.txt onoise_spectrum"])
 
 
 def main():
@@ -41,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (common.BenchError, common.measure.MeasureError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.guard("noise", main)

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import sys
 
 import common
 
@@ -12,22 +11,10 @@ UNCALIBRATED_CODE = 32
 
 
 def ac_deck(env, code, name):
-    lines = [f"* Logvane response at {env['CORNER']}, code {code}"]
-    lines += common.includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
-    lines += common.supplies(env) + common.held_channel(env, code) + [
-        f".include {common.settled_state(env, code)}",
-        f"vinp inp_src 0 dc {common.INN} ac 1",
-        "rinp inp_src inp 1k",
-        ".options reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12",
-        ".control",
-        "op",
-        "ac dec 40 0.5 20k",
-        "let gain = v(out) - v(inn)",
-        f"wrdata {name}.txt gain",
-        ".endc",
-        ".end",
-    ]
-    return lines
+    return common.held_deck(
+        env, code, f"* Logvane response at {env['CORNER']}, code {code}",
+        f"dc {common.INN} ac 1",
+        ["op", "ac dec 40 0.5 20k", "let gain = v(out) - v(inn)", f"wrdata {name}.txt gain"])
 
 
 def response(env, code, name):
@@ -59,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (common.BenchError, common.measure.MeasureError) as error:
-        print(f"response: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.guard("response", main)

@@ -5,7 +5,6 @@
 
 import math
 import os
-import sys
 
 import common
 
@@ -21,21 +20,11 @@ def thd_deck(env, code, offset_v, name):
     # corner is already in its steady state, so the record needs little settling.
     phase_deg = -math.degrees(math.atan(NOMINAL_HP_HZ / SIGNAL_HZ))
     stop = (SETTLE_PERIODS + PERIODS) / SIGNAL_HZ
-    lines = [f"* Logvane THD at {env['CORNER']}, code {code}, {offset_v * 1e3:g} mV DC"]
-    lines += common.includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
-    lines += common.supplies(env) + common.held_channel(env, code) + [
-        f".include {common.settled_state(env, code)}",
-        f"vinp inp_src 0 sin({common.INN + offset_v} {PEAK_V} {SIGNAL_HZ} 0 0 {phase_deg:.3f})",
-        "rinp inp_src inp 1k",
-        ".options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12",
-        ".control",
-        f"tran 20u {stop} 0 50u",
-        "let vo = v(out) - v(inn)",
-        f"wrdata {name}.txt vo",
-        ".endc",
-        ".end",
-    ]
-    return lines
+    return common.held_deck(
+        env, code, f"* Logvane THD at {env['CORNER']}, code {code}, {offset_v * 1e3:g} mV DC",
+        f"sin({common.INN + offset_v} {PEAK_V} {SIGNAL_HZ} 0 0 {phase_deg:.3f})",
+        [f"tran 20u {stop} 0 50u", "let vo = v(out) - v(inn)", f"wrdata {name}.txt vo"],
+        gear=True)
 
 
 def thd(env, code, offset_v, name):
@@ -59,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (common.BenchError, common.measure.MeasureError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.guard("thd", main)

@@ -24,6 +24,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc/channel_tt.png")
     parser.add_argument("--no-run", action="store_true", help="plot the last run's record")
+    parser.add_argument("--record", default=os.path.join(RUN, "channel.txt"),
+                        help="the channel bench's wrdata record")
     args = parser.parse_args(argv)
 
     if not args.no_run:
@@ -31,7 +33,7 @@ def main(argv=None):
         if subprocess.run(command).returncode != 0:
             return 1
     try:
-        time, output, _, source = measure.read_columns(os.path.join(RUN, "channel.txt"), 4)
+        time, output, _, source = measure.read_columns(args.record, 4)
     except measure.MeasureError as error:
         print(f"channel_plot: {error}", file=sys.stderr)
         return 1
