@@ -171,3 +171,12 @@ search had already advanced, and the Icarus shim reported a time reversal at
 same bench runs clean, so the channel bench keeps 1e-4. The calibration,
 power and powerdown benches run at 1e-3 and have shown no reversal.
 
+5.4 Power-up transients under mismatch
+--------------------------------------
+In the 20-seed mismatch run of the response bench, 5 samples stopped with
+"timestep too small" at node inn 2 to 26 us into the power-up transient,
+before any figure. Every node starts at 0 V while the inn, vcal and inp
+sources stand at their full value, so the first microseconds step 0.6 V into
+the channel's capacitance. Not fixed yet: the references should rise with the
+supplies.
+

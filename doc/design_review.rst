@@ -99,7 +99,8 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
      - high
      - Na at the unit tail, Nb alone at four times it.
      - hp_section bench at every corner printing f_hp, K and each tail's
-       VDS margin; stability bench.
+       VDS margin; stability bench. Outside CI, the bench at ff, 70 C and
+       3.0 V gave f_hp of 8.56 to 8.64 Hz and tail margins of 0.97 and 0.63 V.
    * - R11
      - At an inversion coefficient of 20, g goes as I^0.55, so k0 = 80
        spans g only 0.84 to 1.14 and the code pins at 63.
@@ -124,7 +125,9 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
      - inn moved to 0.6 V nominal (0.5 to 0.7 V); the pair runs at gm/ID 6.4
        with 2:1 sink mirrors.
      - hp_section bench at inn = 0.5 V and 0.7 V and at +-5 mV DC, printing
-       each tail's margin. The 3.0 V crossing at ff and 70 C is pending.
+       each tail's margin, with the project's rows on f_hp and the tail
+       margin. Outside CI, the same bench at ss, 70 C and 3.0 V gave a margin
+       of 0.53 V and f_hp of 6.37 to 6.40 Hz.
    * - C2
      - Capacitance at hp to stabilise the Miller loop divides against K C
        and costs 1.1 dB of midband gain at the slow corner.

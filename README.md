@@ -36,7 +36,45 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives each row of the specification's limits at the three sign-off
+corners, from one `signoff run signoff/logvane.toml` on a clean clone
+(2026-12-21, through .ci/run, 29 minutes on 8 cores). Every figure is a schematic simulation with estimated wire
+loads; nothing is extracted yet. The search runs in d_cosim with Icarus.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| lowpass corner, calibrated | 900 to 1100 Hz | 999.6 | 1010 | 1007 | response |
+| highpass corner, untrimmed | 5.6 to 10.4 Hz | 7.47 | 6.51 | 8.69 | response |
+| midband gain at 100 Hz | 11 to 13 dB | 11.85 | 11.86 | 11.83 | response |
+| calibrated code | | 32 | 56 | 15 | response |
+| lowpass corner at code 32 | (reported) | 999.6 | 865.6 | 1162 | response |
+| calibration time, worst sequence | at most 5 ms | 3.39 | 3.39 | 3.39 | calibration |
+| THD at 5 mV peak, 25.5 Hz, worst of 0 and +5 mV DC | at most -40 dB | -66.5 | -58.2 | -66.2 | thd |
+| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 141 | 154 | noise |
+| active power | at most 60 uW (tt) | 13.1 | | | power |
+| power-down current from avdd | at most 200 nA (ff_hot) | | | 2.39 | powerdown |
+| channel gain at 25.5 Hz, mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.51 | 11.58 | 11.40 | channel |
+| highpass loop phase margin | at least 60 deg | 81.7 | 82.2 | 81.4 | stability |
+| lossy loop phase margin, worst code | at least 60 deg | 89.2 | 89.3 | 89.1 | stability |
+| lossless loop phase margin, worst code | at least 60 deg | 89.3 | 89.4 | 89.3 | stability |
+| bias start-up, worst case | at most 1000 us | 107 | 108 | 106 | startup |
+| model agreement, logic bench and reset, flow | | open | | | signoff/pending |
+
+The noise is the .noise figure of the channel held in its state after done,
+because ngspice has no periodic noise analysis. The active power is the
+transistor-level power of both supplies with the clock running; the search
+itself runs in d_cosim, so its own switching power is not in the figure. The
+lowpass corner under mismatch, a stretch row over 20 fixed seeds, gates
+nothing. In that run 15 samples gave 972 to 1051 Hz, and 5 stopped with
+"timestep too small" in the power-up transient before the first figure.
+
+The channel at typical, calibrating itself from enable and fed by the
+two-vane mill model, is shown below (channel bench at tt in the same run,
+schematic; plotted by `tools/channel_plot.py --no-run --record` from that
+run's record).
+
+![channel at tt](doc/channel_tt.png)
+
 
 ## 3. Ports
 
