@@ -180,3 +180,21 @@ sources stand at their full value, so the first microseconds step 0.6 V into
 the channel's capacitance. Not fixed yet: the references should rise with the
 supplies.
 
+5.5 Comparator bench stopped at tt
+----------------------------------
+The comparator bench stopped with "timestep too small" at its bias line, a
+60 nA diode carrying 16 tail gates. A 1 pF bench load, standing for the
+highpass tails on the same line in the channel, fixed it.
+
+5.6 Supply names inside .control
+--------------------------------
+Inside .control, vdd and dvdd are read as node vectors and not as the
+parameters, so a bench that ramped dvdd measured against 0 V. The benches
+copy the parameters with .csparam.
+
+5.7 First operating points of the bias benches
+----------------------------------------------
+Nodes inside the off or zero-state bias cores (stacks, senses, nodes behind
+open switches) float at DC, and the operating point failed at tt. The bias
+benches set rshunt to 1 Tohm or more, which adds only picoamperes.
+
