@@ -7,7 +7,9 @@ Logvane design notes
 ====================
 
 Each note gives a failure met in simulation, its cause and its fix. All
-simulations named here are schematic simulations with estimated wire loads.
+simulations named here are schematic simulations with estimated wire loads,
+made with `signoff sim` on the named bench or on a scratch deck of the block
+while it was designed.
 
 1. Unit OTA
 ===========
@@ -81,7 +83,10 @@ The auto-zero switch was a transmission gate with a PMOS dummy. At ff_hot
 the PMOS diffusions leaked from their avdd well into the 2 pF hold
 capacitor and moved the held offset by 0.38 mV in one integration, a
 residual of 216 uV against 60 uV. An NMOS switch and dummy at the 0.6 V node
-bring the residual to 25 uV at every corner.
+brought the residual to 25 uV at every corner (scratch replica bench). The
+later change in 3.3 moved the auto-zero to its own node, and that scratch
+bench, whose 30 us auto-zero is shorter than the search's, then showed about
+0.6 mV; the residual in the search's timing is not yet measured.
 
 3.3 Auto-zero not settled in one period
 ---------------------------------------
@@ -197,4 +202,19 @@ copy the parameters with .csparam.
 Nodes inside the off or zero-state bias cores (stacks, senses, nodes behind
 open switches) float at DC, and the operating point failed at tt. The bias
 benches set rshunt to 1 Tohm or more, which adds only picoamperes.
+
+5.8 Phase margin of loops that are not flat at low frequency
+------------------------------------------------------------
+The phase-margin measurement first required the loop gain to exceed 1 and be
+positive at the lowest frequency. The integrator loops start at -90 degrees
+and the highpass loop, through its capacitor, starts below 1 at +90 degrees,
+so it refused all three. It now takes the last fall of the gain through 1,
+and refuses only a loop whose low-frequency phase is beyond 135 degrees
+(positive feedback); tests cover an integrator loop and a capacitor loop.
+
+5.9 Code read on the edge of done
+---------------------------------
+done and the last code bit change on the same clock edge, so a code read when
+done rose caught a bit at 0.88 V. The calibration decks now run 5 us past
+done before reading the code.
 

@@ -28,8 +28,9 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
      - The replica's input offset adds to its 12.5 mV step, so 1 mV rms of
        offset is 8% rms of Gm/C, and a +3 mV offset calibrates to 806 Hz.
      - high
-     - The replica unit is auto-zeroed in its first reset period, with the
-       offset held on 2 pF. Residual 25 uV at every corner (zero-input ramp).
+     - The replica unit is auto-zeroed onto a 2 pF hold capacitor through the
+       search's wait and in each trial's first reset period. The residual
+       offset of this topology is not yet measured against 60 uV.
      - Stretch row lowpass_corner_mismatch over 20 fixed seeds (response
        bench). Calibration at inn = 0.5 V and 0.7 V is pending.
    * - R2
