@@ -10,7 +10,8 @@ xtail     tail  vbias avdd avdd  sg13_hv_pmos w=1u l=20u   $ unit tail device, m
 * ---- input pair, own well on the tail
 * W/L 1/40 in two 20u segments: gm/ID 6.4 at 30 nA, so g is half of gm with
 * the 2:1 mirrors below. At four times the tail the overdrive is 0.6 V, which
-* holds gm within 1% over +-100 mV and still leaves the tail 0.5 V at ss_cold.
+* holds gm within 1.2 to 1.4% over +-100 mV and still leaves the tail 0.5 V
+* at ss_cold.
 xinp1     jp    inp   tail tail  sg13_hv_pmos w=1u l=20u
 xinp2     dp    inp   jp   tail  sg13_hv_pmos w=1u l=20u
 xinm1     jm    inm   tail tail  sg13_hv_pmos w=1u l=20u
