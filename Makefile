@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl gmid test signoff channel clean
+.PHONY: all rtl gmid test signoff channel crossings review review-seeds review-inn review-settle clean
 
 all: rtl
 
@@ -27,9 +27,24 @@ gmid: $(BUILD)/gmid/sg13_hv_nmos.csv
 $(BUILD)/gmid/sg13_hv_nmos.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid
 
+# ---- layout
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS           := $(BUILD)/gds/ota.gds $(BUILD)/gds/hp_section.gds
+
+.PHONY: layout layout-png
+
+layout: $(GDS)
+
+$(GDS) &: layout/hp_section.py
+	$(LAYOUT_PYTHON) layout/hp_section.py --out $(BUILD)/gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/hp_section.gds --out doc/hp_section_layout.png
+
 # ---- tests and sign-off
 
-test: rtl gmid
+test: rtl gmid layout
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -42,6 +57,46 @@ test: rtl gmid
 
 channel: rtl
 	$(PYTHON) tools/channel_plot.py --out doc/channel_tt.png
+
+# ---- crossings and review runs, outside CI
+
+SIGNOFF_CORES ?= 2
+CROSSINGS     := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
+SHIFTER_CROSSINGS := $(CROSSINGS),ls_ss_cold_dvdd_low,ls_ff_hot_dvdd_low,ls_ss_cold_dvdd_high,ls_ff_hot_dvdd_high
+
+# Each run is CONFIG:BENCH:CORNERS. Every run goes on when one before it
+# fails, and the target fails after. The highpass section's bench is in its
+# own configuration, simulated from its schematic. stability and comparator
+# go last, because both take their bias from the bias block.
+CROSSING_RUNS := hp_section:hp_section:$(CROSSINGS) crossings:dac:$(CROSSINGS) \
+                 crossings:bias:$(CROSSINGS) crossings:shifter:$(SHIFTER_CROSSINGS) \
+                 crossings:startup:$(CROSSINGS) crossings:ota:$(CROSSINGS) \
+                 crossings:stability:$(CROSSINGS) crossings:comparator:$(CROSSINGS)
+
+crossings:
+	@failed=""; \
+	for run in $(CROSSING_RUNS); do \
+	  config=crossings/$${run%%:*}.toml; rest=$${run#*:}; \
+	  bench=$${rest%%:*}; corners=$${rest#*:}; \
+	  echo "signoff sim $$config $$bench --schematic --corner $$corners"; \
+	  signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/crossings/$$bench $$config $$bench \
+	    --schematic --corner $$corners || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+
+review: review-seeds review-inn review-settle
+
+review-seeds: rtl
+	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/seeds crossings/review.toml review_seeds \
+	  --corner ss_cold --samples 20
+
+review-inn: rtl
+	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/inn crossings/review.toml review_inn \
+	  --corner tt,ss_cold,ff_hot
+
+review-settle: rtl
+	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/settle crossings/review.toml review_settle \
+	  --corner ss_cold
 
 clean:
 	rm -rf $(BUILD)

@@ -10,9 +10,12 @@
 * ---- supplies and references
 vavdd avdd 0 pwl(0 0 10u {vdd})
 vdvdd dvdd 0 pwl(0 0 10u {dvdd})
-vinn  inn_src  0 0.6
+* The references rise with avdd, as the preamplifier's output does. Standing
+* at their levels over an unpowered channel, they forward-bias the switch
+* junctions on inn and vcal.
+binn  inn_src  0 v = 0.6 * min(1, v(avdd) / {0.9 * vdd})
 rinn  inn_src  inn 1k
-vcal  vcal_src 0 0.8
+bcal  vcal_src 0 v = 0.8 * min(1, v(avdd) / {0.9 * vdd})
 rcal  vcal_src vcal 1k
 
 * ---- bench clock, stopped at 5 ms, a few periods after done
@@ -39,7 +42,7 @@ ia    0 na pulse(-100p 100p 0 2m 2m 17.6078m 39.2157m)
 via   na 0 0
 ib    0 nb pulse(100p -100p 0 2m 2m 17.6078m 39.2157m)
 vib   nb 0 0
-bmill inp_src 0 v = 0.6 + 2 * 10e6 * (i(via) - i(vib))
+bmill inp_src 0 v = 0.6 * min(1, v(avdd) / {0.9 * vdd}) + 2 * 10e6 * (i(via) - i(vib))
 rinp  inp_src inp 1k
 
 * ---- channel
@@ -48,7 +51,9 @@ cout out 0 100f
 
 .options method=gear reltol=1e-4 klu
 .control
-tran 1u 160m 0 10u uic
+* While the clock runs its edges bound the step, so the 50 us maximum step
+* acts on the settling record after it.
+tran 1u 160m 0 50u uic
 meas tran t_done_s when v(done)=0.6 rise=1
 let t_done_ms = (t_done_s - 50u) * 1e3
 print t_done_ms

@@ -22,9 +22,14 @@ VCAL = INN + 0.2
 SUPPLY_RISE = 10e-6
 EN_AT = 50e-6
 CODE_BITS = 6
+MAX_STEP_S = 15e-6
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class TimestepError(BenchError):
     pass
 
 
@@ -92,8 +97,28 @@ def run(env, name, lines, timeout_s=1800):
     text = open(log).read()
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|[Tt]imestep too small", text, re.M):
         tail = "\n".join(text.splitlines()[-30:])
-        raise BenchError(f"ngspice failed on {deck}:\n{tail}")
+        kind = TimestepError if re.search(r"[Tt]imestep too small", text) else BenchError
+        raise kind(f"ngspice failed on {deck}:\n{tail}")
     return figures(text)
+
+
+EULER_RERUNS = []
+
+
+def run_power_up(env, name, lines):
+    """Run a power-up transient, again in backward Euler where gear stops.
+
+    Under mismatch, gear stopped with "timestep too small" in some samples
+    while the units' cascode bias stacks started, with the references ramped
+    or not, and backward Euler ran the same samples through. The names of the
+    decks rerun are kept in EULER_RERUNS.
+    """
+    try:
+        return run(env, name, lines)
+    except TimestepError:
+        EULER_RERUNS.append(name)
+    euler = [line.replace("method=gear ", "method=gear maxord=1 ") for line in lines]
+    return run(env, f"{name}_euler", euler)
 
 
 def figures(text):
@@ -103,17 +128,36 @@ def figures(text):
     return found
 
 
-def supplies(env, avdd=None, dvdd=None):
-    """Supplies and references; avdd and dvdd may be given as source values (pwl)."""
-    return [
+def reference(env, name, level, ramped):
+    """A reference through 1 kohm, ramped with avdd or standing at its level.
+
+    The ramped reference reaches its level at 90% of avdd, as the
+    preamplifier's output does, so that it never forward-biases the switch
+    junctions on its net while avdd is low.
+    """
+    if ramped:
+        source = f"b{name} {name}_src 0 v = {level} * min(1, v(avdd) / {0.9 * env['VDD']:.6g})"
+    else:
+        source = f"v{name} {name}_src 0 {level}"
+    return [source, f"r{name} {name}_src {name} 1k"]
+
+
+def supplies(env, avdd=None, dvdd=None, inp=None):
+    """Supplies and references; avdd and dvdd may be given as source values (pwl).
+
+    With avdd given, the deck powers up and inn, vcal and inp follow avdd.
+    inp is a level, or None to leave inp to the deck.
+    """
+    ramped = avdd is not None
+    lines = [
         "* ---- supplies and references",
         f"vavdd avdd 0 {avdd or env['VDD']}",
         f"vdvdd dvdd 0 {dvdd or env['DVDD']}",
-        f"vinn inn_src 0 {INN}",
-        "rinn inn_src inn 1k",
-        f"vcal vcal_src 0 {VCAL}",
-        "rcal vcal_src vcal 1k",
     ]
+    lines += reference(env, "inn", INN, ramped) + reference(env, "vcal", VCAL, ramped)
+    if inp is not None:
+        lines += reference(env, "inp", inp, ramped)
+    return lines
 
 
 def clock(env, stop_s=None):
@@ -144,9 +188,7 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
     dvdd = dvdd or ramp(0, env["DVDD"], SUPPLY_RISE)
     lines = [f"* Logvane calibration at {env['CORNER']}"] + includes(env, ["lossy_integrator",
              "lossless_integrator", "channel", "search", "logvane"])
-    lines += supplies(env, avdd, dvdd) + clock(env) + [
-        "vinp inp_src 0 " + str(INN),
-        "rinp inp_src inp 1k",
+    lines += supplies(env, avdd, dvdd, inp=INN) + clock(env) + [
         f"ven en_src 0 {en or ramp(EN_AT, env['DVDD'])}",
         "ren en_src en 1k",
         "xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane",
@@ -154,7 +196,9 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         ".options method=gear reltol=1e-3 klu",
         ".control",
         f"stop when v(done) > {env['DVDD'] / 2}",
-        f"tran 1u {stop_s} uic",
+        # Between clock edges the step ran at the maximum step. Half a clock
+        # period leaves the code and t_done as they were at 1 us.
+        f"tran 1u {stop_s} 0 {MAX_STEP_S} uic",
         f"meas tran t_done_s when v(done)={env['DVDD'] / 2} rise=1",
         "let t_done_ms = (t_done_s - %g) * 1e3" % start_s,
         "print t_done_ms",
@@ -181,7 +225,7 @@ def code_from(found, dvdd):
 
 def calibrate(env, name="calibration", **scenario):
     """Run the search transient; return (code, t_done_ms)."""
-    found = run(env, name, calibration_deck(env, **scenario))
+    found = run_power_up(env, name, calibration_deck(env, **scenario))
     if "t_done_ms" not in found:
         raise BenchError(f"{name}: done never rose")
     return code_from(found, env["DVDD"]), found["t_done_ms"]
@@ -203,6 +247,7 @@ def held_channel(env, code, hprel=1):
 
 
 SETTLE_S = 1.5e-3
+_settled = {}
 
 
 def settled_state(env, code):
@@ -212,28 +257,31 @@ def settled_state(env, code):
     starts from the end of a power-up transient in the same state. hp and y
     start at inn, their DC level, so the highpass needs no 20 ms settling.
     """
+    if code in _settled:
+        return _settled[code]
     name = f"settle_code{code}"
     lines = [f"* Logvane held channel power-up at {env['CORNER']}, code {code}"]
     lines += includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
-    lines += supplies(env, ramp(0, env["VDD"], SUPPLY_RISE), ramp(0, env["DVDD"], SUPPLY_RISE))
+    lines += supplies(env, ramp(0, env["VDD"], SUPPLY_RISE), ramp(0, env["DVDD"], SUPPLY_RISE), inp=INN)
     lines += held_channel(env, code) + [
-        f"vinp inp_src 0 {INN}",
-        "rinp inp_src inp 1k",
         f".ic v(xdut.hp)={INN} v(xdut.xhp.y)={INN}",
         ".options method=gear reltol=1e-4 klu",
         ".control",
-        f"tran 10u {SETTLE_S} uic",
+        # only the last 20 us is stored, with the maximum step given, since
+        # the raw file of every node at every step ran to 140 MB
+        f"tran 10u {SETTLE_S} {SETTLE_S - 20e-6} 10u uic",
         "set filetype=ascii",
         f"write {name}.raw all",
         ".endc",
         ".end",
     ]
-    run(env, name, lines)
+    run_power_up(env, name, lines)
     values = last_point(os.path.join(env["DIR"], f"{name}.raw"))
     path = os.path.join(env["DIR"], f"{name}.nodeset")
     with open(path, "w") as handle:
         for node, value in values.items():
             handle.write(f".nodeset v({node})={value:.9g}\n")
+    _settled[code] = path
     return path
 
 
@@ -264,8 +312,15 @@ def last_point(path):
         index += 1
     if not names or len(values) != count:
         raise BenchError(f"{path}: unreadable raw file")
-    return {name: value for (name, kind), value in zip(names, values)
+    return {node_name(name): value for (name, kind), value in zip(names, values)
             if kind == "voltage" and "#" not in name and name != "time"}
+
+
+def node_name(vector):
+    """avdd from the raw file's v(avdd), so that .nodeset v(...) names a node."""
+    if vector.startswith("v(") and vector.endswith(")"):
+        return vector[2:-1]
+    return vector
 
 
 def held_deck(env, code, title, source, control, gear=False):

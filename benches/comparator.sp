@@ -13,11 +13,10 @@ comparator: trip point, kickback on the replica capacitor and decision delay
 .param cr     = 2.2p
 .param vstart = {vcal - 6m}
 
-* ---- supplies and unit-tail bias
+* ---- supplies and the bias block's vbias_a line
 vavdd   avdd   0 {vdd}
 vdvdd   dvdd   0 {dvdd}
-ibias   vbias  0 60n
-xdiode  vbias  vbias avdd avdd sg13_hv_pmos w=1u l=20u
+xbias   avdd   vbias vbias_b vbn_dac ready avdd 0 bias
 * the twenty highpass unit tails on the same line load it with about 1 pF
 cbias   vbias  0   1p
 
@@ -26,7 +25,7 @@ cbias   vbias  0   1p
 * lag so that it moves 0.1 mV between strobes from the start.
 vramp   ramp   0 pwl(0 {vstart + slope*rsrc*cr} 250u {vstart + slope*rsrc*cr + slope*250u})
 rsrc    ramp   vrep {rsrc}
-xcr     vrep   inn  cap_cmim w=38.3u l=38.3u
+xcr     vrep   inn  cap_cmim w=37.5u l=37.5u
 vinn    inn    0 {inn}
 vref    ref    0 {vcal}
 rcal    ref    vcal 10k

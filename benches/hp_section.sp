@@ -13,8 +13,10 @@ vavdd   avdd 0 {vdd}
 vvss    vss  0 0
 
 * ---- input, inp - inn set by vdiff, both through 1 kohm
-vinn    sn   0   dc 0.6
-vdiff   sp   sn  dc 0 ac 1
+.param inn_level = 0.6
+.param inp_offset = 0
+vinn    sn   0   dc {inn_level}
+vdiff   sp   sn  dc {inp_offset} ac 1
 rinp    sp   inp 1k
 rinn    sn   inn 1k
 
@@ -32,66 +34,98 @@ xl3     hp  inn lo  vtail avdd vss ota
 xl4     hp  inn lo  vtail avdd vss ota
 vlo     lo  sn  dc 0
 
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12 klu
-.nodeset v(hp)=0.6 v(xhp.y)=0.6
+* ---- Nb tail copy
+* The extracted section's devices carry no names to probe, so a copy of the
+* Nb tail sits here at the same gate, source and drain voltages. The twenty
+* Na tails share no unique net name after extraction and are not copied.
+xcopy_b dcopy_b vbias_b avdd avdd sg13_hv_pmos w=1u l=20u
+bcopy_b dcopy_b 0 v = v(xhp.xb.tail)
+
+* ---- node set for each DC state
+* The drawn section's operating point fell to the transient fallback when
+* the state was altered under one fixed node set, so each state is set by
+* parameter and reset, with y at Nb's systematic offset plus K times the
+* input offset.
+.nodeset v(hp)={inn_level} v(xhp.y)={inn_level + 0.06 + 10*inp_offset}
+
+* reltol 1e-3 left the 0 mV state to the fallback at ss_cold
+.options method=gear reltol=1e-4 abstol=1e-9 vntol=1e-4 rshunt=1e12 klu
 
 .control
 set filetype=ascii
 
 
 * ---- inn 0.6 V, inp - inn 0 mV
-alter vinn  dc = 0.6
-alter vdiff dc = 0
+alterparam inn_level = 0.6
+alterparam inp_offset = 0
+reset
 ac dec 25 1 200
 let h = mag(v(hp) - v(inn))
 meas ac h100 find h at=100
 let h3 = h100/sqrt(2)
 meas ac f_hp_0mv_hz when h=$&h3 rise=1
+let f_hp_hz = f_hp_0mv_hz
+print f_hp_hz
 let kr = mag((v(xhp.y) - v(hp))/(v(inp) - v(hp)))
 meas ac k_ratio find kr at=100
 
 * ---- inn 0.6 V, inp - inn -5 mV
-alter vinn  dc = 0.6
-alter vdiff dc = -0.005
+alterparam inn_level = 0.6
+alterparam inp_offset = -0.005
+reset
 ac dec 25 1 200
 let h = mag(v(hp) - v(inn))
 meas ac h100 find h at=100
 let h3 = h100/sqrt(2)
 meas ac f_hp_m5mv_hz when h=$&h3 rise=1
+let f_hp_hz = f_hp_m5mv_hz
+print f_hp_hz
 
 * ---- inn 0.6 V, inp - inn 5 mV
-alter vinn  dc = 0.6
-alter vdiff dc = 0.005
+alterparam inn_level = 0.6
+alterparam inp_offset = 0.005
+reset
 ac dec 25 1 200
 let h = mag(v(hp) - v(inn))
 meas ac h100 find h at=100
 let h3 = h100/sqrt(2)
 meas ac f_hp_p5mv_hz when h=$&h3 rise=1
+let f_hp_hz = f_hp_p5mv_hz
+print f_hp_hz
 
-* ---- inn 0.5 V, inp - inn 0 mV
-alter vinn  dc = 0.5
-alter vdiff dc = 0
+* ---- inn 0.5 V, inp - inn -5 mV
+alterparam inn_level = 0.5
+alterparam inp_offset = -0.005
+reset
 ac dec 25 1 200
 let h = mag(v(hp) - v(inn))
 meas ac h100 find h at=100
 let h3 = h100/sqrt(2)
 meas ac f_hp_inn_lo_hz when h=$&h3 rise=1
+let f_hp_hz = f_hp_inn_lo_hz
+print f_hp_hz
 let kr = mag((v(xhp.y) - v(hp))/(v(inp) - v(hp)))
 meas ac k_ratio_inn_lo find kr at=100
-
-* ---- inn 0.7 V, inp - inn 0 mV
-alter vinn  dc = 0.7
-alter vdiff dc = 0
 op
-let tail_a_margin_v = abs(@n.xhp.xa01.xtail.nsg13_hv_pmos[vds]) - abs(@n.xhp.xa01.xtail.nsg13_hv_pmos[vdss])
-let tail_b_margin_v = abs(@n.xhp.xb.xtail.nsg13_hv_pmos[vds]) - abs(@n.xhp.xb.xtail.nsg13_hv_pmos[vdss])
+let y_inn_lo_v = v(xhp.y)
+print y_inn_lo_v
+
+* ---- inn 0.7 V, inp - inn +5 mV
+alterparam inn_level = 0.7
+alterparam inp_offset = 0.005
+reset
+op
+let tail_b_margin_v = abs(@n.xcopy_b.nsg13_hv_pmos[vds]) - abs(@n.xcopy_b.nsg13_hv_pmos[vdss])
 let y_offset_mv = (v(xhp.y) - v(hp))*1e3
-print tail_a_margin_v tail_b_margin_v y_offset_mv
+let vsg_b_v = v(xhp.xb.tail) - v(hp)
+print tail_b_margin_v y_offset_mv vsg_b_v
 ac dec 25 1 200
 let h = mag(v(hp) - v(inn))
 meas ac h100 find h at=100
 let h3 = h100/sqrt(2)
 meas ac f_hp_inn_hi_hz when h=$&h3 rise=1
+let f_hp_hz = f_hp_inn_hi_hz
+print f_hp_hz
 let kr = mag((v(xhp.y) - v(hp))/(v(inp) - v(hp)))
 meas ac k_ratio_inn_hi find kr at=100
 

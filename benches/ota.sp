@@ -5,7 +5,7 @@ Unit OTA bench
 
 .include spice/ota.spice
 
-.param vcm  = 1.0
+.param vcm   = 0.6
 .param itail = 60n
 
 * ---- supplies
@@ -30,23 +30,29 @@ xdut    inp inm out vbias avdd vss ota
 
 .options method=gear reltol=1e-4 klu
 
+.csparam vcm_cs={vcm}
+
 .control
 set filetype=ascii
+let vlo = vcm_cs - 0.2
+let vhi = vcm_cs + 0.2
+let olo = vcm_cs - 0.1
+let ohi = vcm_cs + 0.1
 
 * ---- transconductance and offset at the unit tail
-dc vinp 0.8 1.2 0.5m
+dc vinp $&vlo $&vhi 0.5m
 let iout = i(vout)
 let gm   = deriv(iout)
-meas dc g_s    find gm  at=1.0
+meas dc g_s    find gm  at=$&vcm_cs
 meas dc vzero  when iout=0
 let g_ns   = g_s*1e9
-let vos_mv = (vzero - 1.0)*1e3
+let vos_mv = (vzero - vcm_cs)*1e3
 print g_ns vos_mv
 
 * ---- output conductance, gain
-dc vout 0.9 1.1 1m
+dc vout $&olo $&ohi 1m
 let gout = deriv(i(vout))
-meas dc gout_s find gout at=1.0
+meas dc gout_s find gout at=$&vcm_cs
 let g_s = dc1.g_s
 let gain_db = 20*log10(g_s/abs(gout_s))
 print gain_db
@@ -61,7 +67,7 @@ print mirror_pole_hz
 
 * ---- linearity at four times the tail
 alter ibias dc = 240n
-dc vinp 0.8 1.2 0.5m
+dc vinp $&vlo $&vhi 0.5m
 let iout4 = i(vout)
 let gm4   = deriv(iout4)
 meas dc vz4     when iout4=0

@@ -1,4 +1,4 @@
-* Logvane active power after done, bench clock running
+* Logvane active power in the last trial and after done, clock running
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/lossy_integrator.spice
@@ -10,11 +10,14 @@
 * ---- supplies and references
 vavdd avdd 0 pwl(0 0 10u {vdd})
 vdvdd dvdd 0 pwl(0 0 10u {dvdd})
-vinn  inn_src  0 0.6
+* The references rise with avdd, as the preamplifier's output does. Standing
+* at their levels over an unpowered channel, they forward-bias the switch
+* junctions on inn and vcal.
+binn  inn_src  0 v = 0.6 * min(1, v(avdd) / {0.9 * vdd})
 rinn  inn_src  inn 1k
-vcal  vcal_src 0 0.8
+bcal  vcal_src 0 v = 0.8 * min(1, v(avdd) / {0.9 * vdd})
 rcal  vcal_src vcal 1k
-vinp  inp_src  0 0.6
+binp  inp_src  0 v = 0.6 * min(1, v(avdd) / {0.9 * vdd})
 rinp  inp_src  inp 1k
 
 * ---- clock and enable
@@ -32,14 +35,34 @@ tran 1u 4.4m uic
 meas tran t_done_s when v(done)=0.6 rise=1
 let t_done_ms = (t_done_s - 50u) * 1e3
 print t_done_ms
-* averaged over 0.5 ms after done, 16 clock periods
+
+* ---- last trial, cal high: the comparator and replica are on
+* thirteen whole clock periods, from the trial's second rising edge to the
+* edge before done
+let t_trial_from = t_done_s - 14 * 30.5176u
+let t_trial_to   = t_done_s - 30.5176u
 let pavdd = -v(avdd) * i(vavdd)
 let pdvdd = -v(dvdd) * i(vdvdd)
-meas tran pavdd_w avg pavdd from=3.9m to=4.4m
-meas tran pdvdd_w avg pdvdd from=3.9m to=4.4m
-let avdd_uw = pavdd_w * 1e6
-let dvdd_uw = pdvdd_w * 1e6
-let active_uw = avdd_uw + dvdd_uw
-print avdd_uw dvdd_uw active_uw
+meas tran pavdd_trial_w avg pavdd from=$&t_trial_from to=$&t_trial_to
+meas tran pdvdd_trial_w avg pdvdd from=$&t_trial_from to=$&t_trial_to
+
+* ---- after done, 0.5 ms or 16 clock periods
+meas tran pavdd_done_w avg pavdd from=3.9m to=4.4m
+meas tran pdvdd_done_w avg pdvdd from=3.9m to=4.4m
+
+* ---- figures, active_uw the worse window
+let avdd_trial_uw   = pavdd_trial_w * 1e6
+let dvdd_trial_uw   = pdvdd_trial_w * 1e6
+let active_trial_uw = avdd_trial_uw + dvdd_trial_uw
+let avdd_done_uw    = pavdd_done_w * 1e6
+let dvdd_done_uw    = pdvdd_done_w * 1e6
+let active_done_uw  = avdd_done_uw + dvdd_done_uw
+let windows         = vector(2)
+let windows[0]      = active_trial_uw
+let windows[1]      = active_done_uw
+let active_uw       = vecmax(windows)
+print avdd_trial_uw dvdd_trial_uw active_trial_uw
+print avdd_done_uw dvdd_done_uw active_done_uw
+print active_uw
 .endc
 .end

@@ -12,11 +12,14 @@
 * the 1.2 V domain and fall with it.
 vavdd avdd 0 pwl(0 0 10u {vdd})
 vdvdd dvdd 0 pwl(0 0 10u {dvdd} 3.5m {dvdd} 3.51m 0)
-vinn  inn_src  0 0.6
+* The references rise with avdd, as the preamplifier's output does. Standing
+* at their levels over an unpowered channel, they forward-bias the switch
+* junctions on inn and vcal.
+binn  inn_src  0 v = 0.6 * min(1, v(avdd) / {0.9 * vdd})
 rinn  inn_src  inn 1k
-vcal  vcal_src 0 0.8
+bcal  vcal_src 0 v = 0.8 * min(1, v(avdd) / {0.9 * vdd})
 rcal  vcal_src vcal 1k
-vinp  inp_src  0 0.6
+binp  inp_src  0 v = 0.6 * min(1, v(avdd) / {0.9 * vdd})
 rinp  inp_src  inp 1k
 
 * ---- clock and enable

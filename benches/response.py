@@ -14,11 +14,14 @@ def ac_deck(env, code, name):
     return common.held_deck(
         env, code, f"* Logvane response at {env['CORNER']}, code {code}",
         f"dc {common.INN} ac 1",
-        ["op", "ac dec 40 0.5 20k", "let gain = v(out) - v(inn)", f"wrdata {name}.txt gain"])
+        ["op", "let out_offset_mv = 1e3 * (v(out) - v(inn))", "print out_offset_mv",
+         "ac dec 40 0.5 20k", "let gain = v(out) - v(inn)", f"wrdata {name}.txt gain"])
 
 
 def response(env, code, name):
-    common.run(env, name, ac_deck(env, code, name))
+    found = common.run(env, name, ac_deck(env, code, name))
+    if "out_offset_mv" not in found:
+        raise common.BenchError(f"{name}: out_offset_mv not printed")
     path = os.path.join(env["DIR"], f"{name}.txt")
     freq, real, imag = common.measure.read_columns(path, 3)
     gain = common.measure.np.hypot(real, imag)
@@ -26,6 +29,7 @@ def response(env, code, name):
         "f_lp_hz": common.measure.corner_3db(freq, gain, 100.0, "high"),
         "f_hp_hz": common.measure.corner_3db(freq, gain, 100.0, "low"),
         "gain_db": common.measure.gain_at(freq, gain, 100.0),
+        "out_offset_mv": found["out_offset_mv"],
     }
 
 
@@ -38,9 +42,11 @@ def main():
         "f_lp_hz": calibrated["f_lp_hz"],
         "f_hp_hz": calibrated["f_hp_hz"],
         "gain_db": calibrated["gain_db"],
+        "out_offset_mv": calibrated["out_offset_mv"],
         "code": code,
         "t_done_ms": t_done_ms,
         "f_lp_uncal_hz": uncalibrated["f_lp_hz"],
+        "euler_reruns": len(common.EULER_RERUNS),
     })
     return 0
 

@@ -6,6 +6,8 @@ Filter loop stability bench
 .include spice/ota.spice
 .include spice/lossless_integrator.spice
 .include spice/lossy_integrator.spice
+.include spice/bias.spice
+.include spice/dac.spice
 
 * ---- supplies and reference
 vavdd   avdd 0 {vdd}
@@ -14,15 +16,13 @@ vinn    sn   0   dc 0.6
 rinn    sn   inn 1k
 rinp    sn   inp 1k
 
-* ---- tails from unit tail diodes
-* The highpass runs at the bias block's typical currents. The integrators run
-* at the DAC's end codes, 0 and 63, which give 33 nA and 86 nA.
-xdiode_a vbias_a vbias_a avdd avdd sg13_hv_pmos w=1u l=20u
-xdiode_b vbias_b vbias_b avdd avdd sg13_hv_pmos w=1u l=20u
-xdiode_t vtail   vtail   avdd avdd sg13_hv_pmos w=1u l=20u
-ibias_a vbias_a vss 60n
-ibias_b vbias_b vss 240n
-itail   vtail   vss 33.3n
+* ---- bias block and DAC, as in the channel
+* The highpass copy runs from the bias block's vbias_a and vbias_b. The
+* integrator copies run from the DAC, at code 0 first and then code 63,
+* set through its code inputs.
+xbias   avdd vbias_a vbias_b vbn_dac ready avdd vss bias
+xdac    code code code code code code avdd vbn_dac vtail avdd vss dac
+vcode   code vss dc 0
 
 * ==============================================================================
 * ---- highpass copy, broken at the Na outputs
@@ -117,10 +117,17 @@ cso     so  vss 100f
 
 .nodeset v(hph)=0.6 v(yh)=0.6 v(lo)=0.6 v(so)=0.6 v(llo)=0.6
 
+.csparam vdd_cs = {vdd}
+
 .control
 set filetype=ascii
 
 * ---- code 0
+op
+let ibias_a_na     = 1e9 * abs(@n.xbias.xa_po.nsg13_hv_pmos[ids])
+let ibias_b_na     = 1e9 * abs(@n.xbias.xb_po.nsg13_hv_pmos[ids])
+let itail_code0_na = 1e9 * abs(@n.xdac.xpd.nsg13_hv_pmos[ids])
+print ibias_a_na ibias_b_na itail_code0_na
 ac dec 20 1 100meg
 let th = -i(vph)/(1 + i(vph))
 let tl = -i(vpl)/(1 + i(vpl))
@@ -130,7 +137,10 @@ wrdata loop_lossy_code0.txt tl
 wrdata loop_lossless_code0.txt ts
 
 * ---- code 63
-alter itail dc = 85.8n
+alter vcode dc = $&vdd_cs
+op
+let itail_code63_na = 1e9 * abs(@n.xdac.xpd.nsg13_hv_pmos[ids])
+print itail_code63_na
 ac dec 20 1 100meg
 let tl = -i(vpl)/(1 + i(vpl))
 let ts = -i(vps)/(1 + i(vps))

@@ -218,3 +218,37 @@ done and the last code bit change on the same clock edge, so a code read when
 done rose caught a bit at 0.88 V. The calibration decks now run 5 us past
 done before reading the code.
 
+
+6. Highpass section layout
+==========================
+
+6.1 MIM plate over the kit's limit
+----------------------------------
+The four 10 pF units of C were 81.65 um squares, and the kit's DRC refused
+each one (MIM.g, at most 5625 um2 a plate). Splitting them in the layout
+alone cannot pass LVS, because merged parallel capacitors are compared on
+perimeter too. C is now eight 5 pF units of 57.7 um, the size of the loop
+capacitor's units, so the ten units form one 2 x 5 common-centroid array
+(Cy C C C C over C C C C Cy). C1 and C2 of the integrators, not drawn yet,
+were split into two such units each for the same reason.
+
+6.2 Device probes lost after extraction
+---------------------------------------
+The extracted section names its devices X0, X1 and so on, and the twenty Na
+units' internal nets carry no unique name, so the hp_section bench's probes
+of the tail devices gave no value. The bench now measures the Nb tail's
+margin on a copy of the tail device held at the same gate and drain
+voltages, and the Na tails' margin is no longer printed (1.19 V at ss_cold
+on the schematic before extraction).
+
+6.3 Operating point by the transient fallback
+---------------------------------------------
+With the resistor drawn as 89 bars, the hp_section bench's operating points
+failed by Newton, gmin and source stepping in some DC states, and ngspice
+went on with the end of its short transient ramp. That state is not a DC
+solution (f_hp read 13.3 Hz at tt and 1.4 Hz at ss_cold), and nothing in
+the log looked like an error. Each state is now set by parameter and reset,
+with a node set for hp at inn and y at Nb's systematic offset plus K times
+the input offset, at reltol 1e-4. A check on the bench's log
+(``measure.py op-check``) fails the run if any operating point came from
+the fallback.

@@ -137,3 +137,57 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
        degrees of margin; its pole is outside the calibration and sits in
        the lowpass budget.
      - Stability bench; response bench (gain and f_lp at every corner).
+
+2. Review of the first cut
+==========================
+
+The first cut of the whole channel was reviewed after it landed, by reading
+its netlists, benches and waveforms and a clean clone's sign-off run. Its
+findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R13
+     - With inn at 0.5 V and inp - inn at -5 mV DC, y sits near 0.45 V and
+       the 25.5 Hz signal takes it under the unit's 0.5 V output floor; lp
+       and out also swing under 0.5 V. No bench ran that state.
+     - high
+     - No circuit change was needed. The hp_section and thd benches now run
+       that state and inn at 0.7 V with +5 mV, and THD stays below -57 dB
+       at every corner there, so the port keeps its 0.5 to 0.7 V range.
+     - thd bench, worst of -5, 0 and +5 mV DC at inn = 0.6 V and of the two
+       end states; hp_section bench in the same five states, every corner.
+   * - R14
+     - The power bench averaged after done only, and missed the comparator
+       and replica current between ready and done.
+     - medium
+     - active_uw is the worst of a window in the last trial and one after
+       done, clock running in both.
+     - power bench.
+   * - R15
+     - The stability and comparator benches biased their copies from ideal
+       typical currents at every corner.
+     - medium
+     - Both benches take their bias from the bias block and the DAC (codes 0
+       and 63 through the DAC's inputs), with Cr as built.
+     - stability and comparator benches at every corner.
+   * - R16
+     - 5 of 20 mismatch samples stopped with "timestep too small" at inn in
+       the first 26 us, because inn and vcal stood at their levels while
+       avdd was near 0.
+     - medium
+     - inn, vcal and inp rise with avdd in every bench that powers up.
+     - lowpass_corner_mismatch, all 20 samples.
+   * - R17
+     - Comments and the README claimed gm within 1% over +-100 mV and a VSG
+       of an earlier input pair.
+     - low
+     - Text brought in line with the measured figures.
+     - Reading of spice/ota.spice and the README.

@@ -8,7 +8,9 @@
 xu        in   out  out  vtail avdd vss ota
 
 * ---- C2, 10 pF
-xc2       out  inn  cap_cmim w=81.65u l=81.65u
+* Two 5 pF units: a 10 pF square is over the kit's largest MIM plate.
+xc2a      out  inn  cap_cmim w=57.7u l=57.7u
+xc2b      out  inn  cap_cmim w=57.7u l=57.7u
 
 * ---- estimated wire loads (removed when drawn)
 cw_out    out  vss  5f

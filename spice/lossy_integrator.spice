@@ -14,7 +14,9 @@ xi4       in   inn  out  vtail avdd vss ota
 xf        inn  out  out  vtail avdd vss ota
 
 * ---- C1, 10 pF
-xc1       out  inn  cap_cmim w=81.65u l=81.65u
+* Two 5 pF units: a 10 pF square is over the kit's largest MIM plate.
+xc1a      out  inn  cap_cmim w=57.7u l=57.7u
+xc1b      out  inn  cap_cmim w=57.7u l=57.7u
 
 * ---- estimated wire loads (removed when drawn)
 cw_out    out  vss  10f

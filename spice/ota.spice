@@ -48,23 +48,4 @@ xbn2      bk1   vcn   bk2  vss   sg13_hv_nmos w=1u l=20u
 xbn3      bk2   vcn   bk3  vss   sg13_hv_nmos w=1u l=20u
 xbn4      bk3   vcn   vss  vss   sg13_hv_nmos w=1u l=20u
 
-* ---- estimated wire loads (removed when drawn)
-cw_tail   tail  vss 5f
-cw_dp     dp    vss 5f
-cw_dm     dm    vss 5f
-cw_g7     g7    vss 5f
-cw_sp     sp    vss 2f
-cw_sm     sm    vss 2f
-cw_vcn    vcn   vss 5f
-cw_jp     jp    vss 1f
-cw_jm     jm    vss 1f
-cw_ap     ap    vss 1f
-cw_am     am    vss 1f
-cw_bj1    bj1   vss 1f
-cw_bj2    bj2   vss 1f
-cw_bj3    bj3   vss 1f
-cw_bk1    bk1   vss 1f
-cw_bk2    bk2   vss 1f
-cw_bk3    bk3   vss 1f
-
 .ends ota

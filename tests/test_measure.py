@@ -202,3 +202,38 @@ def test_command_line_worst_missing_figure_fails(tmp_path):
     log.write_text("iavdd_enlow_na = 12.5\niavdd_nodvdd_na = n/a\n")
     assert measure.main(["worst", str(log), "--names", "iavdd_enlow_na", "iavdd_nodvdd_na",
                          "--sense", "max", "--name", "iavdd_na"]) == 1
+
+
+# ---- operating point check
+
+LOG_CONVERGED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+LOG_FALLBACK = LOG_CONVERGED + """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_op_check_passes_converged_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(LOG_CONVERGED)
+    assert measure.operating_point_fallbacks(path) == 0
+    assert measure.main(["op-check", str(path)]) == 0
+
+
+def test_op_check_fails_on_fallback(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(LOG_FALLBACK)
+    assert measure.operating_point_fallbacks(path) == 1
+    assert measure.main(["op-check", str(path)]) == 1
+
+
+@pytest.mark.parametrize("text", [None, "", "Error: no such vector\n"])
+def test_op_check_missing_or_empty_log_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    if text is not None:
+        path.write_text(text)
+    assert measure.main(["op-check", str(path)]) == 1

@@ -164,6 +164,24 @@ def figures_in(path, names):
     return [found[name] for name in names]
 
 
+# ---- operating points
+
+def operating_point_fallbacks(path):
+    """Operating points in an ngspice log that only the transient fallback found.
+
+    ngspice tries a transient ramp when Newton, gmin and source stepping all
+    fail, and goes on with whatever state the ramp reached, which need not be
+    the DC solution. A log without any analysis is an error too.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if "Doing analysis" not in text:
+        raise MeasureError(f"{path}: no analysis in the log")
+    return text.count("Transient op started")
+
+
 # ---- command line
 
 def main(argv=None):
@@ -197,6 +215,9 @@ def main(argv=None):
     pick.add_argument("--sense", choices=["max", "min"], required=True)
     pick.add_argument("--name", required=True)
 
+    operating = commands.add_parser("op-check", help="an ngspice log: no transient fallback")
+    operating.add_argument("file")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "response":
@@ -217,6 +238,10 @@ def main(argv=None):
         elif args.command == "worst":
             values = figures_in(args.file, args.names)
             print(f"{args.name} = {worst(values, args.sense):.6g}")
+        elif args.command == "op-check":
+            count = operating_point_fallbacks(args.file)
+            if count:
+                raise MeasureError(f"{args.file}: {count} operating points found only by the transient fallback")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

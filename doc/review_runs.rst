@@ -1,0 +1,300 @@
+.. ----------------------------------------------------------------------------
+.. review_runs.rst     Runs that cover the design review's findings
+.. ----------------------------------------------------------------------------
+
+====================
+Logvane review runs
+====================
+
+These runs cover the findings of the design review that need a long or
+repeated simulation, so they stay outside CI. Each is a make target that
+calls ``signoff sim`` on a bench of ``crossings/review.toml``, which includes
+the sign-off configuration and adds the review benches and their stretch
+rows. That configuration lives outside ``signoff/``, so CI never runs it,
+and its rows gate nothing. Every figure below is a schematic simulation with
+estimated wire loads, with the search in d_cosim, made on 2026-12-22.
+
+1. Calibration over 20 seeds at ss_cold (R11)
+=============================================
+
+``make review-seeds`` runs ``signoff sim crossings/review.toml review_seeds
+--corner ss_cold --samples 20 -j 2``. Each sample is the calibration bench's
+settled sequence (supplies up, then en) with the kit's mismatch models under
+the fixed seed of its number. It took 33 minutes on 2 cores (66 CPU
+minutes). The table gives the code that each seed calibrated to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - code
+     - seed
+     - code
+     - seed
+     - code
+     - seed
+     - code
+   * - 1
+     - 59
+     - 6
+     - 49
+     - 11
+     - 59
+     - 16
+     - failed
+   * - 2
+     - 63
+     - 7
+     - 48
+     - 12
+     - failed
+     - 17
+     - 38
+   * - 3
+     - 56
+     - 8
+     - 63
+     - 13
+     - 56
+     - 18
+     - 62
+   * - 4
+     - 63
+     - 9
+     - 60
+     - 14
+     - 51
+     - 19
+     - 57
+   * - 5
+     - 63
+     - 10
+     - 49
+     - 15
+     - 52
+     - 20
+     - 56
+
+The 18 samples that finished gave codes from 38 to 63, a mean of 55.8 and a
+standard deviation of 6.8 codes, about 9% of g. Without mismatch the code is
+56 at ss_cold. Four samples (seeds 2, 4, 5 and 8) ended at code 63, the top
+of the DAC, so the search ran out of range there and their lowpass corner
+was not brought to the target; one more ended at 62. The finding is
+therefore not closed: at ss_cold the span of k0 = 44 leaves 7 codes above
+the typical setting, against a mismatch spread of about 7 codes rms. The
+spread comes from the tail current and not from the replica, because the
+replica's residual offset moves by less than 0.6% over 20 seeds (section 4).
+done rose 3.35 ms after en in every finished sample.
+
+Seeds 12 and 16 stopped with "timestep too small" at 128 us and 130 us, on
+node inn, during the bias start-up and before any figure, although the
+calibration deck now ramps inn, vcal and inp with avdd. R16 is therefore
+not closed either.
+
+2. Calibration at the ends of the inn range (R1)
+================================================
+
+``make review-inn`` runs ``signoff sim crossings/review.toml review_inn
+--corner tt,ss_cold,ff_hot``. The bench runs the settled calibration
+sequence twice, with inn, inp and vcal moved together to inn = 0.5 V and to
+inn = 0.7 V, so that vcal stays 200 mV above inn.
+
+It took 16.6 CPU minutes. The table gives the code at each end of the
+range beside the code at inn = 0.6 V from the sign-off run of the README's
+results section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inn = 0.5 V
+     - inn = 0.6 V (sign-off)
+     - inn = 0.7 V
+   * - tt
+     - 32
+     - 32
+     - 33
+   * - ss_cold
+     - 51
+     - 56
+     - failed
+   * - ff_hot
+     - 15
+     - 15
+     - 15
+
+done rose 3.35 ms after en in every run that finished. At ss_cold the run
+at inn = 0.7 V stopped with "timestep too small" at 116 us, during the bias
+start-up, without mismatch, so the bench printed no figure for that corner.
+The code 51 at inn = 0.5 V is read from the same run's log, which
+finished before the failed one. The code moves by at most one step at tt
+and ff_hot. At ss_cold, inn = 0.5 V takes 5 codes (about 7% of g) off the
+code, because the replica unit and the integrator units share the tail
+and the common-mode level; the lowpass corner at that code was not run, so
+whether the main units follow the replica there is not shown. The residual
+offset, which R1 is about, is covered by the replica bench in section 4.
+
+3. Settling of node y from either rail (R6)
+===========================================
+
+``make review-settle`` runs ``signoff sim crossings/review.toml
+review_settle --corner ss_cold``. The bench runs the whole channel with its
+search from power-up, with node y of the highpass section
+(``xdut.xchannel.xhp.y``) started by ``.ic`` at 0 V and then at avdd
+(3.0 V), and prints hp - inn 1 ms after done. It took 9.7 CPU minutes for
+both transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - start of y
+     - done after en
+     - hp - inn at done
+     - hp - inn at done + 1 ms
+     - y - inn at done
+   * - 0 V
+     - 3.35 ms
+     - 15 uV
+     - 26 uV
+     - 2.30 mV
+   * - 3.0 V
+     - 3.35 ms
+     - 15 uV
+     - 26 uV
+     - 2.30 mV
+
+Both starts give the same figures to the printed digits. While the channel
+is down, y is tied to hp and hp to inn, so the starting level of y is gone
+long before ready, and hp is settled to within 26 uV of inn 1 ms after done,
+where the finding had predicted 230 ms of settling. The run printed no level
+of y near its start, so it does not show that the initial condition took
+hold; the bench now also prints y 1 us after the start (y_start_v), which
+this run predates.
+
+4. Replica residual offset in the search's timing
+=================================================
+
+The replica bench (``benches/replica.sp``, a bench of the sign-off
+configuration) runs the replica block with its tail from the bias block and
+the DAC at code 32, with the comparator on vrep and vcal as its load, and
+with cal, az and rst driven through the up shifters from 1.2 V sources
+(1 kohm, 10 ns edges) in the search's sequence: 16 wait periods with az and
+rst high, then six trials of one az period, one more reset period, twelve
+integrate periods and the strobe period, at 32.768 kHz. vcal equals inn
+through the six trials, so vs is zero and the ramp on vrep is the residual
+offset times g N T / Cr. The slope of each ramp is read over the last eleven
+integrate periods, away from the reset switch's charge step. A seventh trial
+with vcal 200 mV above inn gives g N T / Cr itself, so residual_uv is the
+offset at the unit's input that gives the measured ramp. residual_uv is the
+largest of the six trials, which is always the last. The comparator is never
+strobed in this bench, because decisions near balance stopped 5 of 13 first
+mismatch samples with "timestep too small" on inn.
+
+The table gives the residual at the three sign-off corners, from
+``signoff sim signoff/logvane.toml ota dac bias replica --corner
+tt,ss_cold,ff_hot -j 1`` (3.2 CPU minutes for the four benches), without
+mismatch. The budget line is 60 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first trial
+     - last trial (residual_uv)
+     - g N T / Cr at code 32
+   * - tt
+     - 507 uV
+     - 620 uV
+     - 15.8
+   * - ss_cold
+     - 354 uV
+     - 466 uV
+     - 13.8
+   * - ff_hot
+     - 738 uV
+     - 847 uV
+     - 18.1
+
+Over 20 fixed seeds at tt (``signoff sim crossings/review.toml replica
+--corner tt --samples 20 -j 1``, 10.9 CPU minutes), the residual lay between
+601 and 691 uV, with a mean of 639 uV and a standard deviation of 21 uV.
+g N T / Cr at code 32 lay between 13.0 and 17.8 (standard deviation 8%),
+which is the tail current's mismatch that the search takes out.
+
+The residual is mostly systematic: its spread over 20 seeds is 21 uV
+against a mean of 639 uV. It is about ten times the 60 uV budget line at
+every corner and grows from ss_cold to ff_hot. Its size fits the channel
+charge of the auto-zero switch left on the 2 pF hold capacitor (1.2 fC
+gives 0.6 mV), but this run does not isolate the cause. The first trial,
+after the long auto-zero of the wait, has about 100 uV less than the later
+ones. Because the residual is systematic, the trim of Cr in the design
+notes (section 3.4) absorbed most of it at the three corners, where the
+calibrated corner lands within 1%. No circuit was changed.
+
+5. Unit offset over 20 seeds
+============================
+
+The ota bench (``benches/ota.sp``) holds the unit's output at inm = 0.6 V,
+sweeps inp through 1 kohm at a 60 nA tail, and prints the input at which the
+output current is zero as vos_mv. ``signoff sim signoff/logvane.toml ota
+--corner tt --samples 20 -j 2`` (8 s) gave the offsets below, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - vos_mv
+     - seed
+     - vos_mv
+     - seed
+     - vos_mv
+     - seed
+     - vos_mv
+   * - 1
+     - 0.46
+     - 6
+     - 2.69
+     - 11
+     - -12.80
+     - 16
+     - -0.06
+   * - 2
+     - -3.12
+     - 7
+     - 6.43
+     - 12
+     - 5.99
+     - 17
+     - -3.67
+   * - 3
+     - 0.41
+     - 8
+     - 10.32
+     - 13
+     - -0.77
+     - 18
+     - 7.71
+   * - 4
+     - -8.49
+     - 9
+     - -4.16
+     - 14
+     - 1.90
+     - 19
+     - -5.68
+   * - 5
+     - 5.81
+     - 10
+     - -0.99
+     - 15
+     - 2.68
+     - 20
+     - -7.50
+
+The rms over the 20 seeds is 5.75 mV (standard deviation 5.90 mV, mean
+-0.14 mV). That agrees with the estimate of about 6 mV rms from the kit's
+mismatch figures and misses the architecture's budget of 1 mV rms by a
+factor of six. The replica is auto-zeroed, so its own offset reaches the
+calibration only through the residual of section 4. The highpass section
+takes the Na and Nb offsets on node y, so hp stays at inn. The offsets of the other units move DC levels on y, lp and out;
+their effect on headroom under mismatch is not measured here.

@@ -94,8 +94,10 @@ The channel top `logvane` (spice/logvane.spice) has the following ports.
 | code0 to code5 | out | 1.2 V | calibrated DAC code, for test |
 
 inn sits at 0.6 V, lower than the 1.5 V first planned, because the highpass
-section's four-times unit needs a VSG of about 1.9 V at the slow corner and its
-PMOS tail must stay in saturation at avdd = 3.0 V.
+section's four-times unit needs a VSG of about 1.3 V and its PMOS tail must
+stay in saturation at avdd = 3.0 V. With inn at 0.7 V and +5 mV DC the tail
+keeps 0.67 V over its saturation voltage at ss_cold (hp_section bench,
+schematic).
 
 ## 4. Use
 
