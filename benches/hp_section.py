@@ -19,10 +19,10 @@ STATES = [
 # ---- states whose DC levels are printed
 LEVEL_STATES = ("inn_lo", "inn_hi")
 
-# ---- power-up of each state, as the channel releases the section
-Y_RELEASE_S = 150e-6
-HP_RELEASE_S = 450e-6
-SETTLE_S = 500e-6
+# ---- release of each state, as in the channel
+Y_RELEASE_S = 20e-6
+HP_RELEASE_S = 320e-6
+SETTLE_S = 360e-6
 
 
 def names(env):
@@ -39,20 +39,11 @@ def names(env):
     return ("xhp.xb_tail" if extracted else "xhp.xb.tail"), blocks
 
 
-def fixture(env, inn, offset_v, yrel, hprel, tail, blocks, ramped=False):
-    """Section, its bias block and DAC at mid code, and its next stage.
-
-    Ramped, inn rises with avdd as the preamplifier's output would, because
-    an input standing at its level while avdd is near 0 forward-biases the
-    switch junctions and stopped the power-up with "timestep too small".
-    """
-    if ramped:
-        source = f"binn    sn   0   v = {inn} * min(1, v(avdd) / {0.9 * env['VDD']:.6g})"
-    else:
-        source = f"vinn    sn   0   dc {inn}"
+def fixture(env, inn, offset_v, yrel, hprel, tail, blocks):
+    """Section, its bias block and DAC at mid code, and its next stage."""
     return common.includes(env, []) + blocks + [
         "* ---- input, inp - inn set by vdiff, both through 1 kohm",
-        source,
+        f"vinn    sn   0   dc {inn}",
         f"vdiff   sp   sn  dc {offset_v} ac 1",
         "rinp    sp   inp 1k",
         "rinn    sn   inn 1k",
@@ -77,16 +68,20 @@ def fixture(env, inn, offset_v, yrel, hprel, tail, blocks, ramped=False):
 
 
 def settle_deck(env, tag, inn, offset_v, tail, blocks):
-    """Power-up with y tied to hp and hp to inn, then both released, as in the channel."""
+    """y tied to hp and hp to inn, then both released, as in the channel.
+
+    With both switches on, the operating point is that of plain followers
+    and converges; the transient then carries y and hp to their DC levels.
+    """
     vdd = env["VDD"]
-    lines = [f"* Logvane highpass section power-up at {env['CORNER']}, state {tag}"]
+    lines = [f"* Logvane highpass section release at {env['CORNER']}, state {tag}"]
     lines += fixture(env, inn, offset_v, common.ramp(Y_RELEASE_S, vdd), common.ramp(HP_RELEASE_S, vdd),
-                     tail, blocks, ramped=True)
+                     tail, blocks)
     lines += [
-        f"vavdd   avdd 0 {common.ramp(0, vdd, common.SUPPLY_RISE)}",
+        f"vavdd   avdd 0 {vdd}",
         ".options method=gear reltol=1e-4 abstol=1e-9 vntol=1e-4 rshunt=1e12 klu",
         ".control",
-        f"tran 10u {SETTLE_S} {SETTLE_S - 20e-6} 10u uic",
+        f"tran 10u {SETTLE_S} {SETTLE_S - 20e-6} 10u",
         "set filetype=ascii",
         f"write settle_{tag}.raw all",
         ".endc",

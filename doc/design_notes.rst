@@ -247,8 +247,20 @@ With the resistor drawn as 89 bars, the hp_section bench's operating points
 failed by Newton, gmin and source stepping in some DC states, and ngspice
 went on with the end of its short transient ramp. That state is not a DC
 solution (f_hp read 13.3 Hz at tt and 1.4 Hz at ss_cold), and nothing in
-the log looked like an error. Each state is now set by parameter and reset,
-with a node set for hp at inn and y at Nb's systematic offset plus K times
-the input offset, at reltol 1e-4. A check on the bench's log
-(``measure.py op-check``) fails the run if any operating point came from
-the fallback.
+the log looked like an error. Node sets on hp and y alone, per state by
+parameter, and a tighter reltol each mended one state and broke another.
+The bench is now a command bench. Each DC state first runs a transient
+from an operating point with y tied to hp and hp to inn, where the units
+are plain followers, releases y at 20 us and hp at 320 us as the channel
+does, and gives the end of that 360 us record as node sets for every node.
+The operating point of the released section then converges by Newton. The
+bench fails if any operating point came from the fallback
+(``operating_point_fallbacks`` in tools/measure.py).
+
+6.4 Power-up stopped at inp
+---------------------------
+A first version of that bench powered each state up from 0 V, and stopped
+with "timestep too small" at inp between 19 and 67 us, while the bias cores
+started, in a different state at each corner and at reltol 1e-3 and 1e-4
+alike. Starting from the operating point with both switches on avoids the
+power-up.
