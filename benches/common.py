@@ -142,11 +142,11 @@ def reference(env, name, level, ramped):
     return [source, f"r{name} {name}_src {name} 1k"]
 
 
-def supplies(env, avdd=None, dvdd=None, inp=None):
+def supplies(env, avdd=None, dvdd=None, inp=None, inn=INN):
     """Supplies and references; avdd and dvdd may be given as source values (pwl).
 
     With avdd given, the deck powers up and inn, vcal and inp follow avdd.
-    inp is a level, or None to leave inp to the deck.
+    inp is a level, or None to leave inp to the deck. vcal sits 200 mV over inn.
     """
     ramped = avdd is not None
     lines = [
@@ -154,7 +154,7 @@ def supplies(env, avdd=None, dvdd=None, inp=None):
         f"vavdd avdd 0 {avdd or env['VDD']}",
         f"vdvdd dvdd 0 {dvdd or env['DVDD']}",
     ]
-    lines += reference(env, "inn", INN, ramped) + reference(env, "vcal", VCAL, ramped)
+    lines += reference(env, "inn", inn, ramped) + reference(env, "vcal", inn + VCAL - INN, ramped)
     if inp is not None:
         lines += reference(env, "inp", inp, ramped)
     return lines
@@ -250,21 +250,21 @@ SETTLE_S = 1.5e-3
 _settled = {}
 
 
-def settled_state(env, code):
+def settled_state(env, code, inn=INN):
     """Node voltages of the held channel after power-up, as .nodeset lines.
 
     The channel's operating point does not converge from nothing, so it
     starts from the end of a power-up transient in the same state. hp and y
     start at inn, their DC level, so the highpass needs no 20 ms settling.
     """
-    if code in _settled:
-        return _settled[code]
-    name = f"settle_code{code}"
+    if (code, inn) in _settled:
+        return _settled[code, inn]
+    name = f"settle_code{code}" if inn == INN else f"settle_code{code}_inn{round(inn * 1e3)}"
     lines = [f"* Logvane held channel power-up at {env['CORNER']}, code {code}"]
     lines += includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
-    lines += supplies(env, ramp(0, env["VDD"], SUPPLY_RISE), ramp(0, env["DVDD"], SUPPLY_RISE), inp=INN)
+    lines += supplies(env, ramp(0, env["VDD"], SUPPLY_RISE), ramp(0, env["DVDD"], SUPPLY_RISE), inp=inn, inn=inn)
     lines += held_channel(env, code) + [
-        f".ic v(xdut.hp)={INN} v(xdut.xhp.y)={INN}",
+        f".ic v(xdut.hp)={inn} v(xdut.xhp.y)={inn}",
         ".options method=gear reltol=1e-4 klu",
         ".control",
         # only the last 20 us is stored, with the maximum step given, since
@@ -281,7 +281,7 @@ def settled_state(env, code):
     with open(path, "w") as handle:
         for node, value in values.items():
             handle.write(f".nodeset v({node})={value:.9g}\n")
-    _settled[code] = path
+    _settled[code, inn] = path
     return path
 
 
@@ -323,12 +323,12 @@ def node_name(vector):
     return vector
 
 
-def held_deck(env, code, title, source, control, gear=False):
+def held_deck(env, code, title, source, control, gear=False, inn=INN):
     """A deck of the held channel, its state settled, with inp from source."""
     method = "method=gear " if gear else ""
     lines = [title] + includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
-    lines += supplies(env) + held_channel(env, code) + [
-        f".include {settled_state(env, code)}",
+    lines += supplies(env, inn=inn) + held_channel(env, code) + [
+        f".include {settled_state(env, code, inn)}",
         f"vinp inp_src 0 {source}",
         "rinp inp_src inp 1k",
         f".options {method}reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12",

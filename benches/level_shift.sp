@@ -6,7 +6,6 @@ level shifters: delays, static current and the dvdd-absent state
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param dvdd  = 1.2
 .param tedge = 20n
 
 * ---- supplies

@@ -33,21 +33,31 @@ def response(env, code, name):
     }
 
 
+def mismatch_sample(env):
+    """True where signoff's header loads the kit's mismatch models."""
+    with open(env["HEADER"]) as handle:
+        return "_mismatch" in handle.read()
+
+
 def main():
     env = common.environment()
     code, t_done_ms = common.calibrate(env)
     calibrated = response(env, code, "ac_calibrated")
-    uncalibrated = response(env, UNCALIBRATED_CODE, "ac_code32")
-    common.print_figures({
+    figures = {
         "f_lp_hz": calibrated["f_lp_hz"],
         "f_hp_hz": calibrated["f_hp_hz"],
         "gain_db": calibrated["gain_db"],
         "out_offset_mv": calibrated["out_offset_mv"],
         "code": code,
         "t_done_ms": t_done_ms,
-        "f_lp_uncal_hz": uncalibrated["f_lp_hz"],
-        "euler_reruns": len(common.EULER_RERUNS),
-    })
+    }
+
+    # The uncalibrated spread is that of the corners, so a mismatch sample
+    # skips it to save a settling run and an AC run.
+    if not mismatch_sample(env):
+        figures["f_lp_uncal_hz"] = response(env, UNCALIBRATED_CODE, "ac_code32")["f_lp_hz"]
+    figures["euler_reruns"] = len(common.EULER_RERUNS)
+    common.print_figures(figures)
     return 0
 
 

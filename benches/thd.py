@@ -14,21 +14,32 @@ SETTLE_PERIODS = 1
 PERIODS = 2
 NOMINAL_HP_HZ = 8.0
 
+# ---- DC states: name, inn, inp - inn
+# The ends of the inn range carry the input offset that pushes y, lp and out
+# towards the rail that inn sits nearest.
+STATES = [
+    ("0mv", common.INN, 0.0),
+    ("5mv", common.INN, 5e-3),
+    ("m5mv", common.INN, -5e-3),
+    ("inn_lo", 0.5, -5e-3),
+    ("inn_hi", 0.7, 5e-3),
+]
 
-def thd_deck(env, code, offset_v, name):
+
+def thd_deck(env, code, inn, offset_v, name):
     # The sine starts at the phase where a first-order highpass at the nominal
     # corner is already in its steady state, so the record needs little settling.
     phase_deg = -math.degrees(math.atan(NOMINAL_HP_HZ / SIGNAL_HZ))
     stop = (SETTLE_PERIODS + PERIODS) / SIGNAL_HZ
     return common.held_deck(
-        env, code, f"* Logvane THD at {env['CORNER']}, code {code}, {offset_v * 1e3:g} mV DC",
-        f"sin({common.INN + offset_v} {PEAK_V} {SIGNAL_HZ} 0 0 {phase_deg:.3f})",
+        env, code, f"* Logvane THD at {env['CORNER']}, code {code}, inn {inn:g} V, {offset_v * 1e3:g} mV DC",
+        f"sin({inn + offset_v} {PEAK_V} {SIGNAL_HZ} 0 0 {phase_deg:.3f})",
         [f"tran 20u {stop} 0 50u", "let vo = v(out) - v(inn)", f"wrdata {name}.txt vo"],
-        gear=True)
+        gear=True, inn=inn)
 
 
-def thd(env, code, offset_v, name):
-    common.run(env, name, thd_deck(env, code, offset_v, name))
+def thd(env, code, inn, offset_v, name):
+    common.run(env, name, thd_deck(env, code, inn, offset_v, name))
     time, value = common.measure.read_columns(os.path.join(env["DIR"], f"{name}.txt"), 2)
     return common.measure.thd_db(time, value, SIGNAL_HZ, PERIODS)
 
@@ -36,14 +47,13 @@ def thd(env, code, offset_v, name):
 def main():
     env = common.environment()
     code, _ = common.calibrate(env)
-    centred = thd(env, code, 0.0, "thd_0mv")
-    offset = thd(env, code, 5e-3, "thd_5mv")
-    common.print_figures({
-        "thd_db": common.measure.worst([centred, offset], "max"),
-        "thd_0mv_db": centred,
-        "thd_5mv_db": offset,
-        "code": code,
-    })
+    results = {}
+    for state, inn, offset_v in STATES:
+        results[f"thd_{state}_db"] = thd(env, code, inn, offset_v, f"thd_{state}")
+    figures = {"thd_db": common.measure.worst(results.values(), "max")}
+    figures.update(results)
+    figures["code"] = code
+    common.print_figures(figures)
     return 0
 
 

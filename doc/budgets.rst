@@ -30,9 +30,13 @@ with estimated wire loads, and names its run. Two runs are used.
    * - R11
      - ``make review-seeds``, 2026-12-22, described in the review runs
        document (section 1)
+   * - crossings
+     - ``make crossings``, 2026-12-22, described in the crossings document
 
 A line whose measured figure misses its budget is marked *missed*. A line
-that no run measures on its own says so.
+that no run measures on its own says so. In the blocks, seeds and crossings
+runs the unit OTA had no estimated wire loads, because they had been removed
+from its schematic for its layout; in R11 it still had them.
 
 1. Power
 ========
@@ -150,8 +154,9 @@ one at the comparator against 200 mV.
        and 6.8% (*missed*). Over 20 seeds at tt, 601 to 691 uV (seeds).
    * - kickback and charge injection
      - 0.5%
-     - Comparator kick at the crossings in the crossings document; not run
-       at the sign-off corners here.
+     - Comparator kick within -0.004 to +0.007 mV at the six crossings
+       (crossings), under 0.01% of the 200 mV ramp. The reset switch's
+       charge step on vrep is not measured on its own.
    * - corner terms, summed
      - 3.5%
      - Calibrated corner 999.6, 1010 and 1007 Hz, errors of 0.04%, 1.0% and
@@ -200,7 +205,8 @@ unit alone from an ideal 60 nA tail diode, with inm and the output held at
      - 96.6, 100.5 and 90.0 nS at tt, ss_cold and ff_hot (blocks)
    * - DC gain
      - 70 dB or more
-     - 74.1, 76.1 and 68.1 dB (blocks, *missed* at ff_hot by 1.9 dB)
+     - 74.1, 76.1 and 68.1 dB (blocks, *missed* at ff_hot by 1.9 dB), and
+       69.8 dB at both 3.6 V crossings (crossings, *missed*)
    * - input offset
      - 1 mV rms
      - 5.75 mV rms over 20 seeds at tt (seeds, *missed*). The estimate

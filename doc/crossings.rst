@@ -109,8 +109,9 @@ Neither file is in ``signoff/``, so CI never runs them.
 
 ``signoff sim`` accepts a configuration that includes no locked limits: a
 copy of ``crossings/crossings.toml`` holding its own kind, kit and library
-and no include validated and ran the ota bench. It accepts ``--at temp=70``
-and ``--at vdd=3.6``, but rhigh and cap_cmim can only be set by a corner's
+and no include validated and ran the ota bench at ss_hot_low. ``--at
+temp=70`` sets the temperature, but ``--at res=bcs`` is taken as a deck
+parameter and refused, so rhigh and cap_cmim can only be set by a corner's
 res and cap, which is why the crossings are corners. A deck that sets
 ``.param dvdd`` itself overrides the corner's dvdd, because a later
 ``.param`` wins in ngspice. ``benches/level_shift.sp`` does that, so the
@@ -119,12 +120,112 @@ deck to ngspice without that line under the corner's header.
 ``benches/comparator.sp`` does the same, so its down shifter ran at 1.2 V
 at every crossing.
 
-RUN_TIME
+``make crossings`` was first run with the highpass section's earlier plain
+deck, in 23.0 minutes on 2 cores (42.7 CPU minutes). That deck solved its
+operating point only by ngspice's transient fallback at 5 of the 6
+crossings, so the op check in its post refused those figures. The section's
+bench had meanwhile become a command bench that starts each state from a
+power-up transient, and the target was changed to run it from the
+section's configuration. That bench alone took 2.0 minutes (3.7 CPU
+minutes). The other benches took about 15 minutes, the comparator about 8
+of them, so the target as it stands takes about 17 minutes on 2 cores.
 
 3. Highpass section
 ===================
 
-HP_SECTION
+The highpass bench (a command bench, ``benches/hp_section.py``) runs the
+section with its bias block, the DAC at code 32 and the lossy integrator's
+four input units as its load. In each DC state a short transient releases
+y and then hp from their ties, as the channel does, and an AC analysis from
+the settled state gives the corner. The table gives the corner in the five states, K at
+inp - inn = 0 mV, the four-times unit's tail margin at inn = 0.7 V and
++5 mV, and y at inn = 0.5 V and -5 mV. The project's rows
+highpass_corner_dc_positive, highpass_corner_dc_negative,
+highpass_corner_inn_low, highpass_corner_inn_high (5.6 to 10.4 Hz) and
+highpass_tail_headroom (at least 0 V) are held at every crossing, with the
+lowest corner 6.33 Hz at ss_hot_low and the smallest tail margin 0.49 V
+there too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - f_hp, 0 mV
+     - f_hp, -5 mV
+     - f_hp, +5 mV
+     - f_hp, inn 0.5 V
+     - f_hp, inn 0.7 V
+     - K
+     - tail margin
+     - y at inn 0.5 V
+     - rows
+   * - ss_hot_low
+     - 6.39 Hz
+     - 6.41 Hz
+     - 6.34 Hz
+     - 6.42 Hz
+     - 6.33 Hz
+     - 9.37
+     - 0.49 V
+     - 0.505 V
+     - held
+   * - ff_cold_high
+     - 8.83 Hz
+     - 8.89 Hz
+     - 8.67 Hz
+     - 8.90 Hz
+     - 8.64 Hz
+     - 11.36
+     - 1.33 V
+     - 0.497 V
+     - held
+   * - ff_hot_low
+     - 8.60 Hz
+     - 8.63 Hz
+     - 8.50 Hz
+     - 8.64 Hz
+     - 8.48 Hz
+     - 13.64
+     - 0.58 V
+     - 0.483 V
+     - held
+   * - ss_cold_high
+     - 6.54 Hz
+     - 6.57 Hz
+     - 6.48 Hz
+     - 6.58 Hz
+     - 6.46 Hz
+     - 7.85
+     - 1.24 V
+     - 0.512 V
+     - held
+   * - ss_bcs
+     - 8.14 Hz
+     - 8.19 Hz
+     - 8.01 Hz
+     - 8.20 Hz
+     - 7.98 Hz
+     - 13.12
+     - 0.87 V
+     - 0.488 V
+     - held
+   * - ff_wcs
+     - 6.98 Hz
+     - 7.01 Hz
+     - 6.93 Hz
+     - 7.02 Hz
+     - 6.92 Hz
+     - 7.76
+     - 0.99 V
+     - 0.508 V
+     - held
+
+K follows rhigh as intended (13.6 with bcs rhigh at ff_hot_low, 7.8 with
+wcs rhigh at ss_cold_high and ff_wcs), and the corner stays within 6.3 to
+8.9 Hz. At inn = 0.5 V and -5 mV, y sits at 0.483 V at ff_hot_low, 0.488 V
+at ss_bcs and 0.497 V at ff_cold_high, under the unit's 0.5 V output floor
+of the design review's finding R13, before any signal. No row holds y, and
+the corner there is still within its rows.
 
 4. DAC
 ======

@@ -12,7 +12,9 @@ calls ``signoff sim`` on a bench of ``crossings/review.toml``, which includes
 the sign-off configuration and adds the review benches and their stretch
 rows. That configuration lives outside ``signoff/``, so CI never runs it,
 and its rows gate nothing. Every figure below is a schematic simulation with
-estimated wire loads, with the search in d_cosim, made on 2026-12-22.
+estimated wire loads, with the search in d_cosim, made on 2026-12-22. The
+unit OTA's own wire loads were removed from its schematic for its layout
+shortly after the first run (R11) started, so only that run has them.
 
 1. Calibration over 20 seeds at ss_cold (R11)
 =============================================
@@ -141,35 +143,39 @@ offset, which R1 is about, is covered by the replica bench in section 4.
 review_settle --corner ss_cold``. The bench runs the whole channel with its
 search from power-up, with node y of the highpass section
 (``xdut.xchannel.xhp.y``) started by ``.ic`` at 0 V and then at avdd
-(3.0 V), and prints hp - inn 1 ms after done. It took 9.7 CPU minutes for
-both transients.
+(3.0 V), and prints y 1 us after the start and hp - inn 1 ms after done. It
+took 10.6 CPU minutes for both transients.
 
 .. list-table::
    :header-rows: 1
 
    * - start of y
+     - y at 1 us
      - done after en
      - hp - inn at done
      - hp - inn at done + 1 ms
      - y - inn at done
    * - 0 V
+     - 0.066 V
      - 3.35 ms
      - 15 uV
      - 26 uV
      - 2.30 mV
    * - 3.0 V
+     - 0.218 V
      - 3.35 ms
      - 15 uV
      - 26 uV
      - 2.30 mV
 
-Both starts give the same figures to the printed digits. While the channel
-is down, y is tied to hp and hp to inn, so the starting level of y is gone
-long before ready, and hp is settled to within 26 uV of inn 1 ms after done,
-where the finding had predicted 230 ms of settling. The run printed no level
-of y near its start, so it does not show that the initial condition took
-hold; the bench now also prints y 1 us after the start (y_start_v), which
-this run predates.
+hp is settled to within 26 uV of inn 1 ms after done from both starts,
+where the finding had predicted 230 ms of settling, and both starts give
+the same figures at done to the printed digits. The run does not fully test
+the finding, though. Every node of the calibration deck starts at 0 V and
+the supplies rise over 10 us, so a y held at 3.0 V while avdd is still near
+0 V discharges through the junctions on y within the first microsecond.
+The case of y at avdd with the supply already up, before en, is therefore
+not covered, and finding R6 stays open for it.
 
 4. Replica residual offset in the search's timing
 =================================================

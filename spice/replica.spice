@@ -56,10 +56,11 @@ xcaz  ninm  inn   cap_cmim w=36.5u l=36.5u
 
 * ---- integration capacitor
 * Cr = 0.2235 C1 plus half a DAC step to centre the truncation, less the
-* parasitics on vrep, then trimmed 3.7% down: at 38.2 um the search landed
-* the lowpass corner at 1036 to 1043 Hz over the three corners.
+* parasitics on vrep, then trimmed down by simulation twice: at 38.2 um the
+* schematic landed the lowpass corner at 1036 to 1043 Hz, and at 37.5 um the
+* channel with its drawn units landed it at 1059 Hz at tt.
 xsrst vrep  rst   rstb  inn   avdd vss replica_tgate
-xcr   vrep  inn   cap_cmim w=37.5u l=37.5u
+xcr   vrep  inn   cap_cmim w=36.5u l=36.5u
 
 * ---- estimated wire loads (removed when drawn)
 cw1 vrep  vss 10f
