@@ -90,16 +90,19 @@ def run(env, name, lines, timeout_s=1800):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout_s)
-    text = open(log).read()
+    # ngspice's notes on stderr broke printed figures mid-line when both
+    # streams shared one file, so figures are read from stdout alone and the
+    # log holds stdout followed by stderr.
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout_s)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(text)
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|[Tt]imestep too small", text, re.M):
         tail = "\n".join(text.splitlines()[-30:])
         kind = TimestepError if re.search(r"[Tt]imestep too small", text) else BenchError
         raise kind(f"ngspice failed on {deck}:\n{tail}")
-    return figures(text)
+    return figures(result.stdout)
 
 
 EULER_RERUNS = []
