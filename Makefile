@@ -69,7 +69,7 @@ SHIFTER_CROSSINGS := $(CROSSINGS),ls_ss_cold_dvdd_low,ls_ff_hot_dvdd_low,ls_ss_c
 # own configuration, simulated from its schematic. stability and comparator
 # go last, because both take their bias from the bias block.
 CROSSING_RUNS := hp_section:hp_section:$(CROSSINGS) crossings:dac:$(CROSSINGS) \
-                 crossings:bias:$(CROSSINGS) crossings:shifter:$(SHIFTER_CROSSINGS) \
+                 crossings:bias:$(CROSSINGS) crossings:level_shift:$(SHIFTER_CROSSINGS) \
                  crossings:startup:$(CROSSINGS) crossings:ota:$(CROSSINGS) \
                  crossings:stability:$(CROSSINGS) crossings:comparator:$(CROSSINGS)
 

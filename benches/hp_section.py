@@ -111,7 +111,7 @@ def response_deck(env, tag, inn, offset_v, tail, blocks, nodeset, levels):
             "print tail_b_margin_v y_offset_mv vsg_b_v y_v",
         ]
     lines += [
-        "ac dec 20 3 101",
+        "ac dec 20 0.5 200",
         "let h = mag(v(hp) - v(inn))",
         "meas ac h100 find h at=100",
         "let h3 = h100 / sqrt(2)",

@@ -221,3 +221,23 @@ unit alone from an ideal 60 nA tail diode, with inm and the output held at
      - 100 nA each
      - rhigh core 98.9, 57.5 and 218 nA; MOS core 99.0, 85.8 and 120 nA
        at tt, ss_cold and ff_hot (blocks)
+
+5. Highpass section area
+========================
+
+The plan held the highpass section to 0.04 mm2, with C over R. The drawn
+section (``signoff run signoff/hp_section.toml``, lvs check) measures the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - line
+     - budget
+     - measured
+   * - section area
+     - 0.04 mm2
+     - 0.127 mm2, 311.5 um by 406.5 um (*missed*). The ten 5 pF MIM units
+       alone take about 0.04 mm2, and the 21 units with their dummies,
+       each 1413 um2, about 0.05 mm2 more.

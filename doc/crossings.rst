@@ -114,11 +114,13 @@ temp=70`` sets the temperature, but ``--at res=bcs`` is taken as a deck
 parameter and refused, so rhigh and cap_cmim can only be set by a corner's
 res and cap, which is why the crossings are corners. A deck that sets
 ``.param dvdd`` itself overrides the corner's dvdd, because a later
-``.param`` wins in ngspice. ``benches/level_shift.sp`` does that, so the
-level shifters run through ``crossings/shifter.py``, which hands the same
-deck to ngspice without that line under the corner's header.
-``benches/comparator.sp`` does the same, so its down shifter ran at 1.2 V
-at every crossing.
+``.param`` wins in ngspice. ``benches/level_shift.sp`` did that, so for
+the runs recorded here the level shifters ran through a small command bench
+that handed the same deck to ngspice without that line under the corner's
+header. ``benches/comparator.sp`` did the same, so its down shifter ran at
+1.2 V at every crossing. Both decks have since lost the line, and the
+crossings target now runs ``benches/level_shift.sp`` itself; it was not run
+again in that form.
 
 ``make crossings`` was first run with the highpass section's earlier plain
 deck, in 23.0 minutes on 2 cores (42.7 CPU minutes). That deck solved its

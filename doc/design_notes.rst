@@ -6,10 +6,11 @@
 Logvane design notes
 ====================
 
-Each note gives a failure met in simulation, its cause and its fix. All
-simulations named here are schematic simulations with estimated wire loads,
-made with `signoff sim` on the named bench or on a scratch deck of the block
-while it was designed.
+Each note gives a failure met in simulation, its cause and its fix. The
+simulations named in sections 1 to 5 are schematic simulations with
+estimated wire loads, and those of section 6 use the drawn highpass section
+and unit, extracted, as the note says. They were made with `signoff sim` on
+the named bench or on a scratch deck of the block while it was designed.
 
 1. Unit OTA
 ===========
@@ -179,11 +180,18 @@ power and powerdown benches run at 1e-3 and have shown no reversal.
 5.4 Power-up transients under mismatch
 --------------------------------------
 In the 20-seed mismatch run of the response bench, 5 samples stopped with
-"timestep too small" at node inn 2 to 26 us into the power-up transient,
-before any figure. Every node starts at 0 V while the inn, vcal and inp
-sources stand at their full value, so the first microseconds step 0.6 V into
-the channel's capacitance. Not fixed yet: the references should rise with the
-supplies.
+"timestep too small" at node inn 2 to 82 us into the power-up transient,
+before any figure. The references now rise with avdd in every power-up
+bench, as the preamplifier's output will, but that alone did not cure it.
+In sample 1 the step before the stop is where the cascode bias stacks of all
+twenty highpass units start together, vcn rising while bk3 falls by 0.14 V
+within 3 us. A 1 Tohm shunt on every node and the trapezoidal method did not
+help, and gear of first order ran the same samples through. A power-up deck
+that stops this way is now run again in backward Euler, and the benches
+print how many decks were rerun (euler_reruns). Backward Euler took 2.5
+times the CPU, and at tt without mismatch it ended the search at code 33
+against 32, so a rerun calibration carries about one code of numerical
+error.
 
 5.5 Comparator bench stopped at tt
 ----------------------------------
@@ -218,6 +226,42 @@ done and the last code bit change on the same clock edge, so a code read when
 done rose caught a bit at 0.88 V. The calibration decks now run 5 us past
 done before reading the code.
 
+
+5.10 Settled states never applied
+---------------------------------
+The held-channel benches wrote their settled states as .nodeset v(v(node)),
+because the raw file names its vectors v(node), and ngspice ignored every
+line. Each operating point was then found by dynamic gmin stepping in about
+30 s. With the names unwrapped it converges in about 8 s, to the same six
+digits, also at reltol 1e-5, abstol 1e-14 and vntol 1e-8.
+
+5.11 Calibrated code against the simulator's tolerances
+-------------------------------------------------------
+At tt, raising the calibration transient's truncation tolerance from 1 to 7
+moved the code from 32 to 37, and backward Euler moved it to 33. The
+replica's decision is resolved by the simulator only to a few codes, so the
+calibration transient keeps its tolerances, and its maximum step was raised
+only to 15 us (half a clock period), which left the code and t_done as they
+were at 1 us.
+
+5.12 Time reversal in the power bench
+-------------------------------------
+With a 15 us maximum step at reltol 1e-3, the power bench stopped with
+"time reversal in Icarus Shim VPI" at 0.656 ms, as the channel bench did
+before (5.3). The power and powerdown benches keep the 1 us maximum step.
+
+5.13 Figures broken by ngspice's notes
+--------------------------------------
+The command benches sent ngspice's stdout and stderr to one file, and a note
+of gmin stepping on stderr landed in the middle of a printed figure
+(out_offset_mv at ff_hot), which the bench then could not read. Figures are
+now read from stdout alone, and the log keeps both streams.
+
+5.14 Benches fixed at dvdd = 1.2 V
+----------------------------------
+The level_shift and comparator decks set .param dvdd = 1.2 after signoff's
+own parameter line, and a later .param wins in ngspice, so both ran at
+1.2 V at ss_cold and ff_hot too. The lines were removed.
 
 6. Highpass section layout
 ==========================
@@ -264,3 +308,14 @@ with "timestep too small" at inp between 19 and 67 us, while the bias cores
 started, in a different state at each corner and at reltol 1e-3 and 1e-4
 alike. Starting from the operating point with both switches on avoids the
 power-up.
+
+6.5 Calibrated corner high with the drawn unit
+----------------------------------------------
+With the ota cell simulated from its layout, the search at tt ended at code
+41 against 32 and the lowpass corner at 1059 Hz, while code 32 alone gave
+994 Hz, so the unit's g had not moved and the replica's own ramp had. The
+drawn unit adds about 19 fF on each input and 13 fF on its output, and the
+replica's residual offset after auto-zero is about 0.6 mV, so a small change
+in either moves the ramp. Cr was trimmed from 37.5 um to 36.5 um, and the
+corner then landed at 986, 1004 and 1002 Hz at tt, ss_cold and ff_hot
+(response bench, extracted section and unit), with codes 31, 56 and 15.

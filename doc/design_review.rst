@@ -13,7 +13,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and ran no simulation. A second review of
 the plan added cases C1 and C2. Each row below gives the failing case, its
 severity, the fix now in the design, and the test or run that covers it. A
-run marked *pending* is listed in ``signoff/pending`` and is not yet made.
+case that stays open is listed in ``signoff/pending``. The runs outside CI
+are recorded in the review runs document.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +30,13 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
        offset is 8% rms of Gm/C, and a +3 mV offset calibrates to 806 Hz.
      - high
      - The replica unit is auto-zeroed onto a 2 pF hold capacitor through the
-       search's wait and in each trial's first reset period. The residual
-       offset of this topology is not yet measured against 60 uV.
+       search's wait and in each trial's first reset period. Its residual
+       offset in the search's timing is 466 to 847 uV over the corners
+       (replica bench), over the 60 uV line; Cr is trimmed on the
+       calibrated corner, which takes in its systematic part.
      - Stretch row lowpass_corner_mismatch over 20 fixed seeds (response
-       bench). Calibration at inn = 0.5 V and 0.7 V is pending.
+       bench). Calibration at inn = 0.5 V and 0.7 V (``make review-inn``):
+       ss_cold at 0.7 V stopped at power-up and stays open.
    * - R2
      - StrongARM kickback on the 2.2 pF replica node moves the trip point
        by 4 to 18% of the 200 mV ramp.
@@ -70,7 +74,10 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
      - medium
      - y is tied to hp and hp to inn while down; y is released at ready and
        hp at done.
-     - Whole channel from .ic y = 0 and y = avdd at ss_cold: pending.
+     - Whole channel from .ic y = 0 and y = avdd at ss_cold (``make
+       review-settle``): hp - inn is 26 uV at done + 1 ms from both. The
+       start from avdd falls with the avdd ramp, so a start with avdd
+       already up stays open.
    * - R7
      - A 300 ms channel transient with the clock running costs about 20 CPU
        minutes.
@@ -93,7 +100,7 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
      - medium
      - Both budgets were recomputed in the plan.
      - Response and noise benches at every corner. Measured lines beside the
-       budgets in the datasheet: pending.
+       budgets in the budgets document.
    * - R10
      - With all highpass units at four times the tail on the rhigh core, the
        Na tails leave saturation at ff, 70 C and 3.0 V.
@@ -109,7 +116,8 @@ run marked *pending* is listed in ``signoff/pending`` and is not yet made.
      - k0 = 44, so g spans 0.72 to 1.21 of mid code with steps of at most
        1.37% of g.
      - DAC bench printing g (not current) against code at every corner.
-       The 20-seed calibration at ss_cold is pending.
+       The 20-seed calibration at ss_cold (``make review-seeds``) ended at
+       code 63 in 4 of 18 samples, and stays open.
    * - R12
      - Two self-biased cores under one start-up can leave one core off, and
        a fixed-level ready never fires at ss_cold.
