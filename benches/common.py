@@ -96,12 +96,17 @@ def run(env, name, lines, timeout_s=1800):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
                             text=True, timeout=timeout_s)
     text = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
         handle.write(text)
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|[Tt]imestep too small", text, re.M):
         tail = "\n".join(text.splitlines()[-30:])
         kind = TimestepError if re.search(r"[Tt]imestep too small", text) else BenchError
         raise kind(f"ngspice failed on {deck}:\n{tail}")
+
+    # the transient fallback goes on from a state that need not be DC
+    if measure.operating_point_fallbacks(log):
+        raise BenchError(f"{deck}: operating point found only by the transient fallback")
     return figures(result.stdout)
 
 

@@ -25,6 +25,13 @@ vinp    inp 0 dc 0.6 ac 1
 vout    out 0 0.6
 xunit   inp inn out vtail avdd 0 ota
 
+* ---- unit tail copy
+* The drawn unit's devices carry no names to probe, so the tail current is
+* read on a copy of the tail device at the same gate, source and drain.
+xcopy   dsense vtail avdd avdd sg13_hv_pmos w=1u l=20u
+vsense  dsense dcopy 0
+bcopy   dcopy 0 v = v(xunit.tail)
+
 * ---- code lines, set from the control block
 vc0     code0 0 0
 vc1     code1 0 0
@@ -75,7 +82,7 @@ while code < 64
     alter vc5 dc = 0
   end
   op
-  let id = abs(@n.xunit.xtail.nsg13_hv_pmos[ids])
+  let id = abs(i(vsense))
   set value = "$&id"
   setplot const
   let itail[code] = $value

@@ -14,7 +14,11 @@ crossings, outside CI. This document records the figures and the project's
 rows that each block holds or misses there. Every figure is a schematic
 simulation, run on 2026-12-22. The blocks carry their estimated wire loads,
 except the unit OTA, whose wire loads were removed from its schematic for
-its layout before these runs. No circuit was changed for them.
+its layout before these runs. No circuit was changed for them. The runs
+came before the replica's Cr was trimmed from 37.5 um to 36.5 um for the
+drawn unit, and before the crossings configuration took the drawn section
+and unit from their layouts. Of the benches recorded here only the
+comparator bench holds Cr, at 37.5 um then.
 
 1. Crossings
 ============

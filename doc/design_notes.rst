@@ -298,8 +298,8 @@ from an operating point with y tied to hp and hp to inn, where the units
 are plain followers, releases y at 20 us and hp at 320 us as the channel
 does, and gives the end of that 360 us record as node sets for every node.
 The operating point of the released section then converges by Newton. The
-bench fails if any operating point came from the fallback
-(``operating_point_fallbacks`` in tools/measure.py).
+command benches now fail wherever an operating point came from the
+fallback (``operating_point_fallbacks`` in tools/measure.py).
 
 6.4 Power-up stopped at inp
 ---------------------------

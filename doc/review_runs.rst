@@ -14,7 +14,10 @@ rows. That configuration lives outside ``signoff/``, so CI never runs it,
 and its rows gate nothing. Every figure below is a schematic simulation with
 estimated wire loads, with the search in d_cosim, made on 2026-12-22. The
 unit OTA's own wire loads were removed from its schematic for its layout
-shortly after the first run (R11) started, so only that run has them.
+shortly after the first run (R11) started, so only that run has them. All
+of them came before the replica's Cr was trimmed from 37.5 um to 36.5 um
+for the drawn unit (design notes, section 6.5), so their codes are those
+of the earlier Cr.
 
 1. Calibration over 20 seeds at ss_cold (R11)
 =============================================
