@@ -76,8 +76,11 @@ The power budget is held at tt. The specification allows 60 uW.
        not in any figure.
    * - total
      - 9 uW
-     - 13.1 uW at tt, both supplies (sign-off, power bench, *missed* against
-       the budget, within the specification's 60 uW by a margin of 4.6)
+     - 13.1 uW at tt after done, both supplies (sign-off, power bench,
+       *missed* against the budget). The sign-off of 2026-12-22 on the
+       drawn section and unit gave 13.5 uW after done and 16.9 uW in the
+       last trial, with the comparator and replica on; both are within the
+       specification's 60 uW.
 
 2. Noise
 ========

@@ -37,41 +37,82 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 ## 2. Results
 
 The table gives each row of the specification's limits at the three sign-off
-corners, from one `signoff run signoff/logvane.toml` on a clean clone
-(2026-12-21, through .ci/run, 29 minutes on 8 cores). Every figure is a schematic simulation with estimated wire
-loads; nothing is extracted yet. The search runs in d_cosim with Icarus.
+corners, from one `signoff run signoff/logvane.toml` and one `signoff run
+signoff/hp_section.toml` on a clean clone of commit e12e95e (2026-12-22,
+about 51 minutes on 8 cores). The highpass section and the unit OTA
+are simulated from their drawn layouts, extracted with capacitance only.
+Every other block is its schematic with estimated wire loads. The search
+runs in d_cosim with Icarus. The DAC rows of that run gave no value, because
+the bench probed a device of the unit by name, and they come from `signoff
+sim signoff/logvane.toml dac` at the next commit, fd46836, with the tail
+current read on a copy of the tail device.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| lowpass corner, calibrated | 900 to 1100 Hz | 999.6 | 1010 | 1007 | response |
-| highpass corner, untrimmed | 5.6 to 10.4 Hz | 7.47 | 6.51 | 8.69 | response |
-| midband gain at 100 Hz | 11 to 13 dB | 11.85 | 11.86 | 11.83 | response |
-| calibrated code | | 32 | 56 | 15 | response |
-| lowpass corner at code 32 | (reported) | 999.6 | 865.6 | 1162 | response |
-| calibration time, worst sequence | at most 5 ms | 3.39 | 3.39 | 3.39 | calibration |
-| THD at 5 mV peak, 25.5 Hz, worst of 0 and +5 mV DC | at most -40 dB | -66.5 | -58.2 | -66.2 | thd |
-| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 141 | 154 | noise |
-| active power | at most 60 uW (tt) | 13.1 | | | power |
-| power-down current from avdd | at most 200 nA (ff_hot) | | | 2.39 | powerdown |
-| channel gain at 25.5 Hz, mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.51 | 11.58 | 11.40 | channel |
-| highpass loop phase margin | at least 60 deg | 81.7 | 82.2 | 81.4 | stability |
-| lossy loop phase margin, worst code | at least 60 deg | 89.2 | 89.3 | 89.1 | stability |
-| lossless loop phase margin, worst code | at least 60 deg | 89.3 | 89.4 | 89.3 | stability |
+| lowpass corner, calibrated | 900 to 1100 Hz | 986.1 | 1003.9 | 1001.7 | response |
+| highpass corner, untrimmed | 5.6 to 10.4 Hz | 7.44 | 6.49 | 8.64 | response |
+| midband gain at 100 Hz | 11 to 13 dB | 11.85 | 11.87 | 11.82 | response |
+| calibrated code | | 31 | 56 | 15 | response |
+| lowpass corner at code 32 | (reported) | 993.6 | 859.8 | 1155.6 | response |
+| calibration time, worst of four sequences | at most 5 ms | 3.39 | 3.39 | 3.39 | calibration |
+| THD at 5 mV peak, 25.5 Hz, worst of five DC states | at most -40 dB | -56.4 | -52.8 | -59.9 | thd |
+| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 142 | 154 | noise |
+| active power, worst of last trial and after done | at most 60 uW (tt) | 16.9 | | | power |
+| power-down current from avdd | at most 200 nA (ff_hot) | | | 2.25 | powerdown |
+| channel gain at 25.5 Hz, mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.50 | 11.57 | 11.39 | channel |
+| highpass loop phase margin | at least 60 deg | 84.0 | 84.7 | 83.3 | stability |
+| lossy loop phase margin, worst code | at least 60 deg | 89.2 | 89.3 | 89.2 | stability |
+| lossless loop phase margin, worst code | at least 60 deg | 89.4 | 89.5 | 89.3 | stability |
 | bias start-up, worst case | at most 1000 us | 107 | 108 | 106 | startup |
+| highpass corner of the drawn section alone, five DC states | 5.6 to 10.4 Hz | 7.37 to 7.50 | 6.42 to 6.53 | 8.53 to 8.74 | hp_section |
 | model agreement, logic bench and reset, flow | | open | | | signoff/pending |
 
-The noise is the .noise figure of the channel held in its state after done,
+The five DC states of the thd and hp_section benches are inp - inn at -5, 0
+and +5 mV with inn at 0.6 V, and the two ends of the inn range with the
+offset that pushes y towards the nearer rail (0.5 V with -5 mV, 0.7 V with
++5 mV). The worst THD is at inn = 0.7 V and +5 mV in every corner. The
+noise is the .noise figure of the channel held in its state after done,
 because ngspice has no periodic noise analysis. The active power is the
-transistor-level power of both supplies with the clock running; the search
-itself runs in d_cosim, so its own switching power is not in the figure. The
-lowpass corner under mismatch, a stretch row over 20 fixed seeds, gates
-nothing. In that run 15 samples gave 972 to 1051 Hz, and 5 stopped with
-"timestep too small" in the power-up transient before the first figure.
+transistor-level power of both supplies with the clock running, 16.9 uW in
+the last trial (comparator and replica on) and 13.5 uW after done. The
+search itself runs in d_cosim, so its own switching power is not in the
+figure.
+
+The lowpass corner under mismatch, a stretch row over 20 fixed seeds at tt,
+gates nothing. Every sample gave a figure, from 956 to 1058 Hz, and one
+(sample 20, code 38) is above the stretch row's 1050 Hz. The codes ran from
+15 to 58 and the output offset (out - inn) from -47.5 to -1.4 mV. In three
+samples a power-up transient was rerun in backward Euler (design notes,
+section 5.4). Which mismatch term moves sample 20 was not split out.
+
+The whole sign-off of both configurations took about 20,200 CPU-seconds of
+ngspice in that run (calibration 3,850, response with its 20 mismatch
+samples 8,210, thd 2,550, channel 1,750, noise 1,130, hp_section with its
+fault 1,220, comparator 550, power and powerdown 730, the rest under 250),
+against the 10,000 planned for a 2-core machine. The item stays open in
+signoff/pending.
+
+### The highpass section as drawn
+
+layout/hp_section.py draws the unit OTA once, as the cell ota, and places it
+21 times in a 3 by 7 array with Nb at its centre, with a dummy column at
+each end and dummy rows above and below. The ten 5 pF MIM units (eight of C,
+two of the loop capacitor) form a 2 by 5 common-centroid array over the 89
+rhigh bars of R. The following figures come from `signoff run
+signoff/hp_section.toml` in the same run, which passed DRC, LVS, extraction,
+the section's corner at every corner and both planted faults (SIGNOFF PASS).
+
+| cell | area | wiring capacitance |
+|---|---|---|
+| ota | 1,413 um2 | 171 fF |
+| hp_section | 126,625 um2 (311.5 by 406.5 um) | 6,694 fF |
+
+![highpass section layout](doc/hp_section_layout.png)
 
 The channel at typical, calibrating itself from enable and fed by the
-two-vane mill model, is shown below (channel bench at tt in the same run,
-schematic; plotted by `tools/channel_plot.py --no-run --record` from that
-run's record).
+two-vane mill model, is shown below (channel bench at tt in the same
+sign-off run, extracted section and unit; plotted by
+`tools/channel_plot.py --no-run --record` from that run's record).
 
 ![channel at tt](doc/channel_tt.png)
 
