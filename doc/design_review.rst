@@ -149,9 +149,9 @@ are recorded in the review runs document.
 2. Review of the first cut
 ==========================
 
-The first cut of the whole channel was reviewed after it landed, by reading
-its netlists, benches and waveforms and a clean clone's sign-off run. Its
-findings continue the numbering.
+The findings on the first cut of the whole channel came from reading its
+netlists, benches and waveforms and a clean clone's sign-off run after it
+landed. They continue the numbering.
 
 .. list-table::
    :header-rows: 1

@@ -137,7 +137,8 @@ and ff_hot. At ss_cold, inn = 0.5 V takes 5 codes (about 7% of g) off the
 code, because the replica unit and the integrator units share the tail
 and the common-mode level; the lowpass corner at that code was not run, so
 whether the main units follow the replica there is not shown. The residual
-offset, which R1 is about, is covered by the replica bench in section 4.
+offset, which R1 is also about, is measured by the replica bench in
+section 4.
 
 3. Settling of node y from either rail (R6)
 ===========================================
