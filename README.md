@@ -37,15 +37,15 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 ## 2. Results
 
 The table gives each row of the specification's limits at the three sign-off
-corners, from one `signoff run signoff/logvane.toml` and one `signoff run
-signoff/hp_section.toml` on a clean clone of commit e12e95e (2026-12-22,
-about 51 minutes on 8 cores). The highpass section and the unit OTA
-are simulated from their drawn layouts, extracted with capacitance only.
-Every other block is its schematic with estimated wire loads. The search
-runs in d_cosim with Icarus. The DAC rows of that run gave no value, because
-the bench probed a device of the unit by name, and they come from `signoff
-sim signoff/logvane.toml dac` at the next commit, fd46836, with the tail
-current read on a copy of the tail device.
+corners, from one run of .ci/run on a clean clone of commit fd46836
+(2026-12-22, empty HOME, 54 minutes on 8 cores), which ran `signoff run` on
+signoff/hp_section.toml (SIGNOFF PASS) and signoff/logvane.toml (SIGNOFF
+OPEN, with only the model, logic and flow rows open). An earlier run of both
+configurations at e12e95e gave the same figures, but for the DAC rows,
+whose bench then probed a device by name. The highpass section and the unit
+OTA are simulated from their drawn layouts, extracted with capacitance
+only. Every other block is its schematic with estimated wire loads. The
+search runs in d_cosim with Icarus.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ samples a power-up transient was rerun in backward Euler (design notes,
 section 5.4). Which mismatch term moves sample 20 was not split out.
 
 The whole sign-off of both configurations took about 20,200 CPU-seconds of
-ngspice in that run (calibration 3,850, response with its 20 mismatch
+ngspice in the run at e12e95e, each ngspice run's time logged by its folder (calibration 3,850, response with its 20 mismatch
 samples 8,210, thd 2,550, channel 1,750, noise 1,130, hp_section with its
 fault 1,220, comparator 550, power and powerdown 730, the rest under 250),
 against the 10,000 planned for a 2-core machine. The item stays open in
@@ -99,7 +99,7 @@ layout/hp_section.py draws the unit OTA once, as the cell ota, and places it
 each end and dummy rows above and below. The ten 5 pF MIM units (eight of C,
 two of the loop capacitor) form a 2 by 5 common-centroid array over the 89
 rhigh bars of R. The following figures come from `signoff run
-signoff/hp_section.toml` in the same run, which passed DRC, LVS, extraction,
+signoff/hp_section.toml` in the same CI run, which passed DRC, LVS, extraction,
 the section's corner at every corner and both planted faults (SIGNOFF PASS).
 
 | cell | area | wiring capacitance |
@@ -110,8 +110,8 @@ the section's corner at every corner and both planted faults (SIGNOFF PASS).
 ![highpass section layout](doc/hp_section_layout.png)
 
 The channel at typical, calibrating itself from enable and fed by the
-two-vane mill model, is shown below (channel bench at tt in the same
-sign-off run, extracted section and unit; plotted by
+two-vane mill model, is shown below (channel bench at tt in the run at
+e12e95e, extracted section and unit; plotted by
 `tools/channel_plot.py --no-run --record` from that run's record).
 
 ![channel at tt](doc/channel_tt.png)
