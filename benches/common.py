@@ -284,12 +284,17 @@ def settled_state(env, code, inn=INN):
         ".end",
     ]
     run_power_up(env, name, lines)
-    values = last_point(os.path.join(env["DIR"], f"{name}.raw"))
-    path = os.path.join(env["DIR"], f"{name}.nodeset")
-    with open(path, "w") as handle:
-        for node, value in values.items():
-            handle.write(f".nodeset v({node})={value:.9g}\n")
+    path = nodeset_from(os.path.join(env["DIR"], f"{name}.raw"))
     _settled[code, inn] = path
+    return path
+
+
+def nodeset_from(raw):
+    """The last point of an ASCII raw file as .nodeset lines, in NAME.nodeset."""
+    path = os.path.splitext(raw)[0] + ".nodeset"
+    with open(path, "w") as handle:
+        for node, value in last_point(raw).items():
+            handle.write(f".nodeset v({node})={value:.9g}\n")
     return path
 
 

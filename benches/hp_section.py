@@ -33,7 +33,7 @@ def names(env):
     if start < 0:
         raise common.BenchError("no hp_section in the netlist")
     section = netlist[start:netlist.find(".ends", start)]
-    extracted = " xb_tail" in section or " xb_tail\n" in section
+    extracted = " xb_tail" in section
     blocks = [f".include {os.path.join(common.ROOT, 'spice', cell + '.spice')}"
               for cell in ("bias", "dac") if f".subckt {cell} " not in netlist]
     return ("xhp.xb_tail" if extracted else "xhp.xb.tail"), blocks
@@ -126,11 +126,7 @@ def response_deck(env, tag, inn, offset_v, tail, blocks, nodeset, levels):
 
 def state(env, tag, inn, offset_v, tail, blocks):
     common.run(env, f"settle_{tag}", settle_deck(env, tag, inn, offset_v, tail, blocks))
-    values = common.last_point(os.path.join(env["DIR"], f"settle_{tag}.raw"))
-    nodeset = os.path.join(env["DIR"], f"settle_{tag}.nodeset")
-    with open(nodeset, "w") as handle:
-        for node, value in values.items():
-            handle.write(f".nodeset v({node})={value:.9g}\n")
+    nodeset = common.nodeset_from(os.path.join(env["DIR"], f"settle_{tag}.raw"))
 
     name = f"response_{tag}"
     levels = tag in LEVEL_STATES

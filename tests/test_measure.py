@@ -237,3 +237,30 @@ def test_op_check_missing_or_empty_log_fails(tmp_path, text):
     if text is not None:
         path.write_text(text)
     assert measure.main(["op-check", str(path)]) == 1
+
+
+# ---- settled states from raw files
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import common  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_last_point_takes_the_last_voltages_by_node():
+    values = common.last_point(os.path.join(CASES, "settle_point_raw.txt"))
+    assert values == {"avdd": 3.3, "xdut.xhp.y": 0.662}
+
+
+def test_nodeset_names_nodes_not_vectors(tmp_path):
+    raw = tmp_path / "settle.raw"
+    raw.write_text(open(os.path.join(CASES, "settle_point_raw.txt")).read())
+    lines = open(common.nodeset_from(str(raw))).read().splitlines()
+    assert lines == [".nodeset v(avdd)=3.3", ".nodeset v(xdut.xhp.y)=0.662"]
+
+
+def test_last_point_short_record_fails(tmp_path):
+    raw = tmp_path / "cut.raw"
+    raw.write_text(open(os.path.join(CASES, "settle_point_raw.txt")).read().rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(common.BenchError):
+        common.last_point(str(raw))
