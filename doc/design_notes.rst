@@ -283,7 +283,9 @@ units' internal nets carry no unique name, so the hp_section bench's probes
 of the tail devices gave no value. The bench now measures the Nb tail's
 margin on a copy of the tail device held at the same gate and drain
 voltages, and the Na tails' margin is no longer printed (1.19 V at ss_cold
-on the schematic before extraction).
+on the schematic before extraction). The DAC bench read the unit's tail
+current by device name the same way, gave no value in the first sign-off
+run on the drawn unit, and now reads it on a copy of the tail device.
 
 6.3 Operating point by the transient fallback
 ---------------------------------------------
@@ -318,4 +320,17 @@ drawn unit adds about 19 fF on each input and 13 fF on its output, and the
 replica's residual offset after auto-zero is about 0.6 mV, so a small change
 in either moves the ramp. Cr was trimmed from 37.5 um to 36.5 um, and the
 corner then landed at 986, 1004 and 1002 Hz at tt, ss_cold and ff_hot
-(response bench, extracted section and unit), with codes 31, 56 and 15.
+(response bench, extracted section and unit, signoff sim on 2026-12-22 and
+the CI run at fd46836), with codes 31, 56 and 15. Why the drawn unit moved
+the replica's ramp was not found, so the trim takes in a cause that is not
+understood.
+
+6.6 Planted circuit fault not caught
+------------------------------------
+The first circuit fault drew the vbias_b sink with 6 units for 29. K rose
+to 58, the highpass corner fell below the bench's sweep, and the bench
+stopped on a failed measure, which the sign-off counts as no value, not as
+a catch. The sweep now runs from 0.5 to 200 Hz, and the fault is a
+transposed digit (92 units for 29), which halves K and puts the corner at
+12.9, 11.3 and 14.8 Hz at tt, ss_cold and ff_hot, out of the row at every
+corner.

@@ -169,7 +169,8 @@ landed. They continue the numbering.
      - high
      - No circuit change was needed. The hp_section and thd benches now run
        that state and inn at 0.7 V with +5 mV, and THD stays below -52 dB
-       at every corner there, so the port keeps its 0.5 to 0.7 V range.
+       at every corner there (thd bench, extracted section and unit, CI
+       run at fd46836), so the port keeps its 0.5 to 0.7 V range.
      - thd bench, worst of -5, 0 and +5 mV DC at inn = 0.6 V and of the two
        end states; hp_section bench in the same five states, every corner.
    * - R14

@@ -137,8 +137,8 @@ The channel top `logvane` (spice/logvane.spice) has the following ports.
 inn sits at 0.6 V, lower than the 1.5 V first planned, because the highpass
 section's four-times unit needs a VSG of about 1.3 V and its PMOS tail must
 stay in saturation at avdd = 3.0 V. With inn at 0.7 V and +5 mV DC the tail
-keeps 0.67 V over its saturation voltage at ss_cold (hp_section bench,
-schematic).
+keeps 0.65 V over its saturation voltage at ss_cold (hp_section bench,
+extracted section, CI run at fd46836).
 
 ## 4. Use
 
