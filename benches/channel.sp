@@ -18,13 +18,13 @@ rinn  inn_src  inn 1k
 bcal  vcal_src 0 v = 0.8 * min(1, v(avdd) / {0.9 * vdd})
 rcal  vcal_src vcal 1k
 
-* ---- bench clock, stopped at 5 ms, a few periods after done
+* ---- bench clock, stopped at 3.68 ms, seven periods after done
 * The search holds its code after done and no analog block uses the clock,
 * so stopping it lets the 160 ms record take long time steps. The gain is
 * taken over the last two periods, after the highpass has settled for 75 ms.
 * A pulse count ends the train: a running source gated off by a B-source
 * still puts a breakpoint at every edge and held the step near 1 us.
-vclk  clk_src 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u 164)
+vclk  clk_src 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u 120)
 rclk  clk_src clk 1k
 
 * ---- enable
@@ -57,6 +57,17 @@ tran 1u 160m 0 50u uic
 meas tran t_done_s when v(done)=0.6 rise=1
 let t_done_ms = (t_done_s - 50u) * 1e3
 print t_done_ms
+* the code that the whole top found, beside the search loop's in the
+* calibration bench; done and the last bit change on one edge, so 5 us later
+let t_read = t_done_s + 5u
+meas tran c0 find v(code0) at=$&t_read
+meas tran c1 find v(code1) at=$&t_read
+meas tran c2 find v(code2) at=$&t_read
+meas tran c3 find v(code3) at=$&t_read
+meas tran c4 find v(code4) at=$&t_read
+meas tran c5 find v(code5) at=$&t_read
+let code = (c0 gt 0.6) + 2 * (c1 gt 0.6) + 4 * (c2 gt 0.6) + 8 * (c3 gt 0.6) + 16 * (c4 gt 0.6) + 32 * (c5 gt 0.6)
+print code
 let vo = v(out) - v(inn)
 let vi = v(inp) - v(inn)
 wrdata channel.txt vo vi

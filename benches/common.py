@@ -83,6 +83,42 @@ def search_netlist(folder):
     return path
 
 
+def loop_netlist(folder):
+    """The top with the channel less its highpass section, for the search's runs.
+
+    While the search runs, hprel holds hp at inn and yrel holds y, so no net
+    of the search's loop (bias, DAC, replica, comparator, shifters and the
+    lowpass integrators on vtail) passes through the highpass section. The
+    section holds 665 of the channel's transistors, and with it in the deck
+    a calibration took 290 CPU-seconds against 107 without it, for the same
+    code and done time at tt (design notes, CPU of the sign-off). Here hp
+    is held at inn through 1 kohm, as the section's switch holds it. The
+    section's gate load on vbias_a, which the comparator shares, is left out;
+    the channel bench runs the whole top and prints its code beside it.
+    Returns the path of the netlist written into the run folder.
+    """
+    with open(os.path.join(ROOT, "spice", "channel.spice")) as handle:
+        channel = handle.read()
+    with open(os.path.join(ROOT, "spice", "logvane.spice")) as handle:
+        top = handle.read()
+    path = os.path.join(folder, "logvane_loop.spice")
+    with open(path, "w") as handle:
+        handle.write("* written by benches/common.py loop_netlist from spice/channel.spice and spice/logvane.spice\n")
+        handle.write(loop_text(channel, top))
+    return path
+
+
+def loop_text(channel, top):
+    """channel_loop and logvane_loop from the text of channel.spice and logvane.spice."""
+    channel, held = re.subn(r"^xhp\s.*\shp_section\s*$", "rhold hp inn 1k", channel, flags=re.M)
+    channel, named = re.subn(r"^(\.subckt|\.ends) channel\b", r"\1 channel_loop", channel, flags=re.M)
+    top, used = re.subn(r"\schannel\s*$", " channel_loop", top, flags=re.M)
+    top, topped = re.subn(r"^(\.subckt|\.ends) logvane\b", r"\1 logvane_loop", top, flags=re.M)
+    if (held, named, used, topped) != (1, 2, 1, 2):
+        raise BenchError("channel.spice or logvane.spice no longer has the lines the loop netlist replaces")
+    return channel + "\n" + top
+
+
 def run(env, name, lines, timeout_s=1800):
     """Run one deck in the bench's folder and return its "name = value" figures."""
     folder = env["DIR"]
@@ -185,21 +221,29 @@ def ramp(start_s, level, rise_s=10e-9):
     return f"pwl(0 0 {start_s} 0 {start_s + rise_s} {level})"
 
 
-def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6e-3):
-    """Channel and search from power-up until done; prints t_done_ms and code.
+def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6e-3, whole=False):
+    """The search's loop, or the whole top, from power-up until done.
 
-    Every node starts at 0 V and the supplies rise over SUPPLY_RISE, because
-    the operating point of the unpowered channel with its search does not
-    converge. t_done_ms counts from start_s, when the scenario enables the channel.
+    Prints t_done_ms and the code bits. Every node starts at 0 V and the
+    supplies rise over SUPPLY_RISE, because the operating point of the
+    unpowered channel with its search does not converge. t_done_ms counts
+    from start_s, when the scenario enables the channel. Without whole, the
+    highpass section is left out (loop_netlist).
     """
     avdd = avdd or ramp(0, env["VDD"], SUPPLY_RISE)
     dvdd = dvdd or ramp(0, env["DVDD"], SUPPLY_RISE)
-    lines = [f"* Logvane calibration at {env['CORNER']}"] + includes(env, ["lossy_integrator",
-             "lossless_integrator", "channel", "search", "logvane"])
+    if whole:
+        title, top = "calibration", "logvane"
+        lines = includes(env, ["lossy_integrator", "lossless_integrator", "channel", "search", "logvane"])
+    else:
+        title, top = "search loop calibration", "logvane_loop"
+        lines = includes(env, ["lossy_integrator", "lossless_integrator", "search"])
+        lines.append(f".include {loop_netlist(env['DIR'])}")
+    lines = [f"* Logvane {title} at {env['CORNER']}"] + lines
     lines += supplies(env, avdd, dvdd, inp=INN) + clock(env) + [
         f"ven en_src 0 {en or ramp(EN_AT, env['DVDD'])}",
         "ren en_src en 1k",
-        "xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 logvane",
+        f"xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 {top}",
         "cout out 0 100f",
         ".options method=gear reltol=1e-3 klu",
         ".control",

@@ -48,7 +48,9 @@ ccmp    cmp    0   5f
 .csparam tstep_cs={tstep}
 .csparam slope_cs={slope}
 
-.tran 2n 250u
+* The strobe edges are breakpoints and the latch is held to the truncation
+* error; a 20 ns ceiling on the step between them keeps the 0.1 mV ramp.
+.tran 2n 250u 0 20n
 
 .control
 option method=gear reltol=1e-4

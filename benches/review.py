@@ -69,7 +69,7 @@ def inn_range():
 
 def settle_deck(env, y_start):
     half = env["DVDD"] / 2
-    lines = netlist_part(common.calibration_deck(env))
+    lines = netlist_part(common.calibration_deck(env, whole=True))
     lines += [
         f".ic v({Y_NODE})={y_start:.6g}",
         ".control",

@@ -13,6 +13,9 @@ PEAK_V = 5e-3
 SETTLE_PERIODS = 1
 PERIODS = 2
 NOMINAL_HP_HZ = 8.0
+# 390 points a period of the signal; the harmonics to the fifth are read
+# from a uniform resampling of the record (measure.harmonics)
+MAX_STEP_S = 100e-6
 
 # ---- DC states: name, inn, inp - inn
 # The ends of the inn range carry the input offset that pushes y, lp and out
@@ -34,7 +37,7 @@ def thd_deck(env, code, inn, offset_v, name):
     return common.held_deck(
         env, code, f"* Logvane THD at {env['CORNER']}, code {code}, inn {inn:g} V, {offset_v * 1e3:g} mV DC",
         f"sin({inn + offset_v} {PEAK_V} {SIGNAL_HZ} 0 0 {phase_deg:.3f})",
-        [f"tran 20u {stop} 0 50u", "let vo = v(out) - v(inn)", f"wrdata {name}.txt vo"],
+        [f"tran 20u {stop} 0 {MAX_STEP_S}", "let vo = v(out) - v(inn)", f"wrdata {name}.txt vo"],
         gear=True, inn=inn)
 
 

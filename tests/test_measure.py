@@ -264,3 +264,27 @@ def test_last_point_short_record_fails(tmp_path):
     raw.write_text(open(os.path.join(CASES, "settle_point_raw.txt")).read().rsplit("\n", 3)[0] + "\n")
     with pytest.raises(common.BenchError):
         common.last_point(str(raw))
+
+
+# ---- the search loop's netlist
+
+def spice_text(name):
+    with open(os.path.join(os.path.dirname(__file__), "..", "spice", name)) as handle:
+        return handle.read()
+
+
+def test_loop_text_holds_hp_and_keeps_the_rest():
+    channel, top = spice_text("channel.spice"), spice_text("logvane.spice")
+    text = common.loop_text(channel, top)
+    assert "hp_section" not in text
+    assert "rhold hp inn 1k" in text
+    assert ".subckt channel_loop " in text and ".subckt logvane_loop " in text
+    # every other instance of the channel is kept, word for word
+    kept = [line for line in channel.splitlines() if line[:1] in "xc" and not line.startswith("xhp")]
+    assert kept and all(line in text for line in kept)
+
+
+def test_loop_text_without_the_section_fails():
+    channel = "\n".join(line for line in spice_text("channel.spice").splitlines() if not line.startswith("xhp"))
+    with pytest.raises(common.BenchError):
+        common.loop_text(channel, spice_text("logvane.spice"))
