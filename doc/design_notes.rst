@@ -8,8 +8,8 @@ Logvane design notes
 
 Each note gives a failure met in simulation, its cause and its fix. The
 simulations named in sections 1 to 5 are schematic simulations with
-estimated wire loads, and those of section 6 use the drawn highpass section
-and unit, extracted, as the note says. They were made with `signoff sim` on
+estimated wire loads, and those of sections 6 and 7 use the drawn highpass
+section and unit, extracted, as the note says. They were made with `signoff sim` on
 the named bench or on a scratch deck of the block while it was designed.
 
 1. Unit OTA
@@ -334,3 +334,90 @@ a catch. The sweep now runs from 0.5 to 200 Hz, and the fault is a
 transposed digit (92 units for 29), which halves K and puts the corner at
 12.9, 11.3 and 14.8 Hz at tt, ss_cold and ff_hot, out of the row at every
 corner.
+
+7. CPU of the sign-off
+======================
+
+The runs of this section are scratch copies of the calibration deck at tt
+with the extracted section and unit (`signoff sim` folders), 1 ms of the
+power-up and search unless the note says otherwise, timed by ngspice's own
+rusage or by a wrapper that logs each ngspice run's user and system time.
+
+7.1 Sign-off over its CPU budget
+--------------------------------
+With the drawn section the whole sign-off took about 20,200 CPU-seconds
+against about 10,000, so that CI on a 2-core machine would outrun its 120
+minutes. About 45 calibration transients of about 290 s each were most of
+it (design notes 5.11 for the first attempt, the 15 us step ceiling).
+
+7.2 Clock into the search as a digital source
+---------------------------------------------
+Each clock edge is a breakpoint, and the step regrows from a tenth of a
+nanosecond after it: 2,367 accepted steps in 1 ms, about 70 a period. With
+the clock made by an XSPICE digital source straight into the search, the
+steps halved (1,141) and the time fell from 77.5 to 46.7 s, but the Icarus
+shim reported time reversals after rejected steps and the full run stopped
+with "timestep too small" at 1.54 ms. Not taken.
+
+7.3 Clock with a slow falling edge
+----------------------------------
+The search uses the rising edge only. A 5 us falling edge stopped the
+power-up with "timestep too small" at 99 us; a 1 us rise with a 5 us fall
+took longer (89.2 s). Not taken.
+
+7.4 Where the time goes
+-----------------------
+With the highpass section left out of the deck the same 1 ms took 26.8 s
+against 77.5 s, in nearly the same number of steps (2,307 against 2,367):
+the section's 665 transistors cost two thirds of every Newton iteration.
+Its 174 dummies with all four terminals on one net took 5% (73.4 s without
+them), its 4,713 coupling capacitors 7% (71.7 s), and the kit's rhigh model
+against a plain resistor 5% (73.4 s). Tighter reltol (1e-4) doubled the
+time (150.7 s).
+
+7.5 The search's transients on its loop
+---------------------------------------
+While the search runs, hprel holds hp at inn and yrel holds y, so no net of
+the search's loop (bias, DAC, replica, comparator, shifters, the lowpass
+integrators on vtail) passes through the section. The calibration,
+response, thd and noise benches now find their code on that loop, with hp
+held at inn through 1 kohm (benches/common.py, loop_netlist). At tt the four
+sequences of the calibration bench gave code 31 and the same done times as
+the whole top (3.3527 ms settled), in about 92 s each against 290 s. The
+section's gate load on vbias_a, which the comparator shares, is left out
+of the loop; the channel bench still runs the whole top from power-up and
+prints its code beside the loop's (31 at tt).
+
+7.6 Attempts on the settling and AC runs
+----------------------------------------
+The held channel's power-up at reltol 1e-3 instead of 1e-4 stopped in gear
+at 2.3 us at inn and was rerun in backward Euler, which cost more; a 0.5 ms
+power-up instead of 1.5 ms took as long (41.9 s against 38.4 s), the start
+of the bias being most of it. An AC operating point seeded from the loop's
+end state (ngspice's wrnodev), without the section's own nodes, went to
+the transient fallback after 5.5 minutes. A held-channel transient started
+from the loop's end state by .ic, with the supplies already up, did not run:
+KLU refused an .ic on a node without its own matrix element, and the attempt
+was left there. None was taken.
+
+7.7 Step ceilings of the block benches
+--------------------------------------
+The comparator bench ran at ngspice's default ceiling, its 2 ns print
+step, for 250 us. A 20 ns ceiling gave the same trip (0.130 mV) and kick
+(0.004 mV) at tt in 61 s against 183 s. The THD record's ceiling went from
+50 to 100 us (390 points a period), and the worst THD at tt stayed at
+-56.4 dB. The channel bench's clock now stops seven periods after done, at
+3.68 ms, and the bench took 466 s at tt against 580 s.
+
+7.8 Mismatch draws shifted by the loop's netlist
+------------------------------------------------
+In the first CI run with the loop (93a8dfe), most of the 20 mismatch
+samples calibrated to other codes than the whole top had (sample 20: 31
+against 38, sample 2: 63 against 58), while the corners kept theirs. The
+kit's mismatch models draw each device's deviation in netlist order, and
+the highpass section stood in the middle of the channel, so leaving it out
+gave the replica, comparator and lowpass integrators other draws than the
+held channel whose response the bench then measured. The section now comes
+last in spice/channel.spice. With that order, sample 20 calibrated to code
+31 on the loop and on the whole top alike (scratch runs with that sample's
+header, 3.3527 ms to done in both).
