@@ -421,3 +421,36 @@ held channel whose response the bench then measured. The section now comes
 last in spice/channel.spice. With that order, sample 20 calibrated to code
 31 on the loop and on the whole top alike (scratch runs with that sample's
 header, 3.3527 ms to done in both).
+
+7.9 The sign-off's CPU with the loop
+------------------------------------
+The CI run of 042586b on a clean clone (2026-12-22, 8 cores, 28.8 minutes)
+took 10,020 CPU-seconds of ngspice in all, each run's user and system time
+logged by a wrapper outside the repository: the response bench's 20
+mismatch samples 3,304, channel 1,366, thd 1,050, calibration 1,031,
+response at the three corners 702, hp_section with its circuit fault
+1,195, noise 406, power 289, powerdown 281, comparator 184, stability
+101, dac 65 and startup 44. The whole CI run, Python and Icarus included,
+took 10,084 CPU-seconds. The channel's corner figures and codes matched
+those of the run of fd46836, before the loop, to the digits that the README
+gives.
+
+8. Search under mismatch
+========================
+
+8.1 First trial against the later ones
+--------------------------------------
+In the CI run of 042586b, 7 of the 20 mismatch samples at tt ended at code
+31, a 0 for the first bit followed by five 1s, while the other 13 spread
+from 18 to 63. A scratch copy of sample 19's calibration deck from that run
+(loop, extracted unit, 3.45 ms), with the search's nodes saved, read vrep -
+vcal at each strobe: +1.47 mV at code 32 (the first trial), then -25.2,
+-18.3, -12.1, -8.4 and -6.4 mV at codes 16, 24, 28, 30 and 31. The later
+trials rise by 0.9 to 2 mV a code, so the first trial stands about 8 mV
+above their line, or about five codes, and its 0 sent the search below the
+code that the later trials point to (about 35). That sample's corner was
+964 Hz at code 31. The first trial follows 16 periods of auto-zero and each
+later one a single period of 30.5 us against the hold's 20 us time constant
+(note 3.3), so the stored offset differs between them; that cause is
+suspected and not yet tested, and the item stays in signoff/pending. No row
+misses from it: the samples ran from 964 to 1040 Hz.

@@ -37,15 +37,18 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 ## 2. Results
 
 The table gives each row of the specification's limits at the three sign-off
-corners, from one run of .ci/run on a clean clone of commit fd46836
-(2026-12-22, empty HOME, 54 minutes on 8 cores), which ran `signoff run` on
-signoff/hp_section.toml (SIGNOFF PASS) and signoff/logvane.toml (SIGNOFF
-OPEN, with only the model, logic and flow rows open). An earlier run of both
-configurations at e12e95e gave the same figures, but for the DAC rows,
-whose bench then probed a device by name. The highpass section and the unit
-OTA are simulated from their drawn layouts, extracted with capacitance
-only. Every other block is its schematic with estimated wire loads. The
-search runs in d_cosim with Icarus.
+corners, from one run of .ci/run on a clean clone of commit 042586b
+(2026-12-22, empty HOME, 28.8 minutes on 8 cores), which ran `signoff run`
+on signoff/hp_section.toml (SIGNOFF PASS) and signoff/logvane.toml (SIGNOFF
+OPEN, with only the model, logic and flow rows open). The highpass section
+and the unit OTA are simulated from their drawn layouts, extracted with
+capacitance only. Every other block is its schematic with estimated wire
+loads. The search runs in d_cosim with Icarus. The calibration, response,
+thd and noise benches find the code on the search's loop, the channel
+without its highpass section, which the search's nets do not pass through
+(hp is held at inn through 1 kohm, as hprel holds it until done), and then
+measure the whole channel held at that code; the channel bench runs the
+whole top from power-up and reached the same codes (31, 56 and 15).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -64,7 +67,7 @@ search runs in d_cosim with Icarus.
 | lossy loop phase margin, worst code | at least 60 deg | 89.2 | 89.3 | 89.2 | stability |
 | lossless loop phase margin, worst code | at least 60 deg | 89.4 | 89.5 | 89.3 | stability |
 | bias start-up, worst case | at most 1000 us | 107 | 108 | 106 | startup |
-| highpass corner of the drawn section alone, five DC states | 5.6 to 10.4 Hz | 7.37 to 7.50 | 6.42 to 6.53 | 8.53 to 8.74 | hp_section |
+| highpass corner of the drawn section alone, five DC states | 5.6 to 10.4 Hz | 7.37 to 7.51 | 6.41 to 6.53 | 8.54 to 8.74 | hp_section |
 | model agreement, logic bench and reset, flow | | open | | | signoff/pending |
 
 The five DC states of the thd and hp_section benches are inp - inn at -5, 0
@@ -79,18 +82,23 @@ search itself runs in d_cosim, so its own switching power is not in the
 figure.
 
 The lowpass corner under mismatch, a stretch row over 20 fixed seeds at tt,
-gates nothing. Every sample gave a figure, from 956 to 1058 Hz, and one
-(sample 20, code 38) is above the stretch row's 1050 Hz. The codes ran from
-15 to 58 and the output offset (out - inn) from -47.5 to -1.4 mV. In three
-samples a power-up transient was rerun in backward Euler (design notes,
-section 5.4). Which mismatch term moves sample 20 was not split out.
+gates nothing. Every sample gave a figure, from 964.3 to 1040.4 Hz, all
+within the stretch row's 950 to 1050 Hz. The codes ran from 18 to 63
+(sample 2 at 63, the top of the DAC, at 1028 Hz) and the output offset
+(out - inn) from -36.5 to +14.6 mV. In samples 6 and 10 a power-up transient
+was rerun in backward Euler (design notes, section 5.4). Seven samples ended
+at code 31, a 0 for the first bit followed by five 1s: the search's first
+trial reads the replica about 8 mV above the line of its later trials
+(design notes, section 8.1), an open item in signoff/pending.
 
-The whole sign-off of both configurations took about 20,200 CPU-seconds of
-ngspice in the run at e12e95e, each ngspice run's time logged by its folder (calibration 3,850, response with its 20 mismatch
-samples 8,210, thd 2,550, channel 1,750, noise 1,130, hp_section with its
-fault 1,220, comparator 550, power and powerdown 730, the rest under 250),
-against the 10,000 planned for a 2-core machine. The item stays open in
-signoff/pending.
+The whole sign-off of both configurations took 10,020 CPU-seconds of
+ngspice in that run, each ngspice run's user and system time logged by a
+wrapper outside the repository: the response bench's 20 mismatch samples
+3,304, channel 1,366, hp_section with its circuit fault 1,195, thd 1,050,
+calibration 1,031, response at the three corners 702, noise 406, power 289,
+powerdown 281, comparator 184, stability 101, dac 65 and startup 44. The
+whole CI run, Python and Icarus included, took 10,084 CPU-seconds, at the
+10,000 planned for a 2-core machine (design notes, section 7).
 
 ### The highpass section as drawn
 
