@@ -90,8 +90,8 @@ def loop_netlist(folder):
     of the search's loop (bias, DAC, replica, comparator, shifters and the
     lowpass integrators on vtail) passes through the highpass section. The
     section holds 665 of the channel's transistors, and with it in the deck
-    a calibration took 290 CPU-seconds against 107 without it, for the same
-    code and done time at tt (design notes, CPU of the sign-off). Here hp
+    a calibration took about 290 CPU-seconds at tt; without it, the same code
+    and done time came in about 92 s (design notes, CPU of the sign-off). Here hp
     is held at inn through 1 kohm, as the section's switch holds it. The
     section's gate load on vbias_a, which the comparator shares, is left out;
     the channel bench runs the whole top and prints its code beside it.
