@@ -8,7 +8,7 @@ Logvane design notes
 
 Each note gives a failure met in simulation, its cause and its fix. The
 simulations named in sections 1 to 5 are schematic simulations with
-estimated wire loads, and those of sections 6 and 7 use the drawn highpass
+estimated wire loads, and those of sections 6 to 8 use the drawn highpass
 section and unit, extracted, as the note says. They were made with `signoff sim` on
 the named bench or on a scratch deck of the block while it was designed.
 
