@@ -82,7 +82,8 @@ search itself runs in d_cosim, so its own switching power is not in the
 figure.
 
 The lowpass corner under mismatch, a stretch row over 20 fixed seeds at tt,
-gates nothing. Every sample gave a figure, from 964.3 to 1040.4 Hz, all
+gates nothing. In the same run (extracted section and unit, the rest
+schematic), every sample gave a figure, from 964.3 to 1040.4 Hz, all
 within the stretch row's 950 to 1050 Hz. The codes ran from 18 to 63
 (sample 2 at 63, the top of the DAC, at 1028 Hz) and the output offset
 (out - inn) from -36.5 to +14.6 mV. In samples 6 and 10 a power-up transient
