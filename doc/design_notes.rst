@@ -434,6 +434,12 @@ response at the three corners 702, hp_section with its circuit fault
 took 10,084 CPU-seconds. The channel's corner figures and codes matched
 those of the run of fd46836, before the loop, to the digits that the README
 gives.
+A second clean-clone run, of d7d03fe (the same benches, documents changed
+only), gave the same values to every digit and took 12,592 CPU-seconds of
+ngspice and 34.5 minutes: every bench about a quarter slower (channel 1,764,
+the 20 samples 4,211, thd 1,397, calibration 1,323). This machine's CPU
+time per run moves by that much, so the sign-off stands at 10,000 to 12,600
+CPU-seconds against its budget of about 10,000 and the item stays open.
 
 8. Search under mismatch
 ========================

@@ -98,8 +98,12 @@ wrapper outside the repository: the response bench's 20 mismatch samples
 3,304, channel 1,366, hp_section with its circuit fault 1,195, thd 1,050,
 calibration 1,031, response at the three corners 702, noise 406, power 289,
 powerdown 281, comparator 184, stability 101, dac 65 and startup 44. The
-whole CI run, Python and Icarus included, took 10,084 CPU-seconds, at the
-10,000 planned for a 2-core machine (design notes, section 7).
+whole CI run, Python and Icarus included, took 10,084 CPU-seconds. A second
+clean-clone run of the same benches (d7d03fe, docs changed only) gave the
+same figures in 34.5 minutes and 12,592 CPU-seconds of ngspice, each bench
+about a quarter slower, so this machine's CPU time moves from run to run and
+the 10,000 planned for a 2-core machine is not met with margin; the item
+stays open in signoff/pending (design notes, section 7).
 
 ### The highpass section as drawn
 
