@@ -1,6 +1,6 @@
-Replica residual offset in the search's timing
+Replica trials and residual offset in the search's timing
 * ------------------------------------------------------------------------------
-* replica.sp          Replica residual offset after auto-zero
+* replica.sp          Replica trials and residual offset
 * ------------------------------------------------------------------------------
 
 .include spice/ota.spice
@@ -15,28 +15,30 @@ Replica residual offset in the search's timing
 .param tclk  = {1/32768}
 .param tedge = 10n
 .param t0    = 300u
-.param twait = {16*tclk}
-.param ttri  = {15*tclk}
+.param twait = {8*tclk}
+.param ttri  = {11*tclk}
 .param s0    = {t0 + twait}
-.param s1    = {s0 + ttri}
 .param s6    = {s0 + 6*ttri}
-.param tstop = {s6 + 14*tclk - 20n}
+.param s7    = {s0 + 7*ttri}
+.param tstop = {s0 + 8*ttri + 10*tclk + 20n}
 
 * ---- supplies and references through 1 kohm
-* vcal equals inn through the search's six trials, so vs is zero, and steps
-* 200 mV up in a seventh trial that gives the integrator's gain.
+* vcal stands 200 mV over inn for the six trials of the search and a
+* seventh at code 33, then at inn for two more that give the offset.
 vavdd   avdd    0 pwl(0 0 10u {vdd})
 vdvdd   dvdd    0 pwl(0 0 10u {dvdd})
 vinn    inn_src 0 pwl(0 0 10u {inn})
 rinn    inn_src inn 1k
-vcal    cal_ref 0 pwl(0 0 10u {inn} {s6 + tclk} {inn} {s6 + tclk + 1u} {inn + 0.2})
+vcal    cal_ref 0 pwl(0 0 10u {inn + 0.2} {s7 + tclk} {inn + 0.2} {s7 + tclk + 1u} {inn})
 rcal    cal_ref vcal 1k
 
-* ---- bias block and DAC at mid code
+* ---- bias block and DAC at code 32, then 33 for the seventh trial
 ven     en_src  0 pwl(0 0 20u 0 {20u + tedge} {vdd})
 ren     en_src  en 1k
+vcode0  code0_s 0 pwl(0 0 {s6 + tclk} 0 {s6 + tclk + tedge} {vdd} {s7 + tclk} {vdd} {s7 + tclk + tedge} 0)
+rcode0  code0_s code0 1k
 xbias   en vbias_a vbias_b vbn_dac ready avdd 0 bias
-xdac    0 0 0 0 0 avdd en vbn_dac vtail avdd 0 dac
+xdac    code0 0 0 0 0 avdd en vbn_dac vtail avdd 0 dac
 
 * ---- other loads on the bias lines
 * Five tail-sized gates a unit: 20 Na units on vbias_a, Nb on vbias_b, and
@@ -48,15 +50,16 @@ cwvt    vtail   0 40f
 cwva    vbias_a 0 40f
 
 * ---- search outputs at 1.2 V through 1 kohm, on clock edges
-* Each line is the sum of a one-shot wait and a per-trial train: the wait
-* keeps az and rst high for 16 periods before the first trial.
+* The wait keeps az and rst high for 8 periods. Each trial then holds rst
+* for 4 periods with az in the second and third, integrates for 6 and
+* strobes in the eleventh.
 vcal_l  cal_s   0 pulse(0 {dvdd} {t0} {tedge} {tedge} 1 2)
 rcal_l  cal_s   cal_l 1k
-vaz_w   az_s    az_t pulse(0 {dvdd} {t0} {tedge} {tedge} {twait + tclk - tedge} 1)
-vaz_t   az_t    0 pulse(0 {dvdd} {s1} {tedge} {tedge} {tclk - tedge} {ttri})
+vaz_w   az_s    az_t pulse(0 {dvdd} {t0} {tedge} {tedge} {twait - tedge} 1)
+vaz_t   az_t    0 pulse(0 {dvdd} {s0 + tclk} {tedge} {tedge} {2*tclk - tedge} {ttri})
 raz_l   az_s    az_l 1k
-vrst_w  rst_s   rst_t pulse(0 {dvdd} {t0} {tedge} {tedge} {twait + 2*tclk - tedge} 1)
-vrst_t  rst_t   0 pulse(0 {dvdd} {s1} {tedge} {tedge} {2*tclk - tedge} {ttri})
+vrst_w  rst_s   rst_t pulse(0 {dvdd} {t0} {tedge} {tedge} {twait - tedge} 1)
+vrst_t  rst_t   0 pulse(0 {dvdd} {s0} {tedge} {tedge} {4*tclk - tedge} {ttri})
 rrst_l  rst_s   rst_l 1k
 * The comparator is a load only and is never strobed: decisions near
 * balance stopped some mismatch samples with "timestep too small" on inn.
@@ -78,66 +81,63 @@ cwvr    vrep 0 5f
 .csparam tclk_cs={tclk}
 .csparam s0_cs={s0}
 .csparam ttri_cs={ttri}
-.csparam tstop_cs={tstop}
 
 .options method=gear
 .tran 0.5u {tstop}
 
 .control
-save v(vrep) v(inn) v(xrep.vs)
+save v(vrep) v(vcal) v(inn) v(xrep.vs)
 run
 
-* ---- ramp slope of each trial, from one period after release to the strobe
-* The first period after rst falls holds the switch's charge step, which is
-* not offset, so the slope is read over the next eleven periods.
-let slope = vector(7)
+* ---- vrep - vcal at each strobe, and the ramp slope of each trial
+* The slope is read from one period after release to the strobe, because
+* the first period holds the reset switch's charge step.
+let strobe_mv = vector(9)
+let slope = vector(9)
 let k = 0
-while k < 7
-  let ta = s0_cs + k*ttri_cs + 3*tclk_cs
-  let tb = s0_cs + k*ttri_cs + 14*tclk_cs - 50n
-  meas tran va find v(vrep) at=$&ta
-  meas tran vb find v(vrep) at=$&tb
-  let slope[k] = (vb - va)/(tb - ta)
+while k < 9
+  let ts = s0_cs + k*ttri_cs + 10*tclk_cs - 50n
+  let ta = s0_cs + k*ttri_cs + 5*tclk_cs
+  meas tran vrep_s find v(vrep) at=$&ts
+  meas tran vcal_s find v(vcal) at=$&ts
+  meas tran vrep_a find v(vrep) at=$&ta
+  let strobe_mv[k] = 1e3*(vrep_s - vcal_s)
+  let slope[k] = (vrep_s - vrep_a)/(ts - ta)
   let k = k + 1
 end
 
-* ---- gain from the seventh trial, vs read at mid ramp
-let tm = s0_cs + 6*ttri_cs + 8*tclk_cs
+* ---- agreement of the six trials, in codes
+let trial1_mv = strobe_mv[0]
+let trial2_mv = strobe_mv[1]
+let trial3_mv = strobe_mv[2]
+let trial4_mv = strobe_mv[3]
+let trial5_mv = strobe_mv[4]
+let trial6_mv = strobe_mv[5]
+let trial_spread_mv = vecmax(strobe_mv[0,5]) - vecmin(strobe_mv[0,5])
+let code_step_mv = strobe_mv[6] - strobe_mv[5]
+let trial_spread_codes = trial_spread_mv/code_step_mv
+
+* ---- residual offset at the unit's input, from the last trial
+* The six trials' slope is g (vs + residual)/Cr and the last one's g residual/Cr.
+let tm = s0_cs + 5*ttri_cs + 7*tclk_cs
 meas tran vs_mid  find v(xrep.vs) at=$&tm
 meas tran inn_mid find v(inn) at=$&tm
-let vs_v  = vs_mid - inn_mid
-let gain  = (slope[6] - slope[5])/vs_v
-let gnt_cr = gain*12*tclk_cs
-
-* ---- residual offset of each search trial, at the unit's input
-let residual = 1e6*slope/gain
-let residual_trial1_uv = residual[0]
-let residual_trial2_uv = residual[1]
-let residual_trial3_uv = residual[2]
-let residual_trial4_uv = residual[3]
-let residual_trial5_uv = residual[4]
-let residual_trial6_uv = residual[5]
-let worst = vecmax(abs(residual[0,5]))
-let residual_uv = residual_trial1_uv
-if abs(residual_trial2_uv) >= worst
-  let residual_uv = residual_trial2_uv
-end
-if abs(residual_trial3_uv) >= worst
-  let residual_uv = residual_trial3_uv
-end
-if abs(residual_trial4_uv) >= worst
-  let residual_uv = residual_trial4_uv
-end
-if abs(residual_trial5_uv) >= worst
-  let residual_uv = residual_trial5_uv
-end
-if abs(residual_trial6_uv) >= worst
-  let residual_uv = residual_trial6_uv
-end
+let vs_v   = vs_mid - inn_mid
+let gain   = (slope[5] - slope[8])/vs_v
+let gnt_cr = gain*6*tclk_cs
+let residual_uv = 1e6*slope[8]/gain
 let vs_mv = vs_v*1e3
-print residual_uv gnt_cr vs_mv
-print residual_trial1_uv residual_trial2_uv residual_trial3_uv
-print residual_trial4_uv residual_trial5_uv residual_trial6_uv
+
+* ---- charge step at release, from the sixth ramp's line back to the release
+let tr = s0_cs + 5*ttri_cs + 4*tclk_cs
+let ta6 = s0_cs + 5*ttri_cs + 5*tclk_cs
+meas tran vrep_6 find v(vrep) at=$&ta6
+meas tran inn_6 find v(inn) at=$&tr
+let release_step_mv = 1e3*(vrep_6 - slope[5]*(ta6 - tr) - inn_6)
+
+print trial_spread_codes trial_spread_mv code_step_mv
+print trial1_mv trial2_mv trial3_mv trial4_mv trial5_mv trial6_mv
+print residual_uv gnt_cr vs_mv release_step_mv
 .endc
 
 .end

@@ -19,9 +19,14 @@ module sar (
     output logic       hprel
 );
 
-    localparam int WAIT_PERIODS  = 16;
-    localparam int RESET_PERIODS = 2;
-    localparam int TRIAL_PERIODS = 15;
+    // ---- trial timing, in clock periods
+    // Every trial returns the replica output to inn, auto-zeroes, releases
+    // and integrates, so that each starts from the same settled state.
+    localparam int WAIT_PERIODS    = 8;
+    localparam int AZ_FIRST        = 1;
+    localparam int AZ_PERIODS      = 2;
+    localparam int RESET_PERIODS   = 4;
+    localparam int TRIAL_PERIODS   = 11;
 
     typedef enum logic [1:0] {IDLE, WAIT, TRIAL, DONE} state_t;
 
@@ -81,14 +86,14 @@ module sar (
             case (state)
                 IDLE, WAIT: begin
                     // The replica auto-zeroes through the whole wait, so its
-                    // hold capacitor starts the first trial settled.
+                    // hold capacitor is settled before the first trial.
                     az <= 1'b1;
                     if (count == 4'(WAIT_PERIODS - 1)) begin
                         state     <= TRIAL;
                         count     <= '0;
                         trial_bit <= 6'b100000;
                         code      <= 6'b100000;
-                        az        <= 1'b1;
+                        az        <= 1'b0;
                     end else begin
                         state <= WAIT;
                         count <= count + 4'd1;
@@ -105,12 +110,11 @@ module sar (
                         if (trial_bit[0]) begin
                             state <= DONE;
                             done  <= 1'b1;
-                        end else begin
-                            az <= 1'b1;
                         end
                     end else begin
                         count  <= count + 4'd1;
-                        az     <= 1'b0;
+                        az     <= count + 4'd1 >= 4'(AZ_FIRST)
+                                  && count + 4'd1 < 4'(AZ_FIRST + AZ_PERIODS);
                         rst    <= count + 4'd1 < 4'(RESET_PERIODS);
                         strobe <= count + 4'd1 == 4'(TRIAL_PERIODS - 1);
                     end

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * replica.spice       Replica integrator for the Gm/C search
 * ------------------------------------------------------------------------------
-* vs = (vcal - inn)/16 from an rhigh divider; the unit integrates vs onto Cr
-* for 12 clock periods from inn. vrep is tied to inn while rst is high. While
+* vs = (vcal - inn)/8 from an rhigh divider; the unit integrates vs onto Cr
+* for 6 clock periods from inn. vrep is tied to inn while rst is high. While
 * az is high the unit drives only caz, in unity feedback, so the stored offset
 * settles with caz/g (20 us) and not with (Cr + caz)/g.
 
@@ -14,7 +14,7 @@ xirst rstb  rst   avdd vss replica_inv
 xical calb  cal   avdd vss replica_inv
 
 * ---- divider, on only while cal is high
-* 15 + 1 units of 250 kohm (184 squares of 1360 ohm): 50 nA over 200 mV
+* 7 + 1 units of 250 kohm (184 squares of 1360 ohm): 100 nA over 200 mV
 xsdiv vcal  cal   calb  vtop  avdd vss replica_tgate
 xr1   vtop  r1    vss rhigh w=0.5u l=92u b=0
 xr2   r1    r2    vss rhigh w=0.5u l=92u b=0
@@ -22,16 +22,8 @@ xr3   r2    r3    vss rhigh w=0.5u l=92u b=0
 xr4   r3    r4    vss rhigh w=0.5u l=92u b=0
 xr5   r4    r5    vss rhigh w=0.5u l=92u b=0
 xr6   r5    r6    vss rhigh w=0.5u l=92u b=0
-xr7   r6    r7    vss rhigh w=0.5u l=92u b=0
-xr8   r7    r8    vss rhigh w=0.5u l=92u b=0
-xr9   r8    r9    vss rhigh w=0.5u l=92u b=0
-xr10  r9    r10   vss rhigh w=0.5u l=92u b=0
-xr11  r10   r11   vss rhigh w=0.5u l=92u b=0
-xr12  r11   r12   vss rhigh w=0.5u l=92u b=0
-xr13  r12   r13   vss rhigh w=0.5u l=92u b=0
-xr14  r13   r14   vss rhigh w=0.5u l=92u b=0
-xr15  r14   vs    vss rhigh w=0.5u l=92u b=0
-xr16  vs    inn   vss rhigh w=0.5u l=92u b=0
+xr7   r6    vs    vss rhigh w=0.5u l=92u b=0
+xr8   vs    inn   vss rhigh w=0.5u l=92u b=0
 
 * ---- input: inn in reset, vs while integrating
 xsin0 inn   rst   rstb  ninp  avdd vss replica_tgate
@@ -48,19 +40,24 @@ xsout nout  azb   az    vrep  avdd vss replica_tgate
 * ---- auto-zero: unit in unity feedback, offset held on caz
 * NMOS alone: a PMOS diffusion on caz leaks from its avdd well and drifted the
 * held offset by 0.4 mV over one integration at ff_hot
-xsaz  nout  az    ninm  vss   sg13_hv_nmos w=0.6u l=0.45u
-* half-size dummy on the caz side takes back the switch's channel charge
+* About four fifths of the switch's channel charge lands on caz, because
+* its other side is the unit's output, so the dummy is 0.86 of the switch.
+xsaz  nout  az    ninm  vss   sg13_hv_nmos w=0.35u l=0.45u
 xdaz  ninm  azb   ninm  vss   sg13_hv_nmos w=0.3u l=0.45u
-* 2 pF holds the offset to 50 uV against the switch's charge
-xcaz  ninm  inn   cap_cmim w=36.5u l=36.5u
+* 4 pF with that dummy holds the residual under 60 uV at every corner
+xcaz  ninm  inn   cap_cmim w=51.6u l=51.6u
 
 * ---- integration capacitor
-* Cr = 0.2235 C1 plus half a DAC step to centre the truncation, less the
-* parasitics on vrep, then trimmed down by simulation twice: at 38.2 um the
-* schematic landed the lowpass corner at 1036 to 1043 Hz, and at 37.5 um the
-* channel with its drawn units landed it at 1059 Hz at tt.
+* Cr + Cp = 2 pi 1554 Hz x 6 T x (vs / (vcal - inn)) x C x 1.004, which is
+* 0.2243 C, with C = 10.25 pF the geometric mean of C1 and C2 with their
+* node parasitics (360 and 130 fF at 10 kHz, the lossless side with its
+* 100 fF load) and 1.004 half a DAC step near mid code to centre the
+* truncation. Cp is about 110 fF on vrep (the comparator's input, the
+* switches, the unit's output and wiring), so the MIM is 2.19 pF.
 xsrst vrep  rst   rstb  inn   avdd vss replica_tgate
-xcr   vrep  inn   cap_cmim w=36.5u l=36.5u
+* dummy on the Cr side takes back the reset switch's channel charge
+xdrst vrep  rstb  vrep  vss   sg13_hv_nmos w=0.6u l=0.45u
+xcr   vrep  inn   cap_cmim w=38.2u l=38.2u
 
 * ---- estimated wire loads (removed when drawn)
 cw1 vrep  vss 10f
