@@ -15,12 +15,12 @@ Replica trials and residual offset in the search's timing
 .param tclk  = {1/32768}
 .param tedge = 10n
 .param t0    = 300u
-.param twait = {8*tclk}
-.param ttri  = {11*tclk}
+.param twait = {5*tclk}
+.param ttri  = {12*tclk}
 .param s0    = {t0 + twait}
 .param s6    = {s0 + 6*ttri}
 .param s7    = {s0 + 7*ttri}
-.param tstop = {s0 + 8*ttri + 10*tclk + 20n}
+.param tstop = {s0 + 8*ttri + 11*tclk + 20n}
 
 * ---- supplies and references through 1 kohm
 * vcal stands 200 mV over inn for the six trials of the search and a
@@ -35,7 +35,7 @@ rcal    cal_ref vcal 1k
 * ---- bias block and DAC at code 32, then 33 for the seventh trial
 ven     en_src  0 pwl(0 0 20u 0 {20u + tedge} {vdd})
 ren     en_src  en 1k
-vcode0  code0_s 0 pwl(0 0 {s6 + tclk} 0 {s6 + tclk + tedge} {vdd} {s7 + tclk} {vdd} {s7 + tclk + tedge} 0)
+vcode0  code0_s 0 pwl(0 0 {s6} 0 {s6 + tedge} {vdd} {s7} {vdd} {s7 + tedge} 0)
 rcode0  code0_s code0 1k
 xbias   en vbias_a vbias_b vbn_dac ready avdd 0 bias
 xdac    code0 0 0 0 0 avdd en vbn_dac vtail avdd 0 dac
@@ -50,16 +50,16 @@ cwvt    vtail   0 40f
 cwva    vbias_a 0 40f
 
 * ---- search outputs at 1.2 V through 1 kohm, on clock edges
-* The wait keeps az and rst high for 8 periods. Each trial then holds rst
-* for 4 periods with az in the second and third, integrates for 6 and
-* strobes in the eleventh.
+* The wait keeps az and rst high for 5 periods. Each trial then holds rst
+* for 5 periods with az in the second to fourth, integrates for 6 and
+* strobes in the twelfth.
 vcal_l  cal_s   0 pulse(0 {dvdd} {t0} {tedge} {tedge} 1 2)
 rcal_l  cal_s   cal_l 1k
 vaz_w   az_s    az_t pulse(0 {dvdd} {t0} {tedge} {tedge} {twait - tedge} 1)
-vaz_t   az_t    0 pulse(0 {dvdd} {s0 + tclk} {tedge} {tedge} {2*tclk - tedge} {ttri})
+vaz_t   az_t    0 pulse(0 {dvdd} {s0 + tclk} {tedge} {tedge} {3*tclk - tedge} {ttri})
 raz_l   az_s    az_l 1k
 vrst_w  rst_s   rst_t pulse(0 {dvdd} {t0} {tedge} {tedge} {twait - tedge} 1)
-vrst_t  rst_t   0 pulse(0 {dvdd} {s0} {tedge} {tedge} {4*tclk - tedge} {ttri})
+vrst_t  rst_t   0 pulse(0 {dvdd} {s0} {tedge} {tedge} {5*tclk - tedge} {ttri})
 rrst_l  rst_s   rst_l 1k
 * The comparator is a load only and is never strobed: decisions near
 * balance stopped some mismatch samples with "timestep too small" on inn.
@@ -96,8 +96,8 @@ let strobe_mv = vector(9)
 let slope = vector(9)
 let k = 0
 while k < 9
-  let ts = s0_cs + k*ttri_cs + 10*tclk_cs - 50n
-  let ta = s0_cs + k*ttri_cs + 5*tclk_cs
+  let ts = s0_cs + k*ttri_cs + 11*tclk_cs - 50n
+  let ta = s0_cs + k*ttri_cs + 6*tclk_cs
   meas tran vrep_s find v(vrep) at=$&ts
   meas tran vcal_s find v(vcal) at=$&ts
   meas tran vrep_a find v(vrep) at=$&ta
@@ -119,7 +119,7 @@ let trial_spread_codes = trial_spread_mv/code_step_mv
 
 * ---- residual offset at the unit's input, from the last trial
 * The six trials' slope is g (vs + residual)/Cr and the last one's g residual/Cr.
-let tm = s0_cs + 5*ttri_cs + 7*tclk_cs
+let tm = s0_cs + 5*ttri_cs + 8*tclk_cs
 meas tran vs_mid  find v(xrep.vs) at=$&tm
 meas tran inn_mid find v(inn) at=$&tm
 let vs_v   = vs_mid - inn_mid
@@ -129,8 +129,8 @@ let residual_uv = 1e6*slope[8]/gain
 let vs_mv = vs_v*1e3
 
 * ---- charge step at release, from the sixth ramp's line back to the release
-let tr = s0_cs + 5*ttri_cs + 4*tclk_cs
-let ta6 = s0_cs + 5*ttri_cs + 5*tclk_cs
+let tr = s0_cs + 5*ttri_cs + 5*tclk_cs
+let ta6 = s0_cs + 5*ttri_cs + 6*tclk_cs
 meas tran vrep_6 find v(vrep) at=$&ta6
 meas tran inn_6 find v(inn) at=$&tr
 let release_step_mv = 1e3*(vrep_6 - slope[5]*(ta6 - tr) - inn_6)

@@ -22,11 +22,11 @@ module sar (
     // ---- trial timing, in clock periods
     // Every trial returns the replica output to inn, auto-zeroes, releases
     // and integrates, so that each starts from the same settled state.
-    localparam int WAIT_PERIODS    = 8;
+    localparam int WAIT_PERIODS    = 5;
     localparam int AZ_FIRST        = 1;
-    localparam int AZ_PERIODS      = 2;
-    localparam int RESET_PERIODS   = 4;
-    localparam int TRIAL_PERIODS   = 11;
+    localparam int AZ_PERIODS      = 3;
+    localparam int RESET_PERIODS   = 5;
+    localparam int TRIAL_PERIODS   = 12;
 
     typedef enum logic [1:0] {IDLE, WAIT, TRIAL, DONE} state_t;
 
@@ -85,9 +85,11 @@ module sar (
         end else begin
             case (state)
                 IDLE, WAIT: begin
-                    // The replica auto-zeroes through the whole wait, so its
-                    // hold capacitor is settled before the first trial.
-                    az <= 1'b1;
+                    // The replica auto-zeroes through the whole wait at the
+                    // first trial's code, so its hold capacitor is settled at
+                    // that tail current before the first trial.
+                    az   <= 1'b1;
+                    code <= 6'b100000;
                     if (count == 4'(WAIT_PERIODS - 1)) begin
                         state     <= TRIAL;
                         count     <= '0;

@@ -4,7 +4,7 @@
 * vs = (vcal - inn)/8 from an rhigh divider; the unit integrates vs onto Cr
 * for 6 clock periods from inn. vrep is tied to inn while rst is high. While
 * az is high the unit drives only caz, in unity feedback, so the stored offset
-* settles with caz/g (20 us) and not with (Cr + caz)/g.
+* settles with caz/g (40 us) and not with (Cr + caz)/g.
 
 .subckt replica vcal inn vrep vtail az rst cal avdd vss
 
@@ -48,16 +48,19 @@ xdaz  ninm  azb   ninm  vss   sg13_hv_nmos w=0.3u l=0.45u
 xcaz  ninm  inn   cap_cmim w=51.6u l=51.6u
 
 * ---- integration capacitor
-* Cr + Cp = 2 pi 1554 Hz x 6 T x (vs / (vcal - inn)) x C x 1.004, which is
-* 0.2243 C, with C = 10.25 pF the geometric mean of C1 and C2 with their
-* node parasitics (360 and 130 fF at 10 kHz, the lossless side with its
-* 100 fF load) and 1.004 half a DAC step near mid code to centre the
-* truncation. Cp is about 110 fF on vrep (the comparator's input, the
-* switches, the unit's output and wiring), so the MIM is 2.19 pF.
+* Cr + Cp = 2 pi fp x 6 T x (vs / (vcal - inn)) x C x 1.004 x 0.98 = 0.2172 C.
+* fp = 1535 Hz puts the lowpass corner at 1 kHz when it is read against the
+* gain at 100 Hz, of which the 8 Hz highpass and the two poles take 1.2%.
+* C = 10.25 pF is the geometric mean of C1 and C2 with their node
+* parasitics (360 and 130 fF at 10 kHz). 1.004 is half a DAC step near mid
+* code, which centres the truncation. 0.98 is the share of the vs step that
+* reaches the pair, because the pair's gate capacitance puts 2% of it onto
+* caz through the tail. Cp is about 110 fF on vrep (the comparator's input,
+* the switches, the unit's output and wiring), so the MIM is 2.12 pF.
 xsrst vrep  rst   rstb  inn   avdd vss replica_tgate
 * dummy on the Cr side takes back the reset switch's channel charge
 xdrst vrep  rstb  vrep  vss   sg13_hv_nmos w=0.6u l=0.45u
-xcr   vrep  inn   cap_cmim w=38.2u l=38.2u
+xcr   vrep  inn   cap_cmim w=37.5u l=37.5u
 
 * ---- estimated wire loads (removed when drawn)
 cw1 vrep  vss 10f
