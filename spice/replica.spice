@@ -50,7 +50,7 @@ xcaz  ninm  inn   cap_cmim w=51.6u l=51.6u
 * ---- integration capacitor
 * Cr + Cp = 2 pi fp x 6 T x (vs / (vcal - inn)) x C x 1.004 x 0.98 = 0.2172 C.
 * fp = 1535 Hz puts the lowpass corner at 1 kHz when it is read against the
-* gain at 100 Hz, of which the 8 Hz highpass and the two poles take 1.2%.
+* gain at 100 Hz, which the 8 Hz highpass and the two poles lower by 0.7%.
 * C = 10.25 pF is the geometric mean of C1 and C2 with their node
 * parasitics (360 and 130 fF at 10 kHz). 1.004 is half a DAC step near mid
 * code, which centres the truncation. 0.98 is the share of the vs step that
