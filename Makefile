@@ -66,12 +66,14 @@ SHIFTER_CROSSINGS := $(CROSSINGS),ls_ss_cold_dvdd_low,ls_ff_hot_dvdd_low,ls_ss_c
 
 # Each run is CONFIG:BENCH:CORNERS. Every run goes on when one before it
 # fails, and the target fails after. The highpass section's bench is in its
-# own configuration, simulated from its schematic. stability and comparator
-# go last, because both take their bias from the bias block.
+# own configuration, simulated from its schematic. stability, comparator,
+# replica and the calibrated response go last, because they take their bias
+# from the bias block. No run draws mismatch samples.
 CROSSING_RUNS := hp_section:hp_section:$(CROSSINGS) crossings:dac:$(CROSSINGS) \
                  crossings:bias:$(CROSSINGS) crossings:level_shift:$(SHIFTER_CROSSINGS) \
                  crossings:startup:$(CROSSINGS) crossings:ota:$(CROSSINGS) \
-                 crossings:stability:$(CROSSINGS) crossings:comparator:$(CROSSINGS)
+                 crossings:stability:$(CROSSINGS) crossings:comparator:$(CROSSINGS) \
+                 crossings:replica:$(CROSSINGS) crossings:response:$(CROSSINGS)
 
 crossings:
 	@failed=""; \
@@ -79,7 +81,7 @@ crossings:
 	  config=crossings/$${run%%:*}.toml; rest=$${run#*:}; \
 	  bench=$${rest%%:*}; corners=$${rest#*:}; \
 	  echo "signoff sim $$config $$bench --schematic --corner $$corners"; \
-	  signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/crossings/$$bench $$config $$bench \
+	  signoff sim -j $(SIGNOFF_CORES) --samples 0 --out $(BUILD)/crossings/$$bench $$config $$bench \
 	    --schematic --corner $$corners || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi

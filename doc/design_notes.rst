@@ -460,3 +460,70 @@ later one a single period of 30.5 us against the hold's 20 us time constant
 (note 3.3), so the stored offset differs between them; that cause is
 suspected and not yet tested, and the item stays in signoff/pending. No row
 misses from it: the samples ran from 964 to 1040 Hz.
+
+9. Calibration without a trim
+=============================
+
+The runs of this section used the replica, bias, DAC and comparator
+schematics with the extracted unit and section, at tt, ss_cold and ff_hot,
+as `signoff sim` of the replica and response benches.
+
+9.1 Trials that did not start alike
+-----------------------------------
+Each later trial of the search gave the replica one auto-zero period of
+30.5 us against a hold time constant of about 20 us, and the auto-zero
+closed while nout still sat at the end of the last ramp, so about 0.5 mV
+stayed at the unit's input and the first trial read about 8 mV above the
+later ones (8.1). Every trial now returns nout to inn (a period of reset
+alone), auto-zeroes, resets once more and integrates, the first trial
+included, and vs was doubled to (vcal - inn)/8 so that six periods of
+integration replace twelve.
+
+9.2 Residual offset of the auto-zero switch
+-------------------------------------------
+With that timing alone (two auto-zero periods, a half-size dummy, 2 pF),
+the replica bench read a residual of 533 uV at tt. A full-size dummy gave
+-322 uV, because about four fifths of the switch's channel charge lands on
+the hold capacitor while its other side is the unit's output. A 0.5/0.3 um
+switch and dummy on 4 pF gave 166 to 292 uV over the corners, 0.4/0.3 um
+gave 82 to 135 uV and 0.35/0.3 um gave 44.5 to 56.8 uV. The reset switch's
+charge stepped vrep by -1.6 mV at release without a dummy and -0.85 mV with
+a half-size one; a full-size dummy on vrep brought the step to -0.26 to
++0.31 mV, which is common to every trial and is not offset.
+
+9.3 Stored offset moved by the code change
+------------------------------------------
+In the search's loop at tt the first trial read -13.9 mV at code 32 where the
+replica bench, whose code stands still, read -6.6 mV, and the later trials
+read about 2 mV low. A scratch copy of the loop's calibration deck with the
+replica's nodes saved showed the held offset on caz moving by up to 2.9 mV
+in the reset period after each code change (the tail's step couples onto
+caz), while two auto-zero periods against the 40 us hold time constant of
+4 pF left 22% of it. The wait had also run at code 0, so the first trial's
+auto-zero started from the largest step. The search now sets the first
+trial's code through its five-period wait and gives every trial three
+auto-zero periods (10% left), and done comes 2.47 ms after en. The residual
+then fell to 2.1 to 7.3 uV and the six trials of the replica bench agree
+within 0.05 to 0.14 codes.
+
+9.4 Cr from its equation
+------------------------
+With Cr at 38.2 um square from the first form of its equation, the
+calibrated corner was 1036.9, 1036.6 and 1048.9 Hz at tt, ss_cold and
+ff_hot. Two terms were missing. The corner is read against the gain at
+100 Hz, of which the 8 Hz highpass and the two lowpass poles take 0.7%,
+so a pole pair at 1554 Hz reads 1012.6 Hz. The pair's gate capacitance
+couples 2.0% of the vs step onto caz through the tail (0.495 mV of
+24.945 mV in the saved loop run), so the unit integrates 98% of vs. With
+both in the equation Cr is 37.5 um square, and the corner is 1008.4,
+998.4 and 1020.4 Hz at codes 34, 55 and 17.
+
+9.5 Calibrated code against the truncation tolerance
+----------------------------------------------------
+The calibration bench at tt ran once with the sign-off's tolerances and once
+with trtol=7 added to the calibration transient. Every sequence (settled,
+avdd last, dvdd last, en pulse) ended at code 34 with the same done time in
+both, where the earlier timing moved by five codes (5.11). The four
+transients took 140 to 222 s of wall time on a loaded machine with trtol=7
+against 149 to 227 s without, because the step is held by the clock edges
+and the 15 us ceiling, so the sign-off keeps its tolerances.

@@ -29,11 +29,10 @@ are recorded in the review runs document.
      - The replica's input offset adds to its 12.5 mV step, so 1 mV rms of
        offset is 8% rms of Gm/C, and a +3 mV offset calibrates to 806 Hz.
      - high
-     - The replica unit is auto-zeroed onto a 2 pF hold capacitor through the
-       search's wait and in each trial's first reset period. Its residual
-       offset in the search's timing is 466 to 847 uV over the corners
-       (replica bench), over the 60 uV line; Cr is trimmed on the
-       calibrated corner, which takes in its systematic part.
+     - The replica unit is auto-zeroed onto a 4 pF hold capacitor through the
+       search's wait and for three periods in every trial. Its residual
+       offset in the search's timing is within the 60 uV line at every
+       corner and crossing (replica bench, R19).
      - Stretch row lowpass_corner_mismatch over 20 fixed seeds (response
        bench). Calibration at inn = 0.5 V and 0.7 V (``make review-inn``):
        ss_cold at 0.7 V stopped at power-up and stays open.
