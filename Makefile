@@ -88,7 +88,7 @@ review: review-seeds review-inn review-settle
 
 review-seeds: rtl
 	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/seeds crossings/review.toml review_seeds \
-	  --corner ss_cold --samples 20
+	  --corner ss_cold,ff_hot --samples 20
 
 review-inn: rtl
 	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/inn crossings/review.toml review_inn \

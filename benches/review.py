@@ -7,6 +7,7 @@ import re
 import sys
 
 import common
+import response
 
 INN_LOW = 0.5
 INN_HIGH = 0.7
@@ -49,7 +50,8 @@ def netlist_part(lines):
 def seeds():
     env = common.environment()
     code, t_done_ms = common.calibrate(env, "review_seed")
-    common.print_figures({"code": code, "t_done_ms": t_done_ms})
+    calibrated = response.response(env, code, "review_seed_ac")
+    common.print_figures({"code": code, "t_done_ms": t_done_ms, "f_lp_hz": calibrated["f_lp_hz"]})
     return 0
 
 

@@ -69,6 +69,44 @@ With k0 = 40 the first step was 1.50% of g, because the unit's g goes as
 I^0.59 at this inversion level. k0 = 44 gives steps of 1.35 to 1.37% and a
 span of 0.724 to 1.216.
 
+2.6 DAC range short of mismatch
+-------------------------------
+After the replica change of 8ee9063, the search ended at code 38 at tt
+without mismatch (review_seeds, build/me/seeds_orig), and earlier runs had
+put 4 of 18 ss_cold samples at code 63. A scratch operating-point deck of
+the bias block and DAC at code 32 (schematic, ss_cold) moved each device's
+threshold by its kit sigma and read the unit tail current. The resistor-less
+core carried the spread: 7.0% of the tail current from xb_p3, 6.8% each
+from xb_n3 and xb_n4, 3.5% from xb_pr, 1.8% each from xb_p1 and xb_p2, 1.5%
+from xb_p4 and 1.4% from xb_nr, 12.9% in all. The core's current moves by
+about 7% for each millivolt of its PTAT drop, so the n3 to n4 ratio and
+the p3 to p4 pair act through that gain. Twenty seeds of the same deck gave
+15.6% rms.
+
+The core's devices now have more area at the same inversion level, except
+the NMOS mirror, which runs at L = 100u and gm/ID 8. xb_pr and xb_cp follow
+xb_p3's length, the DAC units and xb_nr run at L = 40u, and xpd is two
+unit-width fingers at L = 40u. The core current stays within 1% of its
+earlier value at tt, ss_cold and ff_hot. Twenty seeds of the scratch deck
+now give 3.2%, 3.0% and 2.5% rms at ss_cold, tt and ff_hot.
+
+A first cut ran the NMOS mirror at L = 200u. Its gate node then settled so
+slowly that ready came at 454 us at tt, and at the first trial the tail
+current was still 15.7% low (scratch start-up deck, schematic). The search
+ended at code 32 at tt with 1082 Hz (review_seeds, extracted unit,
+build/me/seeds_v4). At L = 100u the tail is 0.3% from its final value at
+the first trial at ss_cold.
+
+xb_pr was widened to centre the codes of ss_cold and ff_hot. The higher
+current lowered the g ratio of code 63 to code 32 at ff_hot to 1.2099 with
+k0 = 44 (dac bench, build/me/dac_v3), under the row's 1.21. k0 = 43 gives
+1.2106, with a largest step of 1.380% at ss_cold (dac bench, build/me/dac_c).
+The search now ends at codes 26, 44 and 11 at tt, ss_cold and ff_hot
+(review_seeds, extracted unit, build/me/seeds_c). The calibrated lowpass
+corner is then 1036, 1030 and 1060 Hz; the design before these changes gave
+1037 Hz at tt (build/me/seeds_orig), so the offset of 3 to 6% comes from
+the calibration and not from the DAC.
+
 3. Replica and comparator
 =========================
 

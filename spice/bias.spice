@@ -55,14 +55,17 @@ xa_ou   vbias_a en avdd avdd      sg13_hv_pmos w=0.5u l=0.5u
 
 * xb_p1 and xb_p2 share a gate, so the PTAT drop across xb_p1 fixes their
 * inversion level and the current follows n beta UT^2.
+* The current moves about 7% for each mV of that drop, so every device of
+* the core is sized for matching. The NMOS mirror stops at L = 100u, because
+* at 200u the core settled too slowly for the search's first trial.
 
-xb_p1   xb  gb  avdd avdd  sg13_hv_pmos w=2.93u l=10u      $ triode, in the resistor's place
-xb_p2   gb  gb  xb   avdd  sg13_hv_pmos w=2.93u l=10u      $ matched saturated device, gm/ID 15
-xb_p3   g3  g3  avdd avdd  sg13_hv_pmos w=10u l=2u         $ gm/ID 24, xb sits UT ln 8 below avdd
-xb_p4   gnb g3  xb   avdd  sg13_hv_pmos w=80u l=2u ng=8
-xb_n2   gb  gnb vss  vss   sg13_hv_nmos w=4u  l=10u ng=4
-xb_n3   g3  gnb vss  vss   sg13_hv_nmos w=4u  l=10u ng=4
-xb_n4   gnb gnb vss  vss   sg13_hv_nmos w=4u  l=10u ng=4
+xb_p1   xb  gb  avdd avdd  sg13_hv_pmos w=14.4u l=45u      $ triode, in the resistor's place, 650 um2 against mismatch
+xb_p2   gb  gb  xb   avdd  sg13_hv_pmos w=14.4u l=45u      $ matched saturated device, gm/ID 16
+xb_p3   g3  g3  avdd avdd  sg13_hv_pmos w=60u l=12u ng=6   $ gm/ID 24, xb sits UT ln 8 below avdd, 720 um2
+xb_p4   gnb g3  xb   avdd  sg13_hv_pmos w=480u l=12u ng=48
+xb_n2   gb  gnb vss  vss   sg13_hv_nmos w=2u  l=100u ng=4  $ gm/ID 8, so the n3 to n4 ratio holds
+xb_n3   g3  gnb vss  vss   sg13_hv_nmos w=2u  l=100u ng=4
+xb_n4   gnb gnb vss  vss   sg13_hv_nmos w=2u  l=100u ng=4
 
 * start-up leg
 * Both diodes are pulled, because pulling g3 alone leaves xb_p1 off.
@@ -75,12 +78,12 @@ xb_k0   kb0 enb avdd avdd  sg13_hv_pmos w=0.5u l=0.5u
 xb_k1   kb1 kb1 kb0  kb0   sg13_hv_pmos w=0.5u l=100u
 xb_k2   kb2 kb2 kb1  kb1   sg13_hv_pmos w=0.5u l=100u
 xb_k3   stb stb kb2  kb2   sg13_hv_pmos w=0.5u l=100u
-xb_sd   stb gnb vss  vss   sg13_hv_nmos w=8u  l=10u ng=8   $ twice the branch, over the stack at ff_hot
+xb_sd   stb gnb vss  vss   sg13_hv_nmos w=4u  l=100u ng=8  $ twice the branch, over the stack at ff_hot
 xb_so   stb enb vss  vss   sg13_hv_nmos w=0.5u l=0.5u
 
 * settled sense
-xb_cp   senb g3  avdd avdd sg13_hv_pmos w=5u  l=2u
-xb_cn   senb gnb vss  vss  sg13_hv_nmos w=4u  l=10u ng=4
+xb_cp   senb g3  avdd avdd sg13_hv_pmos w=30u l=12u ng=3
+xb_cn   senb gnb vss  vss  sg13_hv_nmos w=2u  l=100u ng=4
 xb_cr   senb en  avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 xb_cs   senb avdd          cap_cmim w=5.8u l=5.8u
 
@@ -90,13 +93,13 @@ xb_pv   g3   en  avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 xb_pd   gnb  enb vss  vss  sg13_hv_nmos w=0.5u l=0.5u
 
 * vbias_b diode
-xb_no   vbias_b gnb vss vss       sg13_hv_nmos w=29u l=10u ng=29 $ 240 nA at tt
+xb_no   vbias_b gnb vss vss       sg13_hv_nmos w=14.5u l=100u ng=29 $ 240 nA at tt
 xb_po   vbias_b vbias_b avdd avdd sg13_hv_pmos w=1u l=20u   $ unit tail device
 xb_ou   vbias_b en avdd avdd      sg13_hv_pmos w=0.5u l=0.5u
 
 * vbn_dac diode
-xb_pr   vbn_dac g3 avdd avdd      sg13_hv_pmos w=5.48u l=2u  $ 19 nA, 0.79 nA a DAC unit at tt
-xb_nr   vbn_dac vbn_dac vss vss   sg13_hv_nmos w=24u l=10u ng=24 $ 24 DAC units
+xb_pr   vbn_dac g3 avdd avdd      sg13_hv_pmos w=41.1u l=12u ng=4 $ 22 nA at tt, centres the codes of ss_cold and ff_hot
+xb_nr   vbn_dac vbn_dac vss vss   sg13_hv_nmos w=24u l=40u ng=24 $ 24 DAC units
 xb_rd   vbn_dac enb vss vss       sg13_hv_nmos w=0.5u l=0.5u
 
 * ==============================================================================
