@@ -41,7 +41,7 @@ def main():
     figures = {"t_done_ms": common.measure.worst(times.values(), "max")}
     figures["code"] = codes["settled"]
     figures["code_spread"] = max(codes.values()) - min(codes.values())
-    figures["euler_reruns"] = len(common.EULER_RERUNS)
+    figures["reruns"] = len(common.RERUNS)
     for name in times:
         figures[f"t_done_{name}_ms"] = times[name]
         figures[f"code_{name}"] = codes[name]

@@ -146,21 +146,28 @@ def run(env, name, lines, timeout_s=1800):
     return figures(result.stdout)
 
 
-EULER_RERUNS = []
+RERUNS = []
 
 
 def run_power_up(env, name, lines):
-    """Run a power-up transient, again in backward Euler where gear stops.
+    """Run a power-up transient, again where gear stops with "timestep too small".
 
-    Under mismatch, gear stopped with "timestep too small" in some samples
-    while the units' cascode bias stacks started, with the references ramped
-    or not, and backward Euler ran the same samples through. The names of the
-    decks rerun are kept in EULER_RERUNS.
+    Under mismatch, gear stopped in some samples while the units' cascode
+    bias stacks started, and backward Euler ran them through. At ff_cold_high
+    gear and backward Euler both stopped on a logic edge of the search, and
+    gear with a charge tolerance of 1e-16 C ran through, at about twice the
+    CPU time. So the first rerun tightens the charge tolerance and the second
+    is backward Euler. The names of the decks rerun are kept in RERUNS.
     """
     try:
         return run(env, name, lines)
     except TimestepError:
-        EULER_RERUNS.append(name)
+        RERUNS.append(name)
+    tight = [line.replace("method=gear ", "method=gear chgtol=1e-16 ") for line in lines]
+    try:
+        return run(env, f"{name}_chgtol", tight)
+    except TimestepError:
+        RERUNS.append(f"{name}_chgtol")
     euler = [line.replace("method=gear ", "method=gear maxord=1 ") for line in lines]
     return run(env, f"{name}_euler", euler)
 

@@ -24,7 +24,7 @@ def main():
     common.run(env, "noise", noise_deck(env, code))
     freq, density = common.measure.read_columns(os.path.join(env["DIR"], "noise.txt"), 2)
     rms = common.measure.integrated_noise(freq, density, 8.0, 1000.0)
-    common.print_figures({"vout_uv": 1e6 * rms, "code": code, "euler_reruns": len(common.EULER_RERUNS)})
+    common.print_figures({"vout_uv": 1e6 * rms, "code": code, "reruns": len(common.RERUNS)})
     return 0
 
 

@@ -14,7 +14,9 @@ Replica trials and residual offset in the search's timing
 .param inn   = 0.6
 .param tclk  = {1/32768}
 .param tedge = 10n
-.param t0    = 300u
+* The search starts 1.08 ms after en, past the bias block's start-up at
+* every corner and crossing (at most 976 us, at ff_cold_high).
+.param t0    = 1.1m
 .param twait = {5*tclk}
 .param ttri  = {12*tclk}
 .param s0    = {t0 + twait}
@@ -82,7 +84,7 @@ cwvr    vrep 0 5f
 .csparam s0_cs={s0}
 .csparam ttri_cs={ttri}
 
-.options method=gear
+.options method=gear chgtol=1e-16
 .tran 0.5u {tstop}
 
 .control

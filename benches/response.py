@@ -56,7 +56,7 @@ def main():
     # skips it to save a settling run and an AC run.
     if not mismatch_sample(env):
         figures["f_lp_uncal_hz"] = response(env, UNCALIBRATED_CODE, "ac_code32")["f_lp_hz"]
-    figures["euler_reruns"] = len(common.EULER_RERUNS)
+    figures["reruns"] = len(common.RERUNS)
     common.print_figures(figures)
     return 0
 

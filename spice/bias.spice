@@ -98,7 +98,7 @@ xb_po   vbias_b vbias_b avdd avdd sg13_hv_pmos w=1u l=20u   $ unit tail device
 xb_ou   vbias_b en avdd avdd      sg13_hv_pmos w=0.5u l=0.5u
 
 * vbn_dac diode
-xb_pr   vbn_dac g3 avdd avdd      sg13_hv_pmos w=41.1u l=12u ng=4 $ 22 nA at tt, centres the codes of ss_cold and ff_hot
+xb_pr   vbn_dac g3 avdd avdd      sg13_hv_pmos w=38.9u l=12u ng=4 $ 21 nA at tt, centres the crossings in g
 xb_nr   vbn_dac vbn_dac vss vss   sg13_hv_nmos w=24u l=40u ng=24 $ 24 DAC units
 xb_rd   vbn_dac enb vss vss       sg13_hv_nmos w=0.5u l=0.5u
 
