@@ -5,7 +5,8 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl gmid test signoff channel crossings review review-seeds review-inn review-settle clean
+.PHONY: all rtl gmid test signoff channel crossings review review-seeds review-inn review-settle review-whole \
+        review-thd-seeds clean
 
 all: rtl
 
@@ -84,7 +85,7 @@ crossings:
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
-review: review-seeds review-inn review-settle
+review: review-seeds review-inn review-settle review-whole review-thd-seeds
 
 review-seeds: rtl
 	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/seeds crossings/review.toml review_seeds \
@@ -97,6 +98,14 @@ review-inn: rtl
 review-settle: rtl
 	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/settle crossings/review.toml review_settle \
 	  --corner ss_cold
+
+review-whole: rtl
+	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/whole crossings/review.toml review_whole \
+	  --corner ss_cold,ff_hot
+
+review-thd-seeds: rtl
+	signoff sim -j $(SIGNOFF_CORES) --out $(BUILD)/review/thd_seeds crossings/review.toml review_thd_seeds \
+	  --corner tt --samples 20
 
 clean:
 	rm -rf $(BUILD)

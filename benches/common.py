@@ -92,9 +92,8 @@ def loop_netlist(folder):
     section holds 665 of the channel's transistors, and with it in the deck
     a calibration took about 290 CPU-seconds at tt; without it, the same code
     and done time came in about 92 s (design notes, CPU of the sign-off). Here hp
-    is held at inn through 1 kohm, as the section's switch holds it. The
-    section's gate load on vbias_a, which the comparator shares, is left out;
-    the channel bench runs the whole top and prints its code beside it.
+    is held at inn through 1 kohm, as the section's switch holds it, and the
+    section's load on vbias_a and vbias_b stays as devices (HIGHPASS_LOAD).
     Returns the path of the netlist written into the run folder.
     """
     with open(os.path.join(ROOT, "spice", "channel.spice")) as handle:
@@ -108,15 +107,57 @@ def loop_netlist(folder):
     return path
 
 
+# The section's 21 units hang 100 tail and cascode-stack gates of 1 x 20 um
+# on vbias_a and 5 on vbias_b, with 20 and 1 stacks drawing from avdd. Each
+# group below is one wide device for all the units' like devices, so the
+# bias lines see the same gate area in the same operating regions.
+HIGHPASS_LOAD = """
+.subckt highpass_load inn vbias_a vbias_b avdd vss
+
+* ---- Na: 20 tails, 40 input halves at inn, 40 diode loads
+xta      tail_a   vbias_a  avdd     avdd    sg13_hv_pmos  w=20u  l=20u   $ 20 unit tails
+xpa      sink_a   inn      tail_a   tail_a  sg13_hv_pmos  w=40u  l=40u   $ 40 input halves of 1/40
+xda      sink_a   sink_a   vss      vss     sg13_hv_nmos  w=40u  l=20u   $ 40 diode loads of 1/20
+
+* ---- Na: 20 cascode bias stacks
+xsa1     ja1      vbias_a  avdd     avdd    sg13_hv_pmos  w=20u  l=20u   $ 20 stack devices at each place
+xsa2     ja2      vbias_a  ja1      avdd    sg13_hv_pmos  w=20u  l=20u
+xsa3     ja3      vbias_a  ja2      avdd    sg13_hv_pmos  w=20u  l=20u
+xsa4     vcn_a    vbias_a  ja3      avdd    sg13_hv_pmos  w=20u  l=20u
+xka1     vcn_a    vcn_a    ka1      vss     sg13_hv_nmos  w=20u  l=20u   $ 20 stack diodes at each place
+xka2     ka1      vcn_a    ka2      vss     sg13_hv_nmos  w=20u  l=20u
+xka3     ka2      vcn_a    ka3      vss     sg13_hv_nmos  w=20u  l=20u
+xka4     ka3      vcn_a    vss      vss     sg13_hv_nmos  w=20u  l=20u
+
+* ---- Nb: one unit's tail, input pair, loads and stack
+xtb      tail_b   vbias_b  avdd     avdd    sg13_hv_pmos  w=1u   l=20u
+xpb      sink_b   inn      tail_b   tail_b  sg13_hv_pmos  w=2u   l=40u   $ 2 input halves of 1/40
+xdb      sink_b   sink_b   vss      vss     sg13_hv_nmos  w=2u   l=20u   $ 2 diode loads of 1/20
+xsb1     jb1      vbias_b  avdd     avdd    sg13_hv_pmos  w=1u   l=20u
+xsb2     jb2      vbias_b  jb1      avdd    sg13_hv_pmos  w=1u   l=20u
+xsb3     jb3      vbias_b  jb2      avdd    sg13_hv_pmos  w=1u   l=20u
+xsb4     vcn_b    vbias_b  jb3      avdd    sg13_hv_pmos  w=1u   l=20u
+xkb1     vcn_b    vcn_b    kb1      vss     sg13_hv_nmos  w=1u   l=20u
+xkb2     kb1      vcn_b    kb2      vss     sg13_hv_nmos  w=1u   l=20u
+xkb3     kb2      vcn_b    kb3      vss     sg13_hv_nmos  w=1u   l=20u
+xkb4     kb3      vcn_b    vss      vss     sg13_hv_nmos  w=1u   l=20u
+
+.ends highpass_load
+"""
+
+
 def loop_text(channel, top):
     """channel_loop and logvane_loop from the text of channel.spice and logvane.spice."""
-    channel, held = re.subn(r"^xhp\s.*\shp_section\s*$", "rhold hp inn 1k", channel, flags=re.M)
+    # the load takes the section's place, last, so that mismatch draws of the rest stay as in the channel
+    channel, held = re.subn(r"^xhp\s.*\shp_section\s*$",
+                            "rhold  hp inn 1k\nxhpload inn vbias_a vbias_b avdd vss highpass_load",
+                            channel, flags=re.M)
     channel, named = re.subn(r"^(\.subckt|\.ends) channel\b", r"\1 channel_loop", channel, flags=re.M)
     top, used = re.subn(r"\schannel\s*$", " channel_loop", top, flags=re.M)
     top, topped = re.subn(r"^(\.subckt|\.ends) logvane\b", r"\1 logvane_loop", top, flags=re.M)
     if (held, named, used, topped) != (1, 2, 1, 2):
         raise BenchError("channel.spice or logvane.spice no longer has the lines the loop netlist replaces")
-    return channel + "\n" + top
+    return HIGHPASS_LOAD + "\n" + channel + "\n" + top
 
 
 def run(env, name, lines, timeout_s=1800):
@@ -172,7 +213,7 @@ def figures(text):
     return found
 
 
-def reference(env, name, level, ramped):
+def reference(env, name, level, ramped, ground="0"):
     """A reference through 1 kohm, ramped with avdd or standing at its level.
 
     The ramped reference reaches its level at 90% of avdd, as the
@@ -180,27 +221,28 @@ def reference(env, name, level, ramped):
     junctions on its net while avdd is low.
     """
     if ramped:
-        source = f"b{name} {name}_src 0 v = {level} * min(1, v(avdd) / {0.9 * env['VDD']:.6g})"
+        source = f"b{name} {name}_src {ground} v = {level} * min(1, v(avdd) / {0.9 * env['VDD']:.6g})"
     else:
-        source = f"v{name} {name}_src 0 {level}"
+        source = f"v{name} {name}_src {ground} {level}"
     return [source, f"r{name} {name}_src {name} 1k"]
 
 
-def supplies(env, avdd=None, dvdd=None, inp=None, inn=INN):
+def supplies(env, avdd=None, dvdd=None, inp=None, inn=INN, ground="0"):
     """Supplies and references; avdd and dvdd may be given as source values (pwl).
 
     With avdd given, the deck powers up and inn, vcal and inp follow avdd.
     inp is a level, or None to leave inp to the deck. vcal sits 200 mV over inn.
+    Every level is taken from the node ground, the channel's vss.
     """
     ramped = avdd is not None
     lines = [
         "* ---- supplies and references",
-        f"vavdd avdd 0 {avdd or env['VDD']}",
-        f"vdvdd dvdd 0 {dvdd or env['DVDD']}",
+        f"vavdd avdd {ground} {avdd or env['VDD']}",
+        f"vdvdd dvdd {ground} {dvdd or env['DVDD']}",
     ]
-    lines += reference(env, "inn", inn, ramped) + reference(env, "vcal", inn + VCAL - INN, ramped)
+    lines += reference(env, "inn", inn, ramped, ground) + reference(env, "vcal", inn + VCAL - INN, ramped, ground)
     if inp is not None:
-        lines += reference(env, "inp", inp, ramped)
+        lines += reference(env, "inp", inp, ramped, ground)
     return lines
 
 
@@ -283,23 +325,35 @@ def calibrate(env, name="calibration", **scenario):
     return code_from(found, env["DVDD"]), found["t_done_ms"]
 
 
-def held_channel(env, code, hprel=1):
+def held_channel(env, code, hprel=1, ground="0"):
     """The analog channel with the search's held outputs after done, through kit buffers."""
     levels = {"en": 1, "strobe": 0, "rst": 1, "az": 0, "cal": 0, "yrel": 1, "hprel": hprel}
     for bit in range(CODE_BITS):
         levels[f"code{bit}"] = (code >> bit) & 1
     lines = ["* ---- held logic levels after done, through kit buffers on dvdd"]
     for net, level in levels.items():
-        lines.append(f"v{net}_l {net}_l 0 {env['DVDD'] * level}")
-        lines.append(f"xb{net} {net} {net}_l dvdd 0 sg13g2_buf_1")
+        lines.append(f"v{net}_l {net}_l {ground} {env['DVDD'] * level}")
+        lines.append(f"xb{net} {net} {net}_l dvdd {ground} sg13g2_buf_1")
     lines.append("xdut inp inn out vcal en code0 code1 code2 code3 code4 code5 "
-                 "strobe rst az cal yrel hprel ready cmp avdd dvdd 0 channel")
-    lines.append("cout out 0 100f")
+                 f"strobe rst az cal yrel hprel ready cmp avdd dvdd {ground} channel")
+    lines.append(f"cout out {ground} 100f")
     return lines
 
 
 SETTLE_S = 1.5e-3
 _settled = {}
+
+# The operating point needs a shunt, because nodes behind the open switches
+# of the idle replica, comparator and shifters are held by leakage alone.
+# Each node's shunt goes to ngspice's ground, so with ground at vss the
+# string's nodes bled down its 50 Mohm and pulled hp 6 mV under inn at 1 Tohm.
+# The held decks therefore put ground at inn, where the string sits, and vss
+# under it. Newton failed at shunts of 3e14 and more, and at 2e14 in some
+# DC states.
+OP_SHUNT_OHM = 1e12
+VSS_NODE = "vss"
+HP_NODE = "xdut.hp"
+Y_NODE = "xdut.xhp.y"
 
 
 def settled_state(env, code, inn=INN):
@@ -342,6 +396,24 @@ def nodeset_from(raw):
     return path
 
 
+def shifted_nodeset(path, shift_v):
+    """A copy of a .nodeset file with every level moved by shift_v."""
+    pattern = re.compile(r"^\.nodeset v\((\S+)\)=(\S+)$")
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            match = pattern.match(line)
+            if not match:
+                raise BenchError(f"{path}: unreadable node set line: {line}")
+            lines.append(f".nodeset v({match.group(1)})={float(match.group(2)) + shift_v:.9g}")
+    if not lines:
+        raise BenchError(f"{path}: no node set")
+    shifted = os.path.splitext(path)[0] + f"_shift{round(shift_v * 1e3)}mv.nodeset"
+    with open(shifted, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return shifted
+
+
 def last_point(path):
     """Node voltages at the last point of an ASCII raw file."""
     names, values, count, in_values = [], [], 0, False
@@ -381,20 +453,37 @@ def node_name(vector):
 
 
 def held_deck(env, code, title, source, control, gear=False, inn=INN):
-    """A deck of the held channel, its state settled, with inp from source."""
+    """A deck of the held channel, its state settled, with inp from source.
+
+    Ground is at inn and every source stands on vss (OP_SHUNT_OHM).
+    """
     method = "method=gear " if gear else ""
     lines = [title] + includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
-    lines += supplies(env, inn=inn) + held_channel(env, code) + [
-        f".include {settled_state(env, code, inn)}",
-        f"vinp inp_src 0 {source}",
+    lines += [f"vground {VSS_NODE} 0 {-inn:g}"]
+    lines += supplies(env, inn=inn, ground=VSS_NODE) + held_channel(env, code, ground=VSS_NODE) + [
+        f".include {shifted_nodeset(settled_state(env, code, inn), -inn)}",
+        f"vinp inp_src {VSS_NODE} {source}",
         "rinp inp_src inp 1k",
-        f".options {method}reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12",
+        f".options {method}reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt={OP_SHUNT_OHM:g}",
         ".control",
         *control,
         ".endc",
         ".end",
     ]
     return lines
+
+
+def held_levels(at=""):
+    """Control lines printing hp - inn in uV and y - inn in mV.
+
+    With at given (a vector index such as "[0]"), the levels are read at that
+    point of a transient, whose first point is its operating point.
+    """
+    return [
+        f"let hp_inn_uv = 1e6 * (v({HP_NODE}){at} - v(inn){at})",
+        f"let y_inn_mv = 1e3 * (v({Y_NODE}){at} - v(inn){at})",
+        "print hp_inn_uv y_inn_mv",
+    ]
 
 
 def guard(name, main):

@@ -40,30 +40,37 @@ def names(env):
 
 
 def fixture(env, inn, offset_v, yrel, hprel, tail, blocks):
-    """Section, its bias block and DAC at mid code, and its next stage."""
+    """Section, its bias block and DAC at mid code, and its next stage.
+
+    Ground is at inn and every source stands on vss, as in the held channel's
+    decks, so that the shunt on the string's nodes bleeds nothing.
+    """
     return common.includes(env, []) + blocks + [
+        "* ---- ground at inn",
+        f"vground vss  0   dc {-inn:g}",
+        "",
         "* ---- input, inp - inn set by vdiff, both through 1 kohm",
-        f"vinn    sn   0   dc {inn}",
+        f"vinn    sn   vss dc {inn}",
         f"vdiff   sp   sn  dc {offset_v} ac 1",
         "rinp    sp   inp 1k",
         "rinn    sn   inn 1k",
         "",
         "* ---- bias block and DAC at mid code, as in the channel",
-        "xbias   avdd vbias_a vbias_b vbn_dac ready avdd 0 bias",
-        "xdac    0 0 0 0 0 avdd avdd vbn_dac vtail avdd 0 dac",
+        "xbias   avdd vbias_a vbias_b vbn_dac ready avdd vss bias",
+        "xdac    vss vss vss vss vss avdd avdd vbn_dac vtail avdd vss dac",
         "",
         "* ---- section",
-        f"vyrel   yrel  0 {yrel}",
-        f"vhprel  hprel 0 {hprel}",
-        "xhp     inp inn hp vbias_a vbias_b yrel hprel avdd 0 hp_section",
+        f"vyrel   yrel  vss {yrel}",
+        f"vhprel  hprel vss {hprel}",
+        "xhp     inp inn hp vbias_a vbias_b yrel hprel avdd vss hp_section",
         "",
         "* ---- next stage, the lossy integrator's four input units with their output held",
-        *[f"xl{unit}     hp  inn lo  vtail avdd 0 ota" for unit in range(1, 5)],
+        *[f"xl{unit}     hp  inn lo  vtail avdd vss ota" for unit in range(1, 5)],
         "vlo     lo  sn  dc 0",
         "",
         "* ---- Nb tail copy at the same gate, source and drain voltages",
         "xcopy_b dcopy_b vbias_b avdd avdd sg13_hv_pmos w=1u l=20u",
-        f"bcopy_b dcopy_b 0 v = v({tail})",
+        f"bcopy_b dcopy_b vss v = v({tail}) - v(vss)",
     ]
 
 
@@ -78,8 +85,8 @@ def settle_deck(env, tag, inn, offset_v, tail, blocks):
     lines += fixture(env, inn, offset_v, common.ramp(Y_RELEASE_S, vdd), common.ramp(HP_RELEASE_S, vdd),
                      tail, blocks)
     lines += [
-        f"vavdd   avdd 0 {vdd}",
-        ".options method=gear reltol=1e-4 abstol=1e-9 vntol=1e-4 rshunt=1e12 klu",
+        f"vavdd   avdd vss {vdd}",
+        f".options method=gear reltol=1e-4 abstol=1e-9 vntol=1e-4 rshunt={common.OP_SHUNT_OHM:g} klu",
         ".control",
         f"tran 10u {SETTLE_S} {SETTLE_S - 20e-6} 10u",
         "set filetype=ascii",
@@ -91,23 +98,28 @@ def settle_deck(env, tag, inn, offset_v, tail, blocks):
 
 
 def response_deck(env, tag, inn, offset_v, tail, blocks, nodeset, levels):
-    """AC response of one state; with levels, its DC levels are printed first."""
+    """AC response of one state after its DC levels; with levels, the tail's too."""
     vdd = env["VDD"]
     lines = [f"* Logvane highpass section at {env['CORNER']}, state {tag}"]
     lines += fixture(env, inn, offset_v, vdd, vdd, tail, blocks)
     lines += [
-        f"vavdd   avdd 0 {vdd}",
+        f"vavdd   avdd vss {vdd}",
         f".include {nodeset}",
-        ".options method=gear reltol=1e-4 abstol=1e-9 vntol=1e-4 rshunt=1e12 klu",
+        # KLU found this operating point only by gmin stepping, in three times
+        # the time that the default solver takes by Newton
+        f".options method=gear reltol=1e-4 abstol=1e-9 vntol=1e-4 rshunt={common.OP_SHUNT_OHM:g}",
         ".control",
+        "op",
+        "let hp_inn_uv = 1e6 * (v(hp) - v(inn))",
+        "let y_inn_mv = 1e3 * (v(xhp.y) - v(inn))",
+        "print hp_inn_uv y_inn_mv",
     ]
     if levels:
         lines += [
-            "op",
             "let tail_b_margin_v = abs(@n.xcopy_b.nsg13_hv_pmos[vds]) - abs(@n.xcopy_b.nsg13_hv_pmos[vdss])",
             "let y_offset_mv = (v(xhp.y) - v(hp)) * 1e3",
             f"let vsg_b_v = v({tail}) - v(hp)",
-            "let y_v = v(xhp.y)",
+            "let y_v = v(xhp.y) - v(vss)",
             "print tail_b_margin_v y_offset_mv vsg_b_v y_v",
         ]
     lines += [
@@ -131,7 +143,7 @@ def state(env, tag, inn, offset_v, tail, blocks):
     name = f"response_{tag}"
     levels = tag in LEVEL_STATES
     found = common.run(env, name, response_deck(env, tag, inn, offset_v, tail, blocks, nodeset, levels))
-    expected = ["f_hp_hz", "k_ratio"] + (["tail_b_margin_v", "y_offset_mv", "vsg_b_v", "y_v"] if levels else [])
+    expected = ["f_hp_hz", "k_ratio", "hp_inn_uv", "y_inn_mv"] + (["tail_b_margin_v", "y_offset_mv", "vsg_b_v", "y_v"] if levels else [])
     missing = [key for key in expected if key not in found]
     if missing:
         raise common.BenchError(f"{name}: no figure {', '.join(missing)}")
@@ -154,6 +166,9 @@ def main():
     figures["tail_b_margin_v"] = results["inn_hi"]["tail_b_margin_v"]
     figures["y_offset_mv"] = results["inn_hi"]["y_offset_mv"]
     figures["vsg_b_v"] = results["inn_hi"]["vsg_b_v"]
+    for tag, _, _ in STATES:
+        figures[f"hp_inn_{tag}_uv"] = results[tag]["hp_inn_uv"]
+        figures[f"y_inn_{tag}_mv"] = results[tag]["y_inn_mv"]
     common.print_figures(figures)
     return 0
 

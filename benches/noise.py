@@ -14,17 +14,21 @@ def noise_deck(env, code):
     return common.held_deck(
         env, code, f"* Logvane output noise at {env['CORNER']}, code {code}",
         f"dc {common.INN} ac 1",
-        ["op", "noise v(out, inn) vinp dec 40 4 2k", "setplot noise1",
+        ["op", *common.held_levels(), "noise v(out, inn) vinp dec 40 4 2k", "setplot noise1",
          "wrdata noise.txt onoise_spectrum"])
 
 
 def main():
     env = common.environment()
     code, _ = common.calibrate(env)
-    common.run(env, "noise", noise_deck(env, code))
+    found = common.run(env, "noise", noise_deck(env, code))
+    missing = [key for key in ("hp_inn_uv", "y_inn_mv") if key not in found]
+    if missing:
+        raise common.BenchError(f"noise: {', '.join(missing)} not printed")
     freq, density = common.measure.read_columns(os.path.join(env["DIR"], "noise.txt"), 2)
     rms = common.measure.integrated_noise(freq, density, 8.0, 1000.0)
-    common.print_figures({"vout_uv": 1e6 * rms, "code": code, "euler_reruns": len(common.EULER_RERUNS)})
+    common.print_figures({"vout_uv": 1e6 * rms, "hp_inn_uv": found["hp_inn_uv"], "y_inn_mv": found["y_inn_mv"],
+                          "code": code, "euler_reruns": len(common.EULER_RERUNS)})
     return 0
 
 

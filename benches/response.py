@@ -15,13 +15,15 @@ def ac_deck(env, code, name):
         env, code, f"* Logvane response at {env['CORNER']}, code {code}",
         f"dc {common.INN} ac 1",
         ["op", "let out_offset_mv = 1e3 * (v(out) - v(inn))", "print out_offset_mv",
+         *common.held_levels(),
          "ac dec 40 0.5 20k", "let gain = v(out) - v(inn)", f"wrdata {name}.txt gain"])
 
 
 def response(env, code, name):
     found = common.run(env, name, ac_deck(env, code, name))
-    if "out_offset_mv" not in found:
-        raise common.BenchError(f"{name}: out_offset_mv not printed")
+    missing = [key for key in ("out_offset_mv", "hp_inn_uv", "y_inn_mv") if key not in found]
+    if missing:
+        raise common.BenchError(f"{name}: {', '.join(missing)} not printed")
     path = os.path.join(env["DIR"], f"{name}.txt")
     freq, real, imag = common.measure.read_columns(path, 3)
     gain = common.measure.np.hypot(real, imag)
@@ -30,6 +32,8 @@ def response(env, code, name):
         "f_hp_hz": common.measure.corner_3db(freq, gain, 100.0, "low"),
         "gain_db": common.measure.gain_at(freq, gain, 100.0),
         "out_offset_mv": found["out_offset_mv"],
+        "hp_inn_uv": found["hp_inn_uv"],
+        "y_inn_mv": found["y_inn_mv"],
     }
 
 
@@ -48,6 +52,8 @@ def main():
         "f_hp_hz": calibrated["f_hp_hz"],
         "gain_db": calibrated["gain_db"],
         "out_offset_mv": calibrated["out_offset_mv"],
+        "hp_inn_uv": calibrated["hp_inn_uv"],
+        "y_inn_mv": calibrated["y_inn_mv"],
         "code": code,
         "t_done_ms": t_done_ms,
     }

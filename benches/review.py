@@ -6,6 +6,7 @@
 import re
 import sys
 
+import calibration
 import common
 
 INN_LOW = 0.5
@@ -108,7 +109,25 @@ def settle():
     return 0
 
 
-RUNS = {"seeds": seeds, "inn": inn_range, "settle": settle}
+WHOLE_SCENARIOS = ("avdd_last", "en_pulse")
+
+
+def whole():
+    """Supply-ramp and enable-pulse sequences on the loop and on the whole top."""
+    env = common.environment()
+    scenarios = calibration.scenarios(env)
+    figures = {}
+    for name in WHOLE_SCENARIOS:
+        for label, whole_top in (("loop", False), ("whole", True)):
+            code, t_done_ms = common.calibrate(env, f"review_{name}_{label}", whole=whole_top, **scenarios[name])
+            figures[f"code_{name}_{label}"] = code
+            figures[f"t_done_{name}_{label}_ms"] = t_done_ms
+    figures["euler_reruns"] = len(common.EULER_RERUNS)
+    common.print_figures(figures)
+    return 0
+
+
+RUNS = {"seeds": seeds, "inn": inn_range, "settle": settle, "whole": whole}
 
 
 def main():

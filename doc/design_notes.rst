@@ -460,3 +460,31 @@ later one a single period of 30.5 us against the hold's 20 us time constant
 (note 3.3), so the stored offset differs between them; that cause is
 suspected and not yet tested, and the item stays in signoff/pending. No row
 misses from it: the samples ran from 964 to 1040 Hz.
+
+9. Held operating point and the search's loop
+=============================================
+
+9.1 Shunt bleeding down the highpass string
+-------------------------------------------
+The held-channel decks (response, thd, noise) and the hp_section bench
+solved their operating points with a 1 Tohm shunt from every node to
+ngspice's ground, which was vss. The string's nodes sit at inn, so each
+bled about 0.6 pA down the 50 Mohm, and hp stood -6.0 mV under inn at tt
+(the response bench's deck at code 38, schematic except the extracted
+section and unit). Scratch copies of that deck gave -60, -40, -30 and
+-20 uV at 1e14, 1.5e14, 2e14 and 3e14 ohm. Without a shunt, and at 1e15 and
+1e16 ohm (also with a lower pivot tolerance, with KLU, and from the node set
+of the 1e14 solution), Newton, gmin and source stepping all failed: the
+nodes behind the open switches of the idle replica, comparator and up
+shifters are held by leakage alone. At 3e14 and 5e14 only gmin stepping
+found the point, in three times the time. At 2e14 Newton converged in the
+response deck but failed outright in the thd bench's -5 mV state at tt
+(build/me/thd_tt), also when started from the 1 Tohm solution.
+The held decks and the hp_section bench now put ngspice's ground at inn and
+stand every source on vss, which sits -inn under it. The circuit is the
+same, and the string's nodes sit at ground, so the 1 Tohm shunt bleeds
+nothing from them. hp - inn is then +0.33 to +0.66 uV in the five DC states
+of the hp_section bench at tt (build/me/hps_tt2, extracted), and every
+operating point is found by Newton. In the response deck at code 38 the
+output offset moved from -20.5 to +3.45 mV and y - inn from +56.8 to
++6.0 mV.

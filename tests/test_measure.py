@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -277,14 +278,69 @@ def test_loop_text_holds_hp_and_keeps_the_rest():
     channel, top = spice_text("channel.spice"), spice_text("logvane.spice")
     text = common.loop_text(channel, top)
     assert "hp_section" not in text
-    assert "rhold hp inn 1k" in text
+    assert re.search(r"^rhold\s+hp\s+inn\s+1k$", text, re.M)
+    assert re.search(r"^xhpload\s+inn\s+vbias_a\s+vbias_b\s+avdd\s+vss\s+highpass_load$", text, re.M)
     assert ".subckt channel_loop " in text and ".subckt logvane_loop " in text
     # every other instance of the channel is kept, word for word
     kept = [line for line in channel.splitlines() if line[:1] in "xc" and not line.startswith("xhp")]
     assert kept and all(line in text for line in kept)
 
 
+def gate_area_um2(text, line):
+    """Gate area in um2 of the devices whose gate is on line, from lines of instances."""
+    area = 0.0
+    for fields in (row.split() for row in text.splitlines()):
+        if len(fields) >= 8 and fields[0].startswith("x") and fields[2] == line:
+            sizes = dict(field.split("=") for field in fields[6:8])
+            area += float(sizes["w"].rstrip("u")) * float(sizes["l"].rstrip("u"))
+    return area
+
+
+def test_loop_load_has_the_sections_gate_area_on_each_bias_line():
+    unit = gate_area_um2(spice_text("ota.spice"), "vbias")
+    section = spice_text("hp_section.spice")
+    units_a = len(re.findall(r"^xa\d+\s.*\svbias_a\s+avdd\s+vss\s+ota$", section, re.M))
+    units_b = len(re.findall(r"^xb\s.*\svbias_b\s+avdd\s+vss\s+ota$", section, re.M))
+    assert (unit, units_a, units_b) == (100.0, 20, 1)
+    assert gate_area_um2(common.HIGHPASS_LOAD, "vbias_a") == units_a * unit
+    assert gate_area_um2(common.HIGHPASS_LOAD, "vbias_b") == units_b * unit
+
+
 def test_loop_text_without_the_section_fails():
     channel = "\n".join(line for line in spice_text("channel.spice").splitlines() if not line.startswith("xhp"))
     with pytest.raises(common.BenchError):
         common.loop_text(channel, spice_text("logvane.spice"))
+
+
+# ---- levels against the unit's output floor
+
+import thd  # noqa: E402
+
+
+def test_floor_margin_takes_the_lowest_level_in_either_order():
+    assert thd.floor_margin_mv([0.52, 0.47, 0.61]) == pytest.approx(-30.0)
+    assert thd.floor_margin_mv([0.61, 0.52, 0.47]) == pytest.approx(-30.0)
+    assert thd.floor_margin_mv([0.55, 0.58]) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("levels", [[], [0.5, float("nan")], [0.5, "0.4"], [0.5, None]])
+def test_floor_margin_of_unreadable_levels_fails(levels):
+    with pytest.raises(common.BenchError):
+        thd.floor_margin_mv(levels)
+
+
+# ---- node sets with ground at inn
+
+def test_shifted_nodeset_moves_every_level(tmp_path):
+    path = tmp_path / "settle.nodeset"
+    path.write_text(".nodeset v(avdd)=3.3\n.nodeset v(xdut.hp)=0.6\n")
+    lines = open(common.shifted_nodeset(str(path), -0.6)).read().splitlines()
+    assert lines == [".nodeset v(avdd)=2.7", ".nodeset v(xdut.hp)=0"]
+
+
+@pytest.mark.parametrize("text", ["", ".nodeset v(avdd)=3.3\n.nodeset v(hp)=\n", ".ic v(avdd)=3.3\n"])
+def test_shifted_nodeset_of_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "settle.nodeset"
+    path.write_text(text)
+    with pytest.raises(common.BenchError):
+        common.shifted_nodeset(str(path), -0.6)
