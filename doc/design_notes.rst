@@ -94,18 +94,23 @@ A first cut ran the NMOS mirror at L = 200u. Its gate node then settled so
 slowly that ready came at 454 us at tt, and at the first trial the tail
 current was still 15.7% low (scratch start-up deck, schematic). The search
 ended at code 32 at tt with 1082 Hz (review_seeds, extracted unit,
-build/me/seeds_v4). At L = 100u the tail is 0.3% from its final value at
-the first trial at ss_cold.
+build/me/seeds_v4). At L = 100u the tail is within 0.3% of its final value
+0.49 ms after ready at ss_cold (same scratch deck).
 
 xb_pr was widened to centre the codes of ss_cold and ff_hot. The higher
 current lowered the g ratio of code 63 to code 32 at ff_hot to 1.2099 with
 k0 = 44 (dac bench, build/me/dac_v3), under the row's 1.21. k0 = 43 gives
 1.2106, with a largest step of 1.380% at ss_cold (dac bench, build/me/dac_c).
-The search now ends at codes 26, 44 and 11 at tt, ss_cold and ff_hot
-(review_seeds, extracted unit, build/me/seeds_c). The calibrated lowpass
-corner is then 1036, 1030 and 1060 Hz; the design before these changes gave
-1037 Hz at tt (build/me/seeds_orig), so the offset of 3 to 6% comes from
-the calibration and not from the DAC.
+
+Under fixed-seed mismatch the search ended at codes 42 to 48 in the first
+six samples at ss_cold and 9 to 12 in the first nine at ff_hot
+(review_seeds, extracted unit, build/review/seeds_ss_cold and
+build/review/seeds_ff_hot). The calibrated lowpass corner ran from 999 to
+1059 Hz at ss_cold and from 1017 to 1076 Hz at ff_hot, above 1050 Hz in one
+sample at ss_cold and six at ff_hot. The design before these changes gave
+1037 Hz at tt without mismatch
+(build/me/seeds_orig), so that offset comes from the calibration and not
+from the DAC's range.
 
 3. Replica and comparator
 =========================
