@@ -543,9 +543,10 @@ replica's nodes saved showed the held offset on caz moving by up to 2.9 mV
 in the reset period after each code change (the tail's step couples onto
 caz), while two auto-zero periods against the 40 us hold time constant of
 4 pF left 22% of it. The wait had also run at code 0, so the first trial's
-auto-zero started from the largest step. The search now sets the first
-trial's code through its five-period wait and gives every trial three
-auto-zero periods (10% left), and done comes 2.47 ms after en. The residual
+auto-zero started from the largest step. The search now holds the first
+trial's code from enable, through the bias block's start-up and its
+five-period wait, and gives every trial three auto-zero periods (10% left),
+and done came 2.47 ms after en at tt. The residual
 then fell to 2.1 to 7.3 uV and the six trials of the replica bench agree
 within 0.05 to 0.14 codes.
 

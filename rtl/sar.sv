@@ -74,10 +74,12 @@ module sar (
             rst       <= 1'b0;
             az        <= 1'b0;
         end else if (!ready_sync) begin
+            // The DAC holds the first trial's code from here on, so the
+            // replica auto-zeroes at that tail current through the wait.
             state     <= WAIT;
             count     <= '0;
             trial_bit <= '0;
-            code      <= '0;
+            code      <= 6'b100000;
             done      <= 1'b0;
             strobe    <= 1'b0;
             rst       <= 1'b1;
@@ -85,11 +87,9 @@ module sar (
         end else begin
             case (state)
                 IDLE, WAIT: begin
-                    // The replica auto-zeroes through the whole wait at the
-                    // first trial's code, so its hold capacitor is settled at
-                    // that tail current before the first trial.
-                    az   <= 1'b1;
-                    code <= 6'b100000;
+                    // The replica auto-zeroes through the whole wait, so its
+                    // hold capacitor is settled before the first trial.
+                    az <= 1'b1;
                     if (count == 4'(WAIT_PERIODS - 1)) begin
                         state     <= TRIAL;
                         count     <= '0;
