@@ -571,6 +571,25 @@ both, where the earlier timing moved by five codes (5.11). The four
 transients took 140 to 222 s of wall time on a loaded machine with trtol=7
 against 149 to 227 s without, because the step is held by the clock edges
 and the 15 us ceiling, so the sign-off keeps its tolerances.
+9.6 Gear stopped on the search's edges
+--------------------------------------
+With the resized bias core (2.6), gear stopped with "timestep too small"
+in the calibration at ss_cold, ss_hot_low and ff_cold_high, each time on
+the clock edge where ready_sync rose and cal, yrel, az and the first
+trial's code changed together, and backward Euler stopped there too at
+ff_cold_high. The held channel's power-up stopped at 59 us at tt and 97 us
+at ff_hot on inn, and the replica bench stopped at ff_cold_high. Scratch
+copies of those decks ran through with a charge tolerance of 1e-16 C, at
+1.86 times the CPU time (5 min 20 s against 2 min 52 s for a calibration
+at tt). An absolute tolerance of 1e-13 A and trtol=7 did not help, and
+removing the reset switch's dummy or going back to the earlier bias block
+each let one stopped deck through, so no single device was the cause. The
+search now sets the first trial's code when en_sync rises, away from that
+edge, and both stopped calibrations then ran through without a rerun. A
+power-up transient that still stops is rerun with chgtol=1e-16 and then in
+backward Euler (benches/common.py), and the replica bench runs with
+chgtol=1e-16.
+
 10. Held operating point and the search's loop
 ==============================================
 
