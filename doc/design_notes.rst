@@ -488,3 +488,60 @@ of the hp_section bench at tt (build/me/hps_tt2, extracted), and every
 operating point is found by Newton. In the response deck at code 38 the
 output offset moved from -20.5 to +3.45 mV and y - inn from +56.8 to
 +6.0 mV.
+The thd bench at tt and ss_cold (build/me/thd_tt3, build/me/thd_ss,
+extracted section and unit, the rest schematic) found every operating
+point without the transient fallback, one of them (tt, inn = 0.5 V) after
+dynamic gmin stepping, with hp - inn from -0.013 to +0.66 uV in the five DC
+states. Its worst THD is -69.3 dB at tt (code 38) and -60.3 dB at ss_cold
+(code 62). At ff_hot the hp_section bench reads hp - inn of +32 to +46 uV
+(build/me/hps_corners). That offset is not the shunt's, because ground sits
+at inn. It is about 0.9 pA through the 50 Mohm, of the order of junction
+leakage at 70 C, and its source was not traced.
+
+9.2 Search's loop without the section's bias-line load
+------------------------------------------------------
+The loop netlist left out the load that the section's 21 units put on
+vbias_a and vbias_b: 100 and 5 gates of 1 x 20 um, and 20 and 1 cascode
+bias stacks. It now keeps them as devices (benches/common.py,
+HIGHPASS_LOAD), one wide device for each group of like devices, in the
+place that the section takes last in the channel, so the mismatch draws of
+every other device stay as in the whole top. At tt the thd bench still
+calibrated to code 38 (build/me/thd_tt3), as the loop without the load had
+(build/me/resp_base). The review bench review_whole runs the avdd-ramp and
+en-pulse sequences of the calibration bench on the loop and on the whole
+top. At ss_cold (build/me/whole_ss) the avdd ramp ended at code 62 on the
+loop and 61 on the whole top, the en pulse at 61 on both, with equal done
+times (2.357 and 2.351 ms).
+
+9.3 Node y under mismatch
+-------------------------
+The review bench review_thd_seeds runs the thd bench's two end states
+(inn = 0.5 V with -5 mV, inn = 0.7 V with +5 mV) over fixed seeds and
+prints the THD and the lowest and highest y, lp and out of each. A first
+run of two seeds at tt (build/me/seeds2, extracted section and unit, the
+rest schematic, 1,225 CPU-seconds) gave the figures in the table below. At inn = 0.5 V
+the lowest of y, lp and out stood 57 and 52 mV under the unit's 0.5 V
+output floor, and THD stayed at -62.2 and -61.1 dB, against -69.3 dB
+without mismatch. No circuit change was made. The 20-seed run was not made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - code
+     - THD at 0.5 V
+     - lowest y, lp, out
+     - THD at 0.7 V
+     - highest y, lp, out
+   * - 1
+     - 38
+     - -62.2 dB
+     - 0.443, 0.458, 0.469 V
+     - -59.8 dB
+     - 0.755, 0.695, 0.706 V
+   * - 2
+     - 63
+     - -61.1 dB
+     - 0.448, 0.461, 0.470 V
+     - -59.4 dB
+     - 0.781, 0.699, 0.708 V
