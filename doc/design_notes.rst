@@ -505,13 +505,15 @@ vbias_a and vbias_b: 100 and 5 gates of 1 x 20 um, and 20 and 1 cascode
 bias stacks. It now keeps them as devices (benches/common.py,
 HIGHPASS_LOAD), one wide device for each group of like devices, in the
 place that the section takes last in the channel, so the mismatch draws of
-every other device stay as in the whole top. At tt the thd bench still
-calibrated to code 38 (build/me/thd_tt3), as the loop without the load had
-(build/me/resp_base). The review bench review_whole runs the avdd-ramp and
+every other device stay as in the whole top. At tt the thd bench's calibration deck gave code 38 and done at 2.376 ms
+with and without the load, in 157.2 and 157.0 CPU-seconds (build/me/loopcpu,
+the deck of build/me/thd_tt3 run twice). The review bench review_whole runs the avdd-ramp and
 en-pulse sequences of the calibration bench on the loop and on the whole
 top. At ss_cold (build/me/whole_ss) the avdd ramp ended at code 62 on the
 loop and 61 on the whole top, the en pulse at 61 on both, with equal done
-times (2.357 and 2.351 ms).
+times (2.357 and 2.351 ms). At ff_hot (build/me/whole_ff) both sequences
+ended at code 20 on both netlists, done at 2.326 and 2.351 ms. The two runs
+took 1,477 and 1,402 CPU-seconds, four calibrations each.
 
 9.3 Node y under mismatch
 -------------------------
