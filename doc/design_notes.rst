@@ -593,6 +593,10 @@ chgtol=1e-16.
 10. Held operating point and the search's loop
 ==============================================
 
+The runs of this section used the replica and the search's timing of
+before section 9 and the bias block of before section 2.6, so their codes
+and corners are not those of the sign-off.
+
 10.1 Shunt bleeding down the highpass string
 --------------------------------------------
 The held-channel decks (response, thd, noise) and the hp_section bench
@@ -627,8 +631,8 @@ states. Its worst THD is -69.3 dB at tt (code 38) and -60.3 dB at ss_cold
 at inn. It is about 0.9 pA through the 50 Mohm, of the order of junction
 leakage at 70 C, and its source was not traced.
 
-9.2 Search's loop without the section's bias-line load
-------------------------------------------------------
+10.2 Search's loop without the section's bias-line load
+-------------------------------------------------------
 The loop netlist left out the load that the section's 21 units put on
 vbias_a and vbias_b: 100 and 5 gates of 1 x 20 um, and 20 and 1 cascode
 bias stacks. It now keeps them as devices (benches/common.py,
@@ -644,8 +648,8 @@ times (2.357 and 2.351 ms). At ff_hot (build/me/whole_ff) both sequences
 ended at code 20 on both netlists, done at 2.326 and 2.351 ms. The two runs
 took 1,477 and 1,402 CPU-seconds, four calibrations each.
 
-9.3 Node y under mismatch
--------------------------
+10.3 Node y under mismatch
+--------------------------
 The review bench review_thd_seeds runs the thd bench's two end states
 (inn = 0.5 V with -5 mV, inn = 0.7 V with +5 mV) over fixed seeds and
 prints the THD and the lowest and highest y, lp and out of each. A first
