@@ -18,8 +18,10 @@ with estimated wire loads, and names its run. Two runs are used.
    * - run
      - command and date
    * - sign-off
-     - ``signoff run signoff/logvane.toml`` on a clean clone, 2026-12-21, the
-       figures of the README's results section
+     - ``signoff run signoff/logvane.toml`` in .ci/run on a clean clone of
+       4f50eb4, 2026-12-23, the figures of the README's results section
+       (extracted section and unit); sections 1, 2 and 4 still quote the
+       run of 2026-12-21 where they say sign-off
    * - blocks
      - ``signoff sim signoff/logvane.toml ota dac bias replica --corner
        tt,ss_cold,ff_hot -j 1``, 2026-12-22, 3.2 CPU minutes
@@ -122,9 +124,12 @@ figure is the .noise result of the channel held in its state after done.
 
 The calibration error budget applies to the lowpass corner. The
 specification allows 10% at every corner, and the stretch row 5% under
-mismatch. The replica integrates vs = 12.5 mV and the comparator sees a
-200 mV ramp, so an offset at the unit's input counts against 12.5 mV and
-one at the comparator against 200 mV.
+mismatch. The replica integrates vs = 25 mV for six clock periods and the
+comparator sees a 200 mV ramp, so an offset at the unit's input counts
+against 25 mV and one at the comparator against 200 mV. The figures of
+this section come from the sign-off run of the README's results section
+(sign-off), the crossings document (crossings), the design notes
+(section 9) and the review runs document (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -135,59 +140,61 @@ one at the comparator against 200 mV.
      - measured
    * - DAC step, truncation centred
      - 0.7%
-     - Largest step 1.36%, 1.37% and 1.35% of g at tt, ss_cold and ff_hot,
-       so half a step is 0.68% (blocks).
+     - Largest step 1.38%, 1.39% and 1.36% of g at tt, ss_cold and ff_hot (sign-off, dac
+       bench), so half a step is at most 0.69%. Cr carries half a step at
+       mid code to centre the truncation.
    * - parasitic capacitance not in Cr, C1 and C2
      - 1.0%
-     - Not measured on its own. Cr was trimmed by simulation to centre the
-       corner, which takes out the systematic part of this line and of the
-       replica's residual offset.
-   * - unit nonlinearity at 12.5 mV
+     - Cr's equation takes in the parasitics of vrep, lp and out measured at
+       10 kHz at tt. Their share differs from the MIM's at the cap
+       corners, and the calibrated corner moves by 1.4% between the sign-off
+       corners (sign-off) and by 1.4% over the crossings (crossings).
+   * - the pair's coupling of the vs step onto caz
+     - none planned
+     - 2.0% of vs at tt (design notes, section 9.4), in Cr's equation.
+   * - unit nonlinearity at 25 mV
      - 0.3%
-     - Not measured at 12.5 mV. Over +-100 mV at four times the tail, g
+     - Not measured at 25 mV. Over +-100 mV at four times the tail, g
        moves 1.35%, 1.41% and 1.22% (blocks, see section 4).
    * - finite gain over the 200 mV ramp, 70 dB
      - 0.5%
-     - Unit gain 74.1, 76.1 and 68.1 dB (blocks). With the ramp's mean of
-       100 mV over 12.5 mV, that is 0.16%, 0.13% and 0.32% by hand from
-       those gains.
+     - With the ramp's mean of 100 mV over 25 mV and the unit gains of
+       section 4, 0.08%, 0.06% and 0.16% by hand.
    * - residual replica offset after auto-zero
      - 0.5%
-     - 620, 466 and 847 uV at tt, ss_cold and ff_hot (blocks), 5.0%, 3.7%
-       and 6.8% (*missed*). Over 20 seeds at tt, 601 to 691 uV (seeds).
+     - 1.9 to 3.3 uV at the three corners and -7.0 to +18.0 uV at the
+       crossings, under 0.1% of vs (replica bench, design notes,
+       section 9.3, and crossings).
    * - kickback and charge injection
      - 0.5%
-     - Comparator kick within -0.004 to +0.007 mV at the six crossings
-       (crossings), under 0.01% of the 200 mV ramp. The reset switch's
-       charge step on vrep is not measured on its own.
+     - The reset switch's charge step on vrep is -0.25 to +0.34 mV over
+       the corners and crossings (replica bench), under 0.16% of the
+       200 mV ramp, and the same in every trial. Comparator kick under
+       0.01% (crossings).
    * - corner terms, summed
      - 3.5%
-     - Calibrated corner 999.6, 1010 and 1007 Hz, errors of 0.04%, 1.0% and
-       0.7% (sign-off, response bench), after the Cr trim.
+     - Calibrated corner 1006.2, 1001.8 and 1015.9 Hz at tt, ss_cold and ff_hot (sign-off) and
+       993.0 to 1006.8 Hz at the crossings (crossings).
    * - comparator offset over 200 mV, 3 sigma
      - 2.3%
-     - Not measured in a recorded run.
+     - Not measured on its own.
    * - replica against the two main units, 3 sigma
      - 2.6%
      - Not measured on its own.
    * - mismatch terms, RSS
      - 3.4%
-     - At tt, 15 of 20 seeds gave 972 to 1051 Hz (-2.8% to +5.1%), and 5
-       stopped before a figure (sign-off, stretch row). At ss_cold, 4 of 18
-       seeds ended at code 63, the top of the DAC, so their corner was not
-       calibrated (R11).
+     - Over 20 seeds at tt, 19 samples gave 973.2 to 1029.3 Hz
+       (-2.7% to +2.9%), and sample 4 stopped at power-up (sign-off, stretch row). Five seeds at
+       ss_cold and ff_hot gave 999.0 to 1031.1 Hz (review runs,
+       section 6); the other 35 were not run.
    * - worst case, corner sum plus mismatch RSS
      - 6.9%
-     - +5.1% at tt over 15 seeds (sign-off). Not known at ss_cold, where the
-       search ran out of range.
+     - +2.9% at tt over 19 seeds (sign-off). Not known at ss_cold and
+       ff_hot, where five of 40 seeds have run (+3.1% the highest).
 
-The residual replica offset is about ten times its line at every corner.
-It is systematic (its spread over 20 seeds is 21 uV), so the trim of Cr
-absorbed it at the three corners, and the calibrated corner still lands
-within 1%. The 20-seed run shows that the tail current's mismatch, which
-the search exists to take out, moves g N T / Cr at code 32 by 8% rms. At
-ss_cold, where the typical code is 56, that spread carries some samples
-past code 63.
+Cr now follows from its equation with no fitted value, and the replica's
+residual offset is within its line, so the corner terms come from the
+parasitics' share at each corner and from the truncation.
 
 4. Unit OTA
 ===========
@@ -219,7 +226,8 @@ unit alone from an ideal 60 nA tail diode, with inm and the output held at
      - 1.35%, 1.41% and 1.22% (blocks, *missed*)
    * - replica residual offset after auto-zero
      - below 60 uV
-     - 620, 466 and 847 uV (blocks, *missed*)
+     - 3.3, 2.6 and 1.9 uV at tt, ss_cold and ff_hot (sign-off, replica
+       bench)
    * - bias core currents
      - 100 nA each
      - rhigh core 98.9, 57.5 and 218 nA; MOS core 99.0, 85.8 and 120 nA

@@ -678,3 +678,108 @@ dvdd = 1.2 V throughout, as section 2 explains.
      - 0.003 mV
      - 1.2 ns
      - held
+
+11. Replica and calibrated lowpass
+==================================
+
+``make crossings`` now also runs the replica bench and the response bench
+at the six crossings. This section was run on 2026-12-23 with the design
+of commit 4f50eb4 (``signoff sim crossings/crossings.toml replica
+response --schematic --samples 0``), after the bias core was resized
+(design notes, section 2.6) and Cr was set by its equation (section 9.4).
+Sections 3 to 10 came before that change, so their bias, DAC, start-up,
+stability and comparator figures are those of the earlier bias block. A
+start-up run of the resized block at the six crossings on the same day
+gave 394 to 976 us, the longest at ff_cold_high, against the 1000 us limit.
+
+The response bench calibrates on the search's loop and reads the
+calibrated lowpass corner of the held channel. Every crossing is within
+0.8% of 1 kHz, against the 3% that Cr's equation is held to. The column
+hp - inn is the held channel's operating point. With the simulator's ground
+at inn it carries no shunt current, so the 32 to 50 uV at the fast
+crossings are the string's own leakage through its 50 Mohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - lowpass corner
+     - done after en
+     - hp - inn
+   * - ss_hot_low
+     - 47
+     - 998.8 Hz
+     - 2.498 ms
+     - 3.2 uV
+   * - ff_cold_high
+     - 8
+     - 1006.8 Hz
+     - 3.200 ms
+     - 40.8 uV
+   * - ff_hot_low
+     - 12
+     - 1006.4 Hz
+     - 2.498 ms
+     - 32.2 uV
+   * - ss_cold_high
+     - 40
+     - 993.0 Hz
+     - 2.864 ms
+     - 0.0 uV
+   * - ss_bcs
+     - 18
+     - 1004.0 Hz
+     - 2.559 ms
+     - 0.0 uV
+   * - ff_wcs
+     - 31
+     - 998.5 Hz
+     - 2.651 ms
+     - 50.3 uV
+
+The replica bench runs six trials of the search's timing at code 32 with
+vcal = inn + 200 mV and prints the spread of vrep - vcal at their strobes,
+in codes, for the project's row replica_trial_spread (at most a third of
+a code), and the residual offset at the unit's input from two trials at
+vcal = inn. The row and the 60 uV line are held at every crossing. The
+last column is the reset switch's charge step on vrep at release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - trial spread
+     - residual offset
+     - g 6T / Cr at code 32
+     - step at release
+   * - ss_hot_low
+     - 0.156 codes
+     - +5.3 uV
+     - 7.28
+     - -0.20 mV
+   * - ff_cold_high
+     - 0.103 codes
+     - +1.5 uV
+     - 9.96
+     - +0.34 mV
+   * - ff_hot_low
+     - 0.039 codes
+     - -7.0 uV
+     - 9.50
+     - -0.03 mV
+   * - ss_cold_high
+     - 0.095 codes
+     - +18.0 uV
+     - 7.58
+     - -0.01 mV
+   * - ss_bcs
+     - 0.048 codes
+     - -4.6 uV
+     - 8.98
+     - +0.01 mV
+   * - ff_wcs
+     - 0.080 codes
+     - +10.4 uV
+     - 8.11
+     - -0.03 mV

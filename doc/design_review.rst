@@ -199,3 +199,90 @@ landed. They continue the numbering.
      - low
      - Text brought in line with the measured figures.
      - Reading of spice/ota.spice and the README.
+
+3. Review of the drawn section
+==============================
+
+A review of the channel with its drawn section, run as a new user would
+run it, found the cases below in the calibration and the benches'
+operating points. Each row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R18
+     - Each later trial gave the replica one auto-zero period against a
+       hold time constant of about 20 us, and the auto-zero closed with
+       nout at the end of the last ramp, so the first trial read about
+       8 mV above the later ones and 7 of 20 mismatch samples ended at
+       code 31.
+     - high
+     - Every trial returns nout to inn, auto-zeroes for three periods at its
+       own code and integrates (vs/8) for six periods. The wait runs at the
+       first trial's code. Done comes 2.47 ms after en at tt.
+     - Replica bench: six trials at vcal = inn + 200 mV printing
+       vrep - vcal at each strobe, held to the project's row
+       replica_trial_spread (a third of a code) at every corner.
+   * - R19
+     - The residual offset was 466 to 847 uV against its 60 uV line, and
+       Cr was trimmed twice on the calibrated corner.
+     - high
+     - Switch and dummy sized for the charge that lands on a 4 pF hold
+       capacitor. Cr follows from C, the count, vs, the corner's reading
+       against the 100 Hz gain and the pair's coupling onto caz, with no
+       value fitted.
+     - Residual in the replica bench at every corner; response bench
+       at three corners and ``make crossings`` at six; design notes,
+       section 9.5, for the truncation tolerance.
+   * - R20
+     - At ss_cold the code was 56 and its spread over 20 seeds 6.8 codes
+       rms, from the tail current common to every unit, with code 63 only
+       4% of g above, so 4 of 18 samples ended at 63.
+     - high
+     - The resistor-less core, its NMOS mirror, the DAC reference and the
+       DAC units were sized for matching (about 3% rms of the tail current
+       against 15.6% in a scratch sensitivity deck), and the DAC reference
+       was set so that the six crossings sit about 10% of g inside both
+       ends (codes 8 at ff_cold_high and 47 at ss_hot_low). dac_step,
+       dac_span_low and dac_span_high hold.
+     - ``make review-seeds``: 20 seeds at ss_cold and at ff_hot printing
+       code and calibrated corner, stretch rows for codes 1 to 62 and
+       950 to 1050 Hz (review runs document, section 6). Five samples have
+       run, the rest are open.
+   * - R21
+     - The search's loop left out the section's load on vbias_a and
+       vbias_b, and the sequences with supply ramps and en pulses ran only
+       on the loop.
+     - medium
+     - The loop keeps that load as devices, one wide device for each group
+       of the section's like devices.
+     - ``make review-whole``: the avdd-ramp and en-pulse sequences on the
+       loop and the whole top at ss_cold and ff_hot (design notes,
+       section 10.2), run on the design before the bias core's resizing.
+   * - R22
+     - Under mismatch the mean offset of the Na units moves y by about
+       K times 1.3 mV rms, so at inn = 0.5 V with -5 mV y can sit far
+       under the unit's 0.5 V output floor.
+     - medium
+     - No circuit change so far. Two seeds of the earlier design gave
+       -62.2 and -61.1 dB with the lowest level 52 to 57 mV under the
+       floor. The 20-seed run of the signed-off design is open.
+     - ``make review-thd-seeds``: thd's two end states over 20 seeds at
+       tt, printing THD and the lowest y, lp and out.
+   * - R23
+     - The held-channel and highpass section benches solved their
+       operating points with a 1 Tohm shunt to ground from every node, and
+       the string's nodes bled through it, so hp sat 6 mV under inn at tt
+       and y about 60 mV over where it would be.
+     - high
+     - The held decks put the simulator's ground at inn and stand every
+       source on vss, so the shunt bleeds nothing from the string. The
+       operating point is still found by Newton.
+     - hp_inn_uv and y_inn_mv printed by the response, thd, noise and
+       hp_section benches at every corner.

@@ -308,3 +308,82 @@ factor of six. The replica is auto-zeroed, so its own offset reaches the
 calibration only through the residual of section 4. The highpass section
 takes the Na and Nb offsets on node y, so hp stays at inn. The offsets of the other units move DC levels on y, lp and out;
 their effect on headroom under mismatch is not measured here.
+
+6. Calibration over seeds at ss_cold and ff_hot (R20)
+=====================================================
+
+``make review-seeds`` runs ``signoff sim crossings/review.toml
+review_seeds --corner ss_cold,ff_hot --samples 20``. Each sample is the
+calibration bench's settled sequence under the fixed seed of its number,
+followed by the response bench's AC run at the calibrated code, so it
+prints the code, the done time and the calibrated lowpass corner. The
+stretch rows review_seeds_code (codes 1 to 62) and review_seeds_lowpass
+(950 to 1050 Hz) hold each sample. The run of 2026-12-23 used the design of
+commit 4f50eb4 (resized bias core, replica with Cr from its equation,
+extracted section and unit, the rest schematic). It ran beside the CI run
+on a loaded machine and was stopped for time after the five samples in the
+table below had finished, so 35 of the 40 samples were not run. Most of
+the ss_cold samples needed a power-up rerun with the tighter charge
+tolerance (design notes, section 9.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - seed
+     - code
+     - done after en
+     - lowpass corner
+   * - ss_cold
+     - 2
+     - 48
+     - 2.559 ms
+     - 1016.9 Hz
+   * - ss_cold
+     - 4
+     - 48
+     - 2.559 ms
+     - 1029.1 Hz
+   * - ss_cold
+     - 8
+     - 44
+     - 2.559 ms
+     - 999.0 Hz
+   * - ff_hot
+     - 1
+     - 10
+     - 2.559 ms
+     - 1009.1 Hz
+   * - ff_hot
+     - 2
+     - 12
+     - 2.590 ms
+     - 1031.1 Hz
+
+Every sample that finished is inside both stretch rows. Without mismatch
+the code is 44 at ss_cold and 10 at ff_hot (sign-off), and the crossings
+run from code 8 (ff_cold_high) to 47 (ss_hot_low), about 10% of g inside
+either end of the DAC.
+
+7. THD end states over seeds at tt (R22)
+========================================
+
+``make review-thd-seeds`` runs ``signoff sim crossings/review.toml
+review_thd_seeds --corner tt --samples 20``, the thd bench's two end states
+(inn = 0.5 V with -5 mV, inn = 0.7 V with +5 mV) under each seed, printing
+THD and the lowest and highest y, lp and out. On 2026-12-23 it was started
+beside the CI run and stopped for time before a sample had finished, so no
+sample of the sign-off's design was run. Two seeds of the design before
+sections 2.6 and 9 of the design notes are recorded there (section 10.3),
+at -62.2 and -61.1 dB with the lowest level 57 and 52 mV under the unit's
+0.5 V output floor.
+
+8. Sequences on the whole top (R21)
+===================================
+
+``make review-whole`` runs the calibration bench's avdd-ramp and en-pulse
+sequences on the search's loop and on the whole top at ss_cold and ff_hot.
+It ran once, on the design before sections 2.6 and 9 of the design notes,
+and both netlists ended within one code of each other with equal done
+times (design notes, section 10.2). It was not rerun on the sign-off's
+design.

@@ -17,7 +17,7 @@ sets a 6-bit current DAC so that a replica integrator's Gm/C matches the
               |                                                |   |
    +----------+-----------+                             +------+---+------+
    | replica (unit OTA,   |--vrep--> comparator ------->  ls_down -> search |
-   | Cr, auto-zero, vs/16)|          (2 preamps +       |   (SystemVerilog, |
+   | Cr, auto-zero, vs/8) |          (2 preamps +       |   (SystemVerilog, |
    +----------+-----------+           StrongARM)        |    d_cosim)      |
               ^ vtail                   ^ strobe        +--+-----+-----+---+
    bias -ready-> ls_down -> search      +--- ls_up <-------+     |     |
@@ -37,37 +37,38 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 ## 2. Results
 
 The table gives each row of the specification's limits at the three sign-off
-corners, from one run of .ci/run on a clean clone of commit 042586b
-(2026-12-22, empty HOME, 28.8 minutes on 8 cores), which ran `signoff run`
-on signoff/hp_section.toml (SIGNOFF PASS) and signoff/logvane.toml (SIGNOFF
-OPEN, with only the model, logic and flow rows open). The highpass section
-and the unit OTA are simulated from their drawn layouts, extracted with
-capacitance only. Every other block is its schematic with estimated wire
-loads. The search runs in d_cosim with Icarus. The calibration, response,
-thd and noise benches find the code on the search's loop, the channel
-without its highpass section, which the search's nets do not pass through
-(hp is held at inn through 1 kohm, as hprel holds it until done), and then
-measure the whole channel held at that code; the channel bench runs the
-whole top from power-up and reached the same codes (31, 56 and 15).
+corners, from one run of .ci/run on a clean clone of commit 4f50eb4
+(2026-12-23, empty HOME, 94 minutes on 8 cores shared with review runs),
+which ran `signoff run` on signoff/hp_section.toml (SIGNOFF PASS) and
+signoff/logvane.toml (SIGNOFF OPEN, with only the model, logic and flow rows
+open, and the planted DAC fault caught). The highpass section and the unit
+OTA are simulated from their drawn layouts, extracted with capacitance only.
+Every other block is its schematic with estimated wire loads. The search
+runs in d_cosim with Icarus. The calibration, response, thd and noise
+benches find the code on the search's loop, the channel with its highpass
+section replaced by the section's load on the bias lines (hp is held at
+inn through 1 kohm, as hprel holds it until done), and then measure the
+whole channel held at that code; the channel bench runs the whole top from
+power-up and reached the same codes (26, 44 and 10).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| lowpass corner, calibrated | 900 to 1100 Hz | 986.1 | 1003.9 | 1001.7 | response |
-| highpass corner, untrimmed | 5.6 to 10.4 Hz | 7.44 | 6.49 | 8.64 | response |
-| midband gain at 100 Hz | 11 to 13 dB | 11.85 | 11.87 | 11.82 | response |
-| calibrated code | | 31 | 56 | 15 | response |
-| lowpass corner at code 32 | (reported) | 993.6 | 859.8 | 1155.6 | response |
-| calibration time, worst of four sequences | at most 5 ms | 3.39 | 3.39 | 3.39 | calibration |
-| THD at 5 mV peak, 25.5 Hz, worst of five DC states | at most -40 dB | -56.4 | -52.8 | -59.9 | thd |
-| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 142 | 154 | noise |
+| lowpass corner, calibrated | 900 to 1100 Hz | 1006.2 | 1001.8 | 1015.9 | response |
+| highpass corner, untrimmed | 5.6 to 10.4 Hz | 7.39 | 6.48 | 8.66 | response |
+| midband gain at 100 Hz | 11 to 13 dB | 11.84 | 11.84 | 11.82 | response |
+| calibrated code | | 26 | 44 | 10 | response |
+| lowpass corner at code 32 | (reported) | 1054.5 | 921.5 | 1235.3 | response |
+| calibration time, worst of four sequences | at most 5 ms | 2.60 | 2.60 | 2.59 | calibration |
+| THD at 5 mV peak, 25.5 Hz, worst of five DC states | at most -40 dB | -68.5 | -59.9 | -63.2 | thd |
+| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 140 | 154 | noise |
 | active power, worst of last trial and after done | at most 60 uW (tt) | 16.9 | | | power |
-| power-down current from avdd | at most 200 nA (ff_hot) | | | 2.25 | powerdown |
-| channel gain at 25.5 Hz, mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.50 | 11.57 | 11.39 | channel |
+| power-down current from avdd | at most 200 nA (ff_hot) | | | 5.98 | powerdown |
+| channel gain at 25.5 Hz, mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.51 | 11.57 | 11.39 | channel |
 | highpass loop phase margin | at least 60 deg | 84.0 | 84.7 | 83.3 | stability |
 | lossy loop phase margin, worst code | at least 60 deg | 89.2 | 89.3 | 89.2 | stability |
 | lossless loop phase margin, worst code | at least 60 deg | 89.4 | 89.5 | 89.3 | stability |
-| bias start-up, worst case | at most 1000 us | 107 | 108 | 106 | startup |
-| highpass corner of the drawn section alone, five DC states | 5.6 to 10.4 Hz | 7.37 to 7.51 | 6.41 to 6.53 | 8.54 to 8.74 | hp_section |
+| bias start-up, worst case | at most 1000 us | 423 | 434 | 412 | startup |
+| highpass corner of the drawn section alone, five DC states | 5.6 to 10.4 Hz | 7.45 to 7.47 | 6.53 to 6.55 | 8.67 to 8.75 | hp_section |
 | model agreement, logic bench and reset, flow | | open | | | signoff/pending |
 
 The five DC states of the thd and hp_section benches are inp - inn at -5, 0
@@ -82,28 +83,30 @@ search itself runs in d_cosim, so its own switching power is not in the
 figure.
 
 The lowpass corner under mismatch, a stretch row over 20 fixed seeds at tt,
-gates nothing. In the same run (extracted section and unit, the rest
-schematic), every sample gave a figure, from 964.3 to 1040.4 Hz, all
-within the stretch row's 950 to 1050 Hz. The codes ran from 18 to 63
-(sample 2 at 63, the top of the DAC, at 1028 Hz) and the output offset
-(out - inn) from -36.5 to +14.6 mV. In samples 6 and 10 a power-up transient
-was rerun in backward Euler (design notes, section 5.4). Seven samples ended
-at code 31, a 0 for the first bit followed by five 1s: the search's first
-trial reads the replica about 8 mV above the line of its later trials
-(design notes, section 8.1), an open item in signoff/pending.
+gates nothing. In the same run 19 samples gave a figure, from 973.2 to
+1029.3 Hz, all within the stretch row's 950 to 1050 Hz, with codes from 22
+to 30 and output offsets (out - inn) from -12.5 to +38.6 mV. Sample 4 gave
+none: its held channel's power-up stopped with "timestep too small" in
+gear, with the tighter charge tolerance and in backward Euler, and stays
+in as a listed miss (signoff/pending). Eleven power-up runs of the other
+samples were rerun (design notes, section 9.6).
 
-The whole sign-off of both configurations took 10,020 CPU-seconds of
+The held channel's operating point is found with the simulator's ground at
+inn, so hp - inn is 0.47 uV at tt and -0.01 uV at ss_cold. At ff_hot it is
+32 to 46 uV in the five DC states, the string's own leakage through its
+50 Mohm, and y - inn is -69.8 to +63.0 mV in the thd bench's states.
+
+The whole sign-off of both configurations took 27,391 CPU-seconds of
 ngspice in that run, each ngspice run's user and system time logged by a
 wrapper outside the repository: the response bench's 20 mismatch samples
-3,304, channel 1,366, hp_section with its circuit fault 1,195, thd 1,050,
-calibration 1,031, response at the three corners 702, noise 406, power 289,
-powerdown 281, comparator 184, stability 101, dac 65 and startup 44. The
-whole CI run, Python and Icarus included, took 10,084 CPU-seconds. A second
-clean-clone run of the same benches (d7d03fe, docs changed only) gave the
-same figures in 34.5 minutes and 12,592 CPU-seconds of ngspice, each bench
-about a quarter slower, so this machine's CPU time moves from run to run and
-the 10,000 planned for a 2-core machine is not met with margin; the item
-stays open in signoff/pending (design notes, section 7).
+10,692, thd 3,446, channel 2,871, calibration 2,842, response at the three
+corners 2,206, noise 1,376, hp_section 992, powerdown 649, power 644,
+replica 586, comparator 504, stability 198, dac 152, the DAC fault 123 and
+startup 108. The machine ran 13 to 16 ngspice processes on its 8 cores for
+most of the run, and every bench's CPU time was two to three times that of
+the earlier runs of the same decks, so the figure is not comparable with
+the 10,020 CPU-seconds of the run of 042586b. It misses the planned
+8,000 CPU-seconds, and the item stays open in signoff/pending.
 
 ### The highpass section as drawn
 
@@ -113,7 +116,7 @@ each end and dummy rows above and below. The ten 5 pF MIM units (eight of C,
 two of the loop capacitor) form a 2 by 5 common-centroid array over the 89
 rhigh bars of R. The following figures come from `signoff run
 signoff/hp_section.toml` in the same CI run, which passed DRC, LVS, extraction,
-the section's corner at every corner and both planted faults (SIGNOFF PASS).
+the section's corner at every corner and its planted layout fault (SIGNOFF PASS).
 
 | cell | area | wiring capacitance |
 |---|---|---|
@@ -173,7 +176,7 @@ Further targets serve the design work and are not run by CI.
 | `make layout` | draws the unit OTA and the highpass section into build/gds/ (layout/hp_section.py) |
 | `make layout-png` | redraws doc/hp_section_layout.png from that GDS (layout/plot.py) |
 | `make crossings` | runs each block's bench at the range crossings (crossings/crossings.toml), recorded in doc/crossings.rst |
-| `make review` | runs the review runs R1, R6 and R11 (crossings/review.toml), recorded in doc/review_runs.rst |
+| `make review` | runs the review runs of findings R1, R6, R20, R21 and R22 (crossings/review.toml), recorded in doc/review_runs.rst |
 
 ## 5. Sign-off
 
