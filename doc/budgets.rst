@@ -184,13 +184,13 @@ this section come from the sign-off run of the README's results section
    * - mismatch terms, RSS
      - 3.4%
      - Over 20 seeds at tt, 19 samples gave 973.2 to 1029.3 Hz
-       (-2.7% to +2.9%), and sample 4 stopped at power-up (sign-off, stretch row). Five seeds at
-       ss_cold and ff_hot gave 999.0 to 1031.1 Hz (review runs,
-       section 6); the other 35 were not run.
+       (-2.7% to +2.9%), and sample 4 stopped at power-up (sign-off, stretch row). Of 20 seeds each at
+       ss_cold and ff_hot, 24 finished, from 970.4 to 1043.2 Hz (review
+       runs, section 6); the other 16 did not finish.
    * - worst case, corner sum plus mismatch RSS
      - 6.9%
      - +2.9% at tt over 19 seeds (sign-off). Not known at ss_cold and
-       ff_hot, where five of 40 seeds have run (+3.1% the highest).
+       ff_hot, where 24 of 40 seeds have run (-3.0% to +4.3%).
 
 Cr now follows from its equation with no fitted value, and the replica's
 residual offset is within its line, so the corner terms come from the

@@ -253,8 +253,8 @@ operating points. Each row names the run that covers it.
        dac_span_low and dac_span_high hold.
      - ``make review-seeds``: 20 seeds at ss_cold and at ff_hot printing
        code and calibrated corner, stretch rows for codes 1 to 62 and
-       950 to 1050 Hz (review runs document, section 6). Five samples have
-       run, the rest are open.
+       950 to 1050 Hz (review runs document, section 6). 24 of the 40
+       samples have run, all inside both rows; the rest are open.
    * - R21
      - The search's loop left out the section's load on vbias_a and
        vbias_b, and the sequences with supply ramps and en pulses ran only
