@@ -590,6 +590,23 @@ power-up transient that still stops is rerun with chgtol=1e-16 and then in
 backward Euler (benches/common.py), and the replica bench runs with
 chgtol=1e-16.
 
+9.7 Replica bench ahead of the bias start-up
+--------------------------------------------
+With the resized bias core, the replica bench at ff_cold_high read its
+first trial 7.9 mV above the later ones (a spread of 4.37 codes), because
+the bench started its trials 280 us after en while the core took 976 us to
+start there. The bench now starts them 1.08 ms after en, and the spread
+fell to 0.10 codes (schematic, crossings configuration).
+
+9.8 DAC reference centred on the earlier replica
+------------------------------------------------
+The DAC reference of 2.6 was widened to centre the codes that the search
+reached with Cr at 38.2 um. With Cr from its equation (9.4) the same
+reference put ff_cold_high at code 5 and ss_hot_low at 41, about 13% of g
+above code 0 and 27% below code 63 by the I^0.58 law of the dac bench.
+xb_pr was narrowed from 41.1 to 38.9 um for equal room at both ends, and
+the search then ended at codes 8 and 47 there (response bench, schematic).
+
 10. Held operating point and the search's loop
 ==============================================
 
