@@ -602,8 +602,9 @@ fell to 0.10 codes (schematic, crossings configuration).
 ------------------------------------------------
 The DAC reference of 2.6 was widened to centre the codes that the search
 reached with Cr at 38.2 um. With Cr from its equation (9.4) the same
-reference put ff_cold_high at code 5 and ss_hot_low at 41, about 13% of g
-above code 0 and 27% below code 63 by the I^0.58 law of the dac bench.
+reference put ff_cold_high at code 5 (search's loop) and ss_hot_low near
+41 (from the replica bench's g at code 32), about 7% of g above code 0 and
+15% below code 63 by the I^0.58 law of the dac bench.
 xb_pr was narrowed from 41.1 to 38.9 um for equal room at both ends, and
 the search then ended at codes 8 and 47 there (response bench, schematic).
 
