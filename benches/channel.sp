@@ -23,8 +23,10 @@ rcal  vcal_src vcal 1k
 * so stopping it lets the 160 ms record take long time steps. The gain is
 * taken over the last two periods, after the highpass has settled for 75 ms.
 * A pulse count ends the train: a running source gated off by a B-source
-* still puts a breakpoint at every edge and held the step near 1 us.
-vclk  clk_src 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u 120)
+* still puts a breakpoint at every edge and held the step near 1 us. The
+* 5 us edges cross dvdd/2 at the half periods, as in the Python benches,
+* and let the step regrow from a larger size after each corner.
+vclk  clk_src 0 pulse(0 {dvdd} 12.76u 5u 5u 10.26u 30.5176u 120)
 rclk  clk_src clk 1k
 
 * ---- enable

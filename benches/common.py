@@ -253,10 +253,22 @@ def supplies(env, avdd=None, dvdd=None, inp=None, inn=INN, ground="0"):
     return lines
 
 
+CLOCK_EDGE_S = 5e-6
+
+
 def clock(env, stop_s=None):
-    """The bench clock through 1 kohm, with 10 ns edges; it stops at stop_s if given."""
+    """The bench clock through 1 kohm, with 5 us edges; it stops at stop_s if given.
+
+    Each corner of the pulse is a breakpoint, after which ngspice restarts
+    from a tenth of its last step and at most doubles it. With 10 ns edges a
+    quiet period of the loop's transient took 42 steps, with 5 us edges 28 to
+    31 (design notes 9.9). Each edge still crosses dvdd/2, where the search's
+    input bridge switches, at a multiple of the half period.
+    """
     period = 1 / CLOCK_HZ
-    lines = [f"vclkp clk_run 0 pulse(0 {env['DVDD']} {period / 2} 10n 10n {period / 2 - 10e-9} {period})"]
+    edge = CLOCK_EDGE_S
+    lines = [f"vclkp clk_run 0 pulse(0 {env['DVDD']} {period / 2 - edge / 2:.12g} {edge:g} {edge:g} "
+             f"{period / 2 - edge:.12g} {period:.12g})"]
     if stop_s is None:
         lines.append("rclk clk_run clk 1k")
     else:
@@ -366,9 +378,9 @@ Y_NODE = "xdut.xhp.y"
 def settled_state(env, code, inn=INN):
     """Node voltages of the held channel after power-up, as .nodeset lines.
 
-    The channel's operating point does not converge from nothing, so it
-    starts from the end of a power-up transient in the same state. hp and y
-    start at inn, their DC level, so the highpass needs no 20 ms settling.
+    The fallback of run_held: a power-up transient in the same state, whose
+    end seeds the operating point. hp and y start at inn, their DC level, so
+    the highpass needs no 20 ms settling.
     """
     if (code, inn) in _settled:
         return _settled[code, inn]
@@ -460,15 +472,17 @@ def node_name(vector):
 
 
 def held_deck(env, code, title, source, control, gear=False, inn=INN):
-    """A deck of the held channel, its state settled, with inp from source.
+    """A deck of the held channel with inp from source; run it by run_held.
 
-    Ground is at inn and every source stands on vss (OP_SHUNT_OHM).
+    Ground is at inn and every source stands on vss (OP_SHUNT_OHM). The
+    operating point is found from nothing: with ground at inn it converged
+    at every corner and mismatch sample tried, to the state that the end of
+    a 1.5 ms power-up transient gave to seven digits (design notes 9.9).
     """
     method = "method=gear " if gear else ""
     lines = [title] + includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
     lines += [f"vground {VSS_NODE} 0 {-inn:g}"]
     lines += supplies(env, inn=inn, ground=VSS_NODE) + held_channel(env, code, ground=VSS_NODE) + [
-        f".include {shifted_nodeset(settled_state(env, code, inn), -inn)}",
         f"vinp inp_src {VSS_NODE} {source}",
         "rinp inp_src inp 1k",
         f".options {method}reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt={OP_SHUNT_OHM:g}",
@@ -481,16 +495,43 @@ def held_deck(env, code, title, source, control, gear=False, inn=INN):
 
 
 def held_levels(at=""):
-    """Control lines printing hp - inn in uV and y - inn in mV.
+    """Control lines printing hp - inn in uV, y - inn in mV and ready in V.
 
     With at given (a vector index such as "[0]"), the levels are read at that
-    point of a transient, whose first point is its operating point.
+    point of a transient, whose first point is its operating point. ready is
+    the bias block's flag on dvdd, read against vss.
     """
     return [
         f"let hp_inn_uv = 1e6 * (v({HP_NODE}){at} - v(inn){at})",
         f"let y_inn_mv = 1e3 * (v({Y_NODE}){at} - v(inn){at})",
-        "print hp_inn_uv y_inn_mv",
+        f"let bias_ready_v = v(ready){at} - v({VSS_NODE}){at}",
+        "print hp_inn_uv y_inn_mv bias_ready_v",
     ]
+
+
+def run_held(env, name, lines, code, inn=INN):
+    """Run a held deck; where its operating point fails, again from a settled state.
+
+    The bias block has a state with no current, which Newton could find as
+    well, so an operating point whose ready flag is under dvdd/2 counts as
+    failed. The rerun seeds every node from the end of a power-up transient
+    (settled_state) and is named in RERUNS.
+    """
+    try:
+        found = run(env, name, lines)
+        if found.get("bias_ready_v", 0.0) > env["DVDD"] / 2:
+            return found
+        reason = f"ready at {found.get('bias_ready_v')} V"
+    except TimestepError:
+        raise
+    except BenchError as error:
+        reason = str(error).splitlines()[0]
+    RERUNS.append(f"{name}: {reason}")
+    seeded = lines[:1] + [f".include {shifted_nodeset(settled_state(env, code, inn), -inn)}"] + lines[1:]
+    found = run(env, f"{name}_settled", seeded)
+    if not found.get("bias_ready_v", 0.0) > env["DVDD"] / 2:
+        raise BenchError(f"{name}_settled: the bias block did not start (ready {found.get('bias_ready_v')} V)")
+    return found
 
 
 def guard(name, main):

@@ -21,7 +21,8 @@ binp  inp_src  0 v = 0.6 * min(1, v(avdd) / {0.9 * vdd})
 rinp  inp_src  inp 1k
 
 * ---- clock and enable
-vclk clk_src 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u)
+* 5 us edges crossing dvdd/2 at the half periods: fewer steps after each corner
+vclk clk_src 0 pulse(0 {dvdd} 12.76u 5u 5u 10.26u 30.5176u)
 rclk clk_src clk 1k
 ven  en_src  0 pwl(0 0 50u 0 50.01u {dvdd})
 ren  en_src  en 1k

@@ -24,7 +24,8 @@ rinp  inp_src  inp 1k
 
 * ---- clock and enable
 * en: on at 10 us, off at 1 ms, on again at 2.5 ms until dvdd goes
-vclk  clk_src 0 pulse(0 {dvdd} 15.26u 10n 10n 15.25u 30.5176u 114)
+* 5 us edges crossing dvdd/2 at the half periods: fewer steps after each corner
+vclk  clk_src 0 pulse(0 {dvdd} 12.76u 5u 5u 10.26u 30.5176u 114)
 rclk  clk_src clk 1k
 ven   en_src 0 pwl(0 0 50u 0 50.01u {dvdd} 1m {dvdd} 1.00001m 0 2.5m 0 2.50001m {dvdd} 3.5m {dvdd} 3.51m 0)
 ren   en_src en 1k

@@ -20,7 +20,7 @@ def ac_deck(env, code, name):
 
 
 def response(env, code, name):
-    found = common.run(env, name, ac_deck(env, code, name))
+    found = common.run_held(env, name, ac_deck(env, code, name), code)
     missing = [key for key in ("out_offset_mv", "hp_inn_uv", "y_inn_mv") if key not in found]
     if missing:
         raise common.BenchError(f"{name}: {', '.join(missing)} not printed")
@@ -59,7 +59,7 @@ def main():
     }
 
     # The uncalibrated spread is that of the corners, so a mismatch sample
-    # skips it to save a settling run and an AC run.
+    # skips it to save an AC run.
     if not mismatch_sample(env):
         figures["f_lp_uncal_hz"] = response(env, UNCALIBRATED_CODE, "ac_code32")["f_lp_hz"]
     figures["reruns"] = len(common.RERUNS)

@@ -608,6 +608,50 @@ reference put ff_cold_high at code 5 (search's loop) and ss_hot_low near
 xb_pr was narrowed from 41.1 to 38.9 um for equal room at both ends, and
 the search then ended at codes 8 and 47 there (response bench, schematic).
 
+9.9 Power-up transients of the held decks, and the bench clock's edges
+----------------------------------------------------------------------
+The held decks (response, noise, thd) took their node sets from the end of
+a 1.5 ms power-up transient of the held channel. In the clean-clone CI run
+of 4f50eb4 those transients were 7,278 of the 27,391 CPU-seconds: gear
+stopped with "timestep too small" on inn at 58 to 59 us in 16 of 32 first
+attempts (at tt, ff_hot and in mismatch samples, none at ss_cold), and 4 of
+the 16 reruns with chgtol=1e-16 stopped too. At that time the wells of the
+section's pseudo-resistors, fed from vbias_a through a follower from hp,
+were rising through 1 V at about 50 V/ms; the stop was not traced further.
+With ngspice's default solver in place of KLU, 5 of 6 stopped decks ran
+through, and mismatch sample 4 stopped at 58.6 us with both.
+
+Since the held decks put ground at inn (10.1), their operating point
+converges from no node set at all. In scratch copies of that run's AC decks,
+at tt, ss_cold, ff_hot and mismatch samples 1, 4 and 12 at tt, the
+operating point found from nothing gave out - inn, hp - inn and y - inn
+equal to those from the settled node set to seven digits (tt, code 26:
+3.44689 mV, 0.470 uV and 6.105 mV), with ready at dvdd. Sample 4, whose
+power-up had stopped in all three methods, gave its point too (code 28,
+out - inn 8.72 mV). The held decks now start from nothing; an operating
+point that fails, or whose ready flag is under dvdd/2 (the bias block's
+state without current), is found again from the settled node set and
+counted in the figure reruns (benches/common.py, run_held).
+
+KLU was tried for the AC analysis as well: at the same operating point it
+put the highpass corner at 7.343 Hz against 7.397 Hz with the default
+solver, and the gain at 0.5 Hz 1.5% apart, so the matrix with its 1 pS
+shunts beside 1 kohm sources is ill-conditioned there. Which solver is
+nearer was not settled, and the AC decks stay on the default solver.
+
+The clock's pulse had 10 ns edges. Each corner of a pulse is a breakpoint,
+after which ngspice restarts from a tenth of the last step and at most
+doubles it, so a quiet period of the loop's transient took 42 steps, 40 of
+them regrowing after the four corners. With 5 us edges, crossing dvdd/2 at
+the same times, a quiet period takes 28 to 31 steps, and the first 0.5 ms
+of the calibration at tt 1,480 steps against 1,660. A d_osc clock in the
+digital domain made the Icarus shim report time reversals, and a B-source
+clock with tanh edges of about 1 us took more steps (2,207 against 2,071 in
+that span). With both changes the response bench at tt (build/try/response,
+extracted section and unit, the rest schematic) gave the figures of the CI
+run to the printed digits (code 26, 1006.2 Hz, 7.3943 Hz, done 2.591 ms)
+in 206 CPU-seconds: 121 for the calibration and 43 for each AC deck.
+
 10. Held operating point and the search's loop
 ==============================================
 
@@ -698,3 +742,17 @@ without mismatch. No circuit change was made. The 20-seed run was not made.
      - 0.448, 0.461, 0.470 V
      - -59.4 dB
      - 0.781, 0.699, 0.708 V
+
+10.4 Codes a step apart between runs under mismatch
+---------------------------------------------------
+The 40-seed run at ss_cold and ff_hot (review runs, section 6) was made
+with the benches of 9.9. Against an earlier run of the same design with
+10 ns clock edges and settled held decks, 10 of the 24 seeds that both
+finished ended one code apart, and ss_cold seed 1 two codes apart (44 and
+46, 990.5 and 1002.9 Hz). Without mismatch the code at tt did not move
+(26, build/try/response). At seed 1 the earlier run refused the trials at
+46 and 45 and the later one accepted 46, so the two runs read vrep apart by
+more than a code's change at that seed, against the replica bench's trial
+spread of 0.03 to 0.16 codes without mismatch. The cause was not traced,
+and the trial spread has not been run under mismatch. Every figure of both
+runs is inside the rows, and the lowpass corner moved by at most 1.25%.

@@ -253,8 +253,9 @@ operating points. Each row names the run that covers it.
        dac_span_low and dac_span_high hold.
      - ``make review-seeds``: 20 seeds at ss_cold and at ff_hot printing
        code and calibrated corner, stretch rows for codes 1 to 62 and
-       950 to 1050 Hz (review runs document, section 6). 24 of the 40
-       samples have run, all inside both rows; the rest are open.
+       950 to 1050 Hz (review runs document, section 6). All 40 samples
+       have run: codes 38 to 48 at ss_cold and 7 to 13 at ff_hot, corners
+       967.9 to 1048.1 Hz.
    * - R21
      - The search's loop left out the section's load on vbias_a and
        vbias_b, and the sequences with supply ramps and en pulses ran only

@@ -318,14 +318,18 @@ bench's settled sequence under the fixed seed of its number, followed by the
 response bench's AC run at the calibrated code, so it prints the code, the
 done time and the calibrated lowpass corner. The stretch rows
 review_seeds_code (codes 1 to 62) and review_seeds_lowpass (950 to 1050 Hz)
-hold each sample. The runs of 2026-12-23 used the design of commit 4f50eb4
-(resized bias core, replica with Cr from its equation, extracted section and
-unit, the rest schematic). A first run beside the CI run finished five
-samples, and a second run on the idle machine (``-j 8``) repeated all five
-with the same figures and was stopped for time. The table gives the 24
-samples that finished, 19 at ss_cold and 5 at ff_hot. The other 16 samples
-did not finish. Most samples needed a power-up rerun with the tighter charge
-tolerance (design notes, section 9.6).
+hold each sample.
+
+The run of 2026-12-23 (build/review/seeds, ``-j 7``, 39 minutes of wall
+time) used the design of commit 4f50eb4 (resized bias core, replica with Cr
+from its equation; extracted section and unit, the rest schematic) with the
+benches of design notes, section 9.9 (held decks from their operating point,
+5 us clock edges). All 40 samples finished. 13 of the 40 calibrations
+stopped with "timestep too small" in gear and ran through with chgtol=1e-16;
+no held deck needed its settled fallback. The run took 13,597 CPU-seconds
+of ngspice, 4,822 of them in the 13 reruns. The table below was written by
+``tools/review_table.py build/review/seeds/spec/review_seeds --corners
+ss_cold,ff_hot`` from the run's logs.
 
 .. list-table::
    :header-rows: 1
@@ -337,18 +341,18 @@ tolerance (design notes, section 9.6).
      - lowpass corner
    * - ss_cold
      - 1
-     - 44
+     - 46
      - 2.559 ms
-     - 990.5 Hz
+     - 1002.9 Hz
    * - ss_cold
      - 2
      - 48
-     - 2.559 ms
+     - 2.560 ms
      - 1016.9 Hz
    * - ss_cold
      - 3
      - 44
-     - 2.559 ms
+     - 2.562 ms
      - 970.4 Hz
    * - ss_cold
      - 4
@@ -357,24 +361,24 @@ tolerance (design notes, section 9.6).
      - 1029.1 Hz
    * - ss_cold
      - 5
-     - 41
-     - 2.590 ms
-     - 977.3 Hz
+     - 42
+     - 2.591 ms
+     - 984.2 Hz
    * - ss_cold
      - 6
-     - 42
-     - 2.559 ms
-     - 1011.1 Hz
+     - 43
+     - 2.561 ms
+     - 1017.4 Hz
    * - ss_cold
      - 7
-     - 43
-     - 2.559 ms
-     - 1014.0 Hz
+     - 42
+     - 2.560 ms
+     - 1007.7 Hz
    * - ss_cold
      - 8
-     - 44
-     - 2.559 ms
-     - 999.0 Hz
+     - 45
+     - 2.560 ms
+     - 1005.5 Hz
    * - ss_cold
      - 9
      - 45
@@ -383,37 +387,37 @@ tolerance (design notes, section 9.6).
    * - ss_cold
      - 10
      - 40
-     - 2.590 ms
+     - 2.592 ms
      - 976.3 Hz
    * - ss_cold
      - 11
-     - 46
-     - 2.559 ms
-     - 1009.7 Hz
+     - 45
+     - 2.561 ms
+     - 1003.7 Hz
    * - ss_cold
      - 12
      - 41
-     - 2.559 ms
+     - 2.560 ms
      - 984.7 Hz
    * - ss_cold
      - 13
      - 40
-     - 2.559 ms
+     - 2.562 ms
      - 1006.7 Hz
    * - ss_cold
      - 14
-     - 48
-     - 2.590 ms
-     - 1009.9 Hz
+     - 47
+     - 2.592 ms
+     - 1004.4 Hz
    * - ss_cold
      - 15
-     - 42
-     - 2.590 ms
-     - 983.9 Hz
+     - 43
+     - 2.592 ms
+     - 990.2 Hz
    * - ss_cold
      - 16
      - 45
-     - 2.559 ms
+     - 2.562 ms
      - 1003.2 Hz
    * - ss_cold
      - 17
@@ -422,46 +426,134 @@ tolerance (design notes, section 9.6).
      - 1025.7 Hz
    * - ss_cold
      - 18
-     - 43
+     - 44
      - 2.590 ms
-     - 989.9 Hz
+     - 995.5 Hz
    * - ss_cold
      - 19
      - 48
-     - 2.559 ms
+     - 2.560 ms
      - 1003.9 Hz
+   * - ss_cold
+     - 20
+     - 38
+     - 2.560 ms
+     - 967.9 Hz
    * - ff_hot
      - 1
      - 10
-     - 2.559 ms
+     - 2.560 ms
      - 1009.1 Hz
    * - ff_hot
      - 2
-     - 12
+     - 13
      - 2.590 ms
-     - 1031.1 Hz
+     - 1042.1 Hz
    * - ff_hot
      - 3
      - 10
-     - 2.590 ms
+     - 2.592 ms
      - 985.2 Hz
    * - ff_hot
      - 4
      - 12
-     - 2.590 ms
+     - 2.592 ms
      - 1043.2 Hz
    * - ff_hot
      - 5
      - 9
-     - 2.590 ms
+     - 2.592 ms
      - 1002.1 Hz
+   * - ff_hot
+     - 6
+     - 9
+     - 2.590 ms
+     - 1022.9 Hz
+   * - ff_hot
+     - 7
+     - 10
+     - 2.592 ms
+     - 1034.7 Hz
+   * - ff_hot
+     - 8
+     - 11
+     - 2.591 ms
+     - 1024.4 Hz
+   * - ff_hot
+     - 9
+     - 11
+     - 2.590 ms
+     - 1024.5 Hz
+   * - ff_hot
+     - 10
+     - 9
+     - 2.592 ms
+     - 1002.4 Hz
+   * - ff_hot
+     - 11
+     - 12
+     - 2.592 ms
+     - 1033.8 Hz
+   * - ff_hot
+     - 12
+     - 9
+     - 2.590 ms
+     - 1005.8 Hz
+   * - ff_hot
+     - 13
+     - 9
+     - 2.561 ms
+     - 1028.8 Hz
+   * - ff_hot
+     - 14
+     - 12
+     - 2.592 ms
+     - 1024.1 Hz
+   * - ff_hot
+     - 15
+     - 10
+     - 2.590 ms
+     - 1010.3 Hz
+   * - ff_hot
+     - 16
+     - 12
+     - 2.591 ms
+     - 1030.9 Hz
+   * - ff_hot
+     - 17
+     - 11
+     - 2.592 ms
+     - 1048.1 Hz
+   * - ff_hot
+     - 18
+     - 10
+     - 2.592 ms
+     - 1006.4 Hz
+   * - ff_hot
+     - 19
+     - 13
+     - 2.592 ms
+     - 1025.8 Hz
+   * - ff_hot
+     - 20
+     - 7
+     - 2.590 ms
+     - 989.6 Hz
 
-At ss_cold the codes ran from 40 to 48 and the corner from 970.4 to 1029.1
-Hz. At ff_hot the codes ran from 9 to 12 and the corner from 985.2 to 1043.2
-Hz. No sample ended at code 0 or 63, and every sample that finished is
-within 950 to 1050 Hz. Without mismatch the code is 44 at ss_cold and 10 at
-ff_hot (sign-off), and the crossings run from code 8 (ff_cold_high) to 47
-(ss_hot_low), about 10% of g inside either end of the DAC.
+At ss_cold the codes ran from 38 to 48 and the corner from 967.9 to 1029.1
+Hz. At ff_hot the codes ran from 7 to 13 and the corner from 985.2 to 1048.1
+Hz. No sample ended at code 0 or 63, and every sample is within 950 to
+1050 Hz; the closest is ff_hot seed 17 at 1048.1 Hz. Without mismatch the
+code is 44 at ss_cold and 10 at ff_hot (sign-off), and the crossings run
+from code 8 (ff_cold_high) to 47 (ss_hot_low), about 10% of g inside either
+end of the DAC.
+
+An earlier run of the same design with 10 ns clock edges and settled held
+decks finished 24 of these samples before it was stopped for time. Against
+it, 10 of the 24 samples ended one code apart and ss_cold seed 1 two codes
+apart (44 and 990.5 Hz then, 46 and 1002.9 Hz now), so the search's last
+decisions at these seeds sit within the simulator's step-to-step
+differences (design notes, section 10.4).
 
 7. THD end states over seeds at tt (R22)
 ========================================
