@@ -709,6 +709,11 @@ loop and 61 on the whole top, the en pulse at 61 on both, with equal done
 times (2.357 and 2.351 ms). At ff_hot (build/me/whole_ff) both sequences
 ended at code 20 on both netlists, done at 2.326 and 2.351 ms. The two runs
 took 1,477 and 1,402 CPU-seconds, four calibrations each.
+On the design of 4f50eb4 (review runs, section 8) done came within 1 us on
+both netlists, and the codes were 45 and 44, 42 and 43 at ss_cold, 11 and
+9, 10 and 10 at ff_hot (loop and whole top, avdd last and en pulse). The
+two-code gap at ff_hot is larger than the one seen before; it is recorded
+beside 10.4 and was not traced.
 
 10.3 Node y under mismatch
 --------------------------
@@ -719,7 +724,13 @@ run of two seeds at tt (build/me/seeds2, extracted section and unit, the
 rest schematic, 1,225 CPU-seconds) gave the figures in the table below. At inn = 0.5 V
 the lowest of y, lp and out stood 57 and 52 mV under the unit's 0.5 V
 output floor, and THD stayed at -62.2 and -61.1 dB, against -69.3 dB
-without mismatch. No circuit change was made. The 20-seed run was not made.
+without mismatch. No circuit change was made.
+
+The 20-seed run on the design of 4f50eb4 (review runs, section 7) put y
+33 to 88 mV under the floor at inn = 0.5 V in every sample, with THD from
+-77.0 to -55.8 dB at that end and -76.7 to -57.3 dB at inn = 0.7 V, so
+the states hold the -40 dB limit with at least 15.8 dB to spare under
+mismatch, and the circuit stays as it is.
 
 .. list-table::
    :header-rows: 1

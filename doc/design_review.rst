@@ -264,16 +264,17 @@ operating points. Each row names the run that covers it.
      - The loop keeps that load as devices, one wide device for each group
        of the section's like devices.
      - ``make review-whole``: the avdd-ramp and en-pulse sequences on the
-       loop and the whole top at ss_cold and ff_hot (design notes,
-       section 10.2), run on the design before the bias core's resizing.
+       loop and the whole top at ss_cold and ff_hot (review runs,
+       section 8): done within 1 us on both netlists, codes at most two
+       apart (11 and 9 at ff_hot, avdd last).
    * - R22
      - Under mismatch the mean offset of the Na units moves y by about
        K times 1.3 mV rms, so at inn = 0.5 V with -5 mV y can sit far
        under the unit's 0.5 V output floor.
      - medium
-     - No circuit change so far. Two seeds of the earlier design gave
-       -62.2 and -61.1 dB with the lowest level 52 to 57 mV under the
-       floor. The 20-seed run of the signed-off design is open.
+     - No circuit change: over 20 seeds of the signed-off design y sat
+       33 to 88 mV under the floor at inn = 0.5 V and THD stayed at
+       -55.8 dB or better in both end states.
      - ``make review-thd-seeds``: thd's two end states over 20 seeds at
        tt, printing THD and the lowest y, lp and out.
    * - R23

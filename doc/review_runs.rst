@@ -561,19 +561,329 @@ differences (design notes, section 10.4).
 ``make review-thd-seeds`` runs ``signoff sim crossings/review.toml
 review_thd_seeds --corner tt --samples 20``, the thd bench's two end states
 (inn = 0.5 V with -5 mV, inn = 0.7 V with +5 mV) under each seed, printing
-THD and the lowest and highest y, lp and out. On 2026-12-23 it was started
-beside the CI run and stopped for time before a sample had finished, so no
-sample of the sign-off's design was run. Two seeds of the design before
-sections 2.6 and 9 of the design notes are recorded there (section 10.3),
-at -62.2 and -61.1 dB with the lowest level 57 and 52 mV under the unit's
-0.5 V output floor.
+THD and the lowest and highest y, lp and out. The stretch rows
+review_thd_seeds_lo and review_thd_seeds_hi hold each THD at -40 dB.
+
+The run of 2026-12-23 (build/review/thd_seeds, ``-j 7``, 20 minutes of wall
+time, 7,791 CPU-seconds of ngspice) used the design of commit 4f50eb4 with
+the benches of design notes, section 9.9; extracted section and unit, the
+rest schematic. All 20 samples finished, none with a rerun. The table below
+was written by ``tools/review_table.py build/review/thd_seeds/spec/review_thd_seeds
+--corners tt`` from the run's logs; the lowest and highest levels are
+against vss, and "lowest against 0.5 V" is the lowest of y, lp and out less
+the unit's 0.5 V output floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - seed
+     - code
+     - THD at 0.5 V
+     - lowest y
+     - lowest lp
+     - lowest out
+     - lowest against 0.5 V
+     - THD at 0.7 V
+     - highest y
+     - highest lp
+     - highest out
+   * - tt
+     - 1
+     - 25
+     - -61.6 dB
+     - 0.443 V
+     - 0.458 V
+     - 0.469 V
+     - -57 mV
+     - -59.4 dB
+     - 0.755 V
+     - 0.695 V
+     - 0.706 V
+   * - tt
+     - 2
+     - 29
+     - -64.7 dB
+     - 0.452 V
+     - 0.461 V
+     - 0.470 V
+     - -48 mV
+     - -62.1 dB
+     - 0.778 V
+     - 0.698 V
+     - 0.708 V
+   * - tt
+     - 3
+     - 26
+     - -68.1 dB
+     - 0.437 V
+     - 0.484 V
+     - 0.479 V
+     - -63 mV
+     - -71.5 dB
+     - 0.760 V
+     - 0.723 V
+     - 0.718 V
+   * - tt
+     - 4
+     - 27
+     - -68.1 dB
+     - 0.456 V
+     - 0.484 V
+     - 0.490 V
+     - -44 mV
+     - -68.8 dB
+     - 0.781 V
+     - 0.721 V
+     - 0.727 V
+   * - tt
+     - 5
+     - 24
+     - -62.2 dB
+     - 0.463 V
+     - 0.492 V
+     - 0.490 V
+     - -37 mV
+     - -65.6 dB
+     - 0.785 V
+     - 0.730 V
+     - 0.728 V
+   * - tt
+     - 6
+     - 25
+     - -63.7 dB
+     - 0.439 V
+     - 0.488 V
+     - 0.496 V
+     - -61 mV
+     - -64.5 dB
+     - 0.770 V
+     - 0.726 V
+     - 0.734 V
+   * - tt
+     - 7
+     - 26
+     - -55.8 dB
+     - 0.452 V
+     - 0.518 V
+     - 0.520 V
+     - -48 mV
+     - -57.3 dB
+     - 0.773 V
+     - 0.755 V
+     - 0.758 V
+   * - tt
+     - 8
+     - 26
+     - -62.5 dB
+     - 0.443 V
+     - 0.489 V
+     - 0.489 V
+     - -57 mV
+     - -66.0 dB
+     - 0.762 V
+     - 0.727 V
+     - 0.727 V
+   * - tt
+     - 9
+     - 26
+     - -62.4 dB
+     - 0.453 V
+     - 0.486 V
+     - 0.490 V
+     - -47 mV
+     - -65.5 dB
+     - 0.778 V
+     - 0.726 V
+     - 0.729 V
+   * - tt
+     - 10
+     - 23
+     - -74.8 dB
+     - 0.467 V
+     - 0.479 V
+     - 0.489 V
+     - -33 mV
+     - -72.2 dB
+     - 0.783 V
+     - 0.717 V
+     - 0.727 V
+   * - tt
+     - 11
+     - 28
+     - -67.5 dB
+     - 0.427 V
+     - 0.491 V
+     - 0.492 V
+     - -73 mV
+     - -71.5 dB
+     - 0.750 V
+     - 0.727 V
+     - 0.728 V
+   * - tt
+     - 12
+     - 25
+     - -56.1 dB
+     - 0.441 V
+     - 0.516 V
+     - 0.511 V
+     - -59 mV
+     - -57.6 dB
+     - 0.762 V
+     - 0.753 V
+     - 0.748 V
+   * - tt
+     - 13
+     - 24
+     - -70.5 dB
+     - 0.446 V
+     - 0.476 V
+     - 0.479 V
+     - -54 mV
+     - -69.0 dB
+     - 0.770 V
+     - 0.713 V
+     - 0.716 V
+   * - tt
+     - 14
+     - 30
+     - -64.5 dB
+     - 0.441 V
+     - 0.484 V
+     - 0.484 V
+     - -59 mV
+     - -63.7 dB
+     - 0.771 V
+     - 0.722 V
+     - 0.722 V
+   * - tt
+     - 15
+     - 25
+     - -61.0 dB
+     - 0.436 V
+     - 0.498 V
+     - 0.504 V
+     - -64 mV
+     - -63.8 dB
+     - 0.757 V
+     - 0.736 V
+     - 0.741 V
+   * - tt
+     - 16
+     - 26
+     - -64.8 dB
+     - 0.426 V
+     - 0.489 V
+     - 0.488 V
+     - -74 mV
+     - -69.6 dB
+     - 0.745 V
+     - 0.727 V
+     - 0.726 V
+   * - tt
+     - 17
+     - 27
+     - -69.2 dB
+     - 0.438 V
+     - 0.483 V
+     - 0.487 V
+     - -62 mV
+     - -76.7 dB
+     - 0.758 V
+     - 0.720 V
+     - 0.724 V
+   * - tt
+     - 18
+     - 26
+     - -59.9 dB
+     - 0.412 V
+     - 0.494 V
+     - 0.493 V
+     - -88 mV
+     - -62.3 dB
+     - 0.737 V
+     - 0.733 V
+     - 0.732 V
+   * - tt
+     - 19
+     - 30
+     - -73.7 dB
+     - 0.454 V
+     - 0.480 V
+     - 0.478 V
+     - -46 mV
+     - -75.3 dB
+     - 0.771 V
+     - 0.719 V
+     - 0.717 V
+   * - tt
+     - 20
+     - 23
+     - -77.0 dB
+     - 0.465 V
+     - 0.480 V
+     - 0.477 V
+     - -35 mV
+     - -72.1 dB
+     - 0.783 V
+     - 0.718 V
+     - 0.715 V
+
+THD stayed at -55.8 dB or better at inn = 0.5 V and -57.3 dB or better at
+inn = 0.7 V, against the -40 dB limit, so no circuit change was made. At
+inn = 0.5 V every sample drove y under the unit's output floor, by 33 to
+88 mV (y from 0.412 to 0.467 V); lp fell to 0.458 to 0.518 V and out to
+0.469 to 0.520 V. The worst THD (seed 7, code 26) has y 48 mV under the
+floor. Without mismatch the worst of the thd bench's five states at tt is
+-68.5 dB (CI run of 4f50eb4).
 
 8. Sequences on the whole top (R21)
 ===================================
 
 ``make review-whole`` runs the calibration bench's avdd-ramp and en-pulse
 sequences on the search's loop and on the whole top at ss_cold and ff_hot.
-It ran once, on the design before sections 2.6 and 9 of the design notes,
-and both netlists ended within one code of each other with equal done
-times (design notes, section 10.2). It was not rerun on the sign-off's
-design.
+The run of 2026-12-23 (build/review/whole, 19 minutes of wall time, 2,275
+CPU-seconds of ngspice) used the design of commit 4f50eb4 with the benches
+of design notes, section 9.9; extracted section and unit, the rest
+schematic. No run was rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sequence
+     - code, loop
+     - code, whole top
+     - done after en, loop
+     - done after en, whole top
+   * - ss_cold
+     - avdd last
+     - 45
+     - 44
+     - 2.511 ms
+     - 2.510 ms
+   * - ss_cold
+     - en pulse
+     - 42
+     - 43
+     - 2.475 ms
+     - 2.474 ms
+   * - ff_hot
+     - avdd last
+     - 11
+     - 9
+     - 2.481 ms
+     - 2.480 ms
+   * - ff_hot
+     - en pulse
+     - 10
+     - 10
+     - 2.536 ms
+     - 2.536 ms
+
+Done came at the same time on both netlists, within 1 us. The codes agreed
+in one case of four, one apart in two and two apart in one (ff_hot, avdd
+last: 11 on the loop, 9 on the whole top). Without mismatch the sign-off's
+codes are 44 at ss_cold and 10 at ff_hot. A code is about 1.4% of g, so the
+whole top's lowpass corner stays within about 3% of the loop's; the spread
+is of the kind that design notes, section 10.4, records between runs.

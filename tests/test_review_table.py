@@ -64,3 +64,10 @@ def test_crossings_in_the_order_given_without_a_seed_column():
     assert lines[-1] == "     - 1.361 %"
     with pytest.raises(review_table.TableError):
         review_table.crossings(folder, ["ss_hot_low", "no_such_corner"])
+
+
+def test_ngspice_figures_with_padding_from_another_log():
+    folder = os.path.join(CASES, "crossing_run")
+    rows = review_table.crossings(folder, ["ss_hot_low", "ff_cold_high"], "run.log")
+    assert rows[0][2] == {"dac_step_pct": 1.38, "span_low": 0.723}
+    assert rows[1][2] == {"dac_step_pct": 1.356}

@@ -7,7 +7,8 @@
 # sample, in corner order as given and seed order, with "none" where a
 # sample printed no figure (its simulation stopped or was not run). With
 # --crossings it reads one CORNER folder for each corner given instead (the
-# crossings runs, build/crossings/BENCH/spec/BENCH). The tables of the
+# crossings runs, build/crossings/BENCH/spec/BENCH), and with --log another
+# log than command.log, such as an ngspice bench's run.log. The tables of the
 # review-run and crossings records are written by this script.
 
 import argparse
@@ -15,7 +16,7 @@ import os
 import re
 import sys
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 
@@ -38,7 +39,7 @@ def figures(path):
     return found
 
 
-def samples(folder, corners):
+def samples(folder, corners, log_name="command.log"):
     """(corner, seed, figures or None) for each sample folder, ordered by corner, then seed."""
     if not os.path.isdir(folder):
         raise TableError(f"{folder}: no such run folder")
@@ -47,7 +48,7 @@ def samples(folder, corners):
         match = SAMPLE.match(name)
         if not match or match.group(1) not in corners:
             continue
-        log = os.path.join(folder, name, "command.log")
+        log = os.path.join(folder, name, log_name)
         rows.append((match.group(1), int(match.group(2)), figures(log) if os.path.exists(log) else None))
     if not rows:
         raise TableError(f"{folder}: no sample folders for {', '.join(corners)}")
@@ -55,13 +56,13 @@ def samples(folder, corners):
     return rows
 
 
-def crossings(folder, corners):
+def crossings(folder, corners, log_name="command.log"):
     """(corner, None, figures or None) for each corner's folder, in the order given."""
     if not os.path.isdir(folder):
         raise TableError(f"{folder}: no such run folder")
     rows = []
     for corner in corners:
-        log = os.path.join(folder, corner, "command.log")
+        log = os.path.join(folder, corner, log_name)
         if not os.path.isdir(os.path.join(folder, corner)):
             raise TableError(f"{folder}: no folder for {corner}")
         rows.append((corner, None, figures(log) if os.path.exists(log) else None))
@@ -111,13 +112,17 @@ def main(argv=None):
     parser.add_argument("folder", help="a bench's folder of a signoff sim run")
     parser.add_argument("--corners", required=True, help="corners in table order, with commas")
     parser.add_argument("--crossings", action="store_true", help="one CORNER folder a corner, no samples")
+    parser.add_argument("--log", default="command.log", help="the log read in each folder (run.log for an ngspice bench)")
     parser.add_argument("--column", action="append", required=True,
                         help="FIGURE:HEADING:FORMAT:UNIT, for instance f_lp_hz:lowpass corner:.1f:Hz")
     args = parser.parse_args(argv)
     try:
         columns = [parse_column(text) for text in args.column]
         corners = args.corners.split(",")
-        rows = crossings(args.folder, corners) if args.crossings else samples(args.folder, corners)
+        if args.crossings:
+            rows = crossings(args.folder, corners, args.log)
+        else:
+            rows = samples(args.folder, corners, args.log)
         print("\n".join(table(rows, columns)))
         print()
         print("\n".join(".. " + line for line in summary(rows, columns)))
