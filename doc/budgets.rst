@@ -19,7 +19,7 @@ with estimated wire loads, and names its run. Two runs are used.
      - command and date
    * - sign-off
      - ``signoff run signoff/logvane.toml`` in .ci/run on a clean clone of
-       4f50eb4, 2026-12-23, the figures of the README's results section
+       7e4c64c, 2026-12-23, the figures of the README's results section
        (extracted section and unit); sections 1, 2 and 4 still quote the
        run of 2026-12-21 where they say sign-off
    * - blocks
@@ -147,8 +147,8 @@ this section come from the sign-off run of the README's results section
      - 1.0%
      - Cr's equation takes in the parasitics of vrep, lp and out measured at
        10 kHz at tt. Their share differs from the MIM's at the cap
-       corners, and the calibrated corner moves by 1.4% between the sign-off
-       corners (sign-off) and by 1.4% over the crossings (crossings).
+       corners, and the calibrated corner moves by 1.0% between the sign-off
+       corners (sign-off) and by 2.4% over the crossings (crossings).
    * - the pair's coupling of the vs step onto caz
      - none planned
      - 2.0% of vs at tt (design notes, section 9.4), in Cr's equation.
@@ -173,8 +173,8 @@ this section come from the sign-off run of the README's results section
        0.01% (crossings).
    * - corner terms, summed
      - 3.5%
-     - Calibrated corner 1006.2, 1001.8 and 1015.9 Hz at tt, ss_cold and ff_hot (sign-off) and
-       993.0 to 1006.8 Hz at the crossings (crossings).
+     - Calibrated corner 1006.2, 1008.0 and 1015.9 Hz at tt, ss_cold and ff_hot (sign-off) and
+       992.5 to 1016.6 Hz at the crossings (crossings).
    * - comparator offset over 200 mV, 3 sigma
      - 2.3%
      - Not measured on its own.
@@ -183,14 +183,15 @@ this section come from the sign-off run of the README's results section
      - Not measured on its own.
    * - mismatch terms, RSS
      - 3.4%
-     - Over 20 seeds at tt, 19 samples gave 973.2 to 1029.3 Hz
-       (-2.7% to +2.9%), and sample 4 stopped at power-up (sign-off, stretch row). Of 20 seeds each at
-       ss_cold and ff_hot, 24 finished, from 970.4 to 1043.2 Hz (review
-       runs, section 6); the other 16 did not finish.
+     - Over 20 seeds at tt, 973.2 to 1037.8 Hz (-2.7% to +3.8%;
+       sign-off, stretch row). Over 20 seeds each at ss_cold and ff_hot,
+       967.9 to 1048.1 Hz (-3.2% to +4.8%; review runs, section 6).
    * - worst case, corner sum plus mismatch RSS
      - 6.9%
-     - +2.9% at tt over 19 seeds (sign-off). Not known at ss_cold and
-       ff_hot, where 24 of 40 seeds have run (-3.0% to +4.3%).
+     - +3.8% at tt over 20 seeds (sign-off), -3.2% to +4.8% over the
+       40 seeds at ss_cold and ff_hot (review runs, section 6). Up to two
+       codes, about 2.8%, of each is the simulator's (design notes,
+       section 10.5).
 
 Cr now follows from its equation with no fitted value, and the replica's
 residual offset is within its line, so the corner terms come from the

@@ -37,30 +37,31 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 ## 2. Results
 
 The table gives each row of the specification's limits at the three sign-off
-corners, from one run of .ci/run on a clean clone of commit 4f50eb4
-(2026-12-23, empty HOME, 94 minutes on 8 cores shared with review runs),
-which ran `signoff run` on signoff/hp_section.toml (SIGNOFF PASS) and
-signoff/logvane.toml (SIGNOFF OPEN, with only the model, logic and flow rows
-open, and the planted DAC fault caught). The highpass section and the unit
-OTA are simulated from their drawn layouts, extracted with capacitance only.
-Every other block is its schematic with estimated wire loads. The search
-runs in d_cosim with Icarus. The calibration, response, thd and noise
-benches find the code on the search's loop, the channel with its highpass
-section replaced by the section's load on the bias lines (hp is held at
-inn through 1 kohm, as hprel holds it until done), and then measure the
-whole channel held at that code; the channel bench runs the whole top from
-power-up and reached the same codes (26, 44 and 10).
+corners, from one run of .ci/run on a clean clone of commit 7e4c64c
+(2026-12-23, empty HOME, 35.6 minutes on 8 cores), which ran `signoff run`
+on signoff/hp_section.toml (SIGNOFF PASS) and signoff/logvane.toml
+(SIGNOFF OPEN, with only the model, logic and flow rows open, and the
+planted DAC fault caught). The highpass section and the unit OTA are
+simulated from their drawn layouts, extracted with capacitance only. Every
+other block is its schematic with estimated wire loads. The search runs in
+d_cosim with Icarus. The calibration, response, thd and noise benches find
+the code on the search's loop, the channel with its highpass section
+replaced by the section's load on the bias lines (hp is held at inn through
+1 kohm, as hprel holds it until done), and then measure the whole channel
+held at that code, its operating point found by ngspice from no node set.
+The channel bench runs the whole top from power-up and reached codes 25, 44
+and 10 against the loop's 26, 45 and 10 (design notes, section 10.5).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| lowpass corner, calibrated | 900 to 1100 Hz | 1006.2 | 1001.8 | 1015.9 | response |
+| lowpass corner, calibrated | 900 to 1100 Hz | 1006.2 | 1008.0 | 1015.9 | response |
 | highpass corner, untrimmed | 5.6 to 10.4 Hz | 7.39 | 6.48 | 8.66 | response |
 | midband gain at 100 Hz | 11 to 13 dB | 11.84 | 11.84 | 11.82 | response |
-| calibrated code | | 26 | 44 | 10 | response |
+| calibrated code | | 26 | 45 | 10 | response |
 | lowpass corner at code 32 | (reported) | 1054.5 | 921.5 | 1235.3 | response |
 | calibration time, worst of four sequences | at most 5 ms | 2.60 | 2.60 | 2.59 | calibration |
 | THD at 5 mV peak, 25.5 Hz, worst of five DC states | at most -40 dB | -68.5 | -59.9 | -63.2 | thd |
-| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 140 | 154 | noise |
+| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 141 | 154 | noise |
 | active power, worst of last trial and after done | at most 60 uW (tt) | 16.9 | | | power |
 | power-down current from avdd | at most 200 nA (ff_hot) | | | 5.98 | powerdown |
 | channel gain at 25.5 Hz, mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.51 | 11.57 | 11.39 | channel |
@@ -74,39 +75,47 @@ power-up and reached the same codes (26, 44 and 10).
 The five DC states of the thd and hp_section benches are inp - inn at -5, 0
 and +5 mV with inn at 0.6 V, and the two ends of the inn range with the
 offset that pushes y towards the nearer rail (0.5 V with -5 mV, 0.7 V with
-+5 mV). The worst THD is at inn = 0.7 V and +5 mV in every corner. The
-noise is the .noise figure of the channel held in its state after done,
-because ngspice has no periodic noise analysis. The active power is the
-transistor-level power of both supplies with the clock running, 16.9 uW in
-the last trial (comparator and replica on) and 13.5 uW after done. The
-search itself runs in d_cosim, so its own switching power is not in the
-figure.
++5 mV). The worst THD is at inn = 0.5 V and -5 mV at tt and ff_hot and at
+inn = 0.7 V and +5 mV at ss_cold. The noise is the .noise figure of the
+channel held in its state after done, because ngspice has no periodic noise
+analysis. The active power is the transistor-level power of both supplies
+with the clock running, 16.9 uW in the last trial (comparator and replica
+on) and 13.4 uW after done. The search itself runs in d_cosim, so its own
+switching power is not in the figure.
+
+The calibration bench's four sequences ended at codes 25 to 28 at tt, 42 to
+45 at ss_cold and 10 to 11 at ff_hot. That spread is the simulator's: at
+reltol=1e-4 all four tt sequences ended at 26 (design notes, section 10.5),
+and the tolerance stays open in signoff/pending because it doubles the
+calibrations' CPU time.
 
 The lowpass corner under mismatch, a stretch row over 20 fixed seeds at tt,
-gates nothing. In the same run 19 samples gave a figure, from 973.2 to
-1029.3 Hz, all within the stretch row's 950 to 1050 Hz, with codes from 22
-to 30 and output offsets (out - inn) from -12.5 to +38.6 mV. Sample 4 gave
-none: its held channel's power-up stopped with "timestep too small" in
-gear, with the tighter charge tolerance and in backward Euler, and stays
-in as a listed miss (signoff/pending). Eleven power-up runs of the other
-samples were rerun (design notes, section 9.6).
+gates nothing. In the same run all 20 samples gave a figure, from 973.2 to
+1037.8 Hz, within the stretch row's 950 to 1050 Hz, with codes from 23 to
+30 and output offsets (out - inn) from -12.5 to +38.6 mV. No run was rerun.
+Over 20 seeds at ss_cold and at ff_hot (`make review-seeds`, review runs
+document, section 6) the codes ran from 38 to 48 and 7 to 13 and the
+corners from 967.9 to 1048.1 Hz.
 
 The held channel's operating point is found with the simulator's ground at
 inn, so hp - inn is 0.47 uV at tt and -0.01 uV at ss_cold. At ff_hot it is
 32 to 46 uV in the five DC states, the string's own leakage through its
 50 Mohm, and y - inn is -69.8 to +63.0 mV in the thd bench's states.
 
-The whole sign-off of both configurations took 27,391 CPU-seconds of
+The whole sign-off of both configurations took 14,818 CPU-seconds of
 ngspice in that run, each ngspice run's user and system time logged by a
 wrapper outside the repository: the response bench's 20 mismatch samples
-10,692, thd 3,446, channel 2,871, calibration 2,842, response at the three
-corners 2,206, noise 1,376, hp_section 992, powerdown 649, power 644,
-replica 586, comparator 504, stability 198, dac 152, the DAC fault 123 and
-startup 108. The machine ran 13 to 16 ngspice processes on its 8 cores for
-most of the run, and every bench's CPU time was two to three times that of
-the earlier runs of the same decks, so the figure is not comparable with
-the 10,020 CPU-seconds of the run of 042586b. It misses the planned
-8,000 CPU-seconds, and the item stays open in signoff/pending.
+4,193, channel 2,345, calibration 2,230, thd 1,703, response at the three
+corners 892, hp_section 701, noise 670, powerdown 491, power 470, replica
+350, comparator 302, stability 179, startup 100, dac 100 and the DAC fault
+90. The 41 calibration transients are 6,848 of it. The run of 4f50eb4 took
+27,391, of which 7,278 were power-up transients of the held decks that are
+no longer run (design notes, section 9.9), with 13 to 16 ngspice runs side
+by side. Eight ngspice runs side by side each
+took more CPU time than one alone (a calibration at tt: 121 CPU-seconds
+alone, 150 to 240 beside seven others), and the run was not repeated
+pinned to two cores. The figure misses the planned 8,000 CPU-seconds, and
+the item stays open in signoff/pending.
 
 ### The highpass section as drawn
 
