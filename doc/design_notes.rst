@@ -772,15 +772,18 @@ is inside the rows, and the lowpass corner moved by at most 1.25%. Section
 ---------------------------------------------------
 In the clean-clone CI run of 7e4c64c the calibration bench's four sequences
 at tt ended at codes 26 (supplies settled), 28 (avdd last), 25 (dvdd last)
-and 27 (en pulse), and at ss_cold at 45, 45, 43 and 42. Scratch copies of
-the four tt decks of that run, run again with reltol=1e-4 in place of the
-sign-off's 1e-3, all ended at code 26, and with chgtol=1e-16 at 1e-3 at 26,
-26, 25 and 26. So the spread of the codes between sequences, and between
+and 27 (en pulse), at ss_cold at 45, 45, 43 and 42, and at ff_hot at 10,
+11, 10 and 10. Scratch copies of the twelve decks of that run, run again
+with reltol=1e-4 in place of the sign-off's 1e-3, ended at 26 in all four
+sequences at tt, 44 in all four at ss_cold, and 11, 10, 11 and 10 at
+ff_hot; the tt decks with chgtol=1e-16 at 1e-3 ended at 26, 26, 25 and 26.
+So the spread of the codes between sequences, and between
 runs under mismatch (10.4), is numerical: at reltol=1e-3 the truncation
 error allowed on the hold and replica capacitors' charge, taken relative to
 their 0.6 V level, comes to a good part of the 1.5 mV that one code moves
 vrep over a trial. The supplies-settled sequence, which the response, thd
-and noise benches use, gave 26 at both tolerances. The calibration decks
+and noise benches use, gave 26 at both tolerances at tt, and moved by one
+code at ss_cold (45 to 44) and ff_hot (10 to 11). The calibration decks
 at reltol=1e-4 took 1.8 to 2.0 times the CPU time (309 against 169 CPU-s
 for the settled sequence, eight runs side by side), which would take the
 sign-off to about 21,000 CPU-seconds on the 8-core machine, over what a

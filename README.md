@@ -85,7 +85,8 @@ switching power is not in the figure.
 
 The calibration bench's four sequences ended at codes 25 to 28 at tt, 42 to
 45 at ss_cold and 10 to 11 at ff_hot. That spread is the simulator's: at
-reltol=1e-4 all four tt sequences ended at 26 (design notes, section 10.5),
+reltol=1e-4 the four sequences ended at 26 at tt, 44 at ss_cold and 10 or
+11 at ff_hot (design notes, section 10.5),
 and the tolerance stays open in signoff/pending because it doubles the
 calibrations' CPU time.
 
