@@ -776,8 +776,9 @@ and 27 (en pulse), at ss_cold at 45, 45, 43 and 42, and at ff_hot at 10,
 11, 10 and 10. Scratch copies of the twelve decks of that run, run again
 with reltol=1e-4 in place of the sign-off's 1e-3, ended at 26 in all four
 sequences at tt, 44 in all four at ss_cold, and 11, 10, 11 and 10 at
-ff_hot; the tt decks with chgtol=1e-16 at 1e-3 ended at 26, 26, 25 and 26.
-So the spread of the codes between sequences, and between
+ff_hot; the tt decks with chgtol=1e-16 at 1e-3 ended at 26, 26, 25 and 26,
+and at reltol=3e-4 the tt decks ended at 27, 27, 25 and 26 and the ss_cold
+decks at 44, 43, 44 and 44, at about 1.5 times the CPU time. So the spread of the codes between sequences, and between
 runs under mismatch (10.4), is numerical: at reltol=1e-3 the truncation
 error allowed on the hold and replica capacitors' charge, taken relative to
 their 0.6 V level, comes to a good part of the 1.5 mV that one code moves
