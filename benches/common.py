@@ -471,6 +471,15 @@ def node_name(vector):
     return vector
 
 
+class HeldDeck(list):
+    """A held deck's lines, with the code and inn that its fallback settles at."""
+
+    def __init__(self, lines, code, inn):
+        super().__init__(lines)
+        self.code = code
+        self.inn = inn
+
+
 def held_deck(env, code, title, source, control, gear=False, inn=INN):
     """A deck of the held channel with inp from source; run it by run_held.
 
@@ -491,7 +500,7 @@ def held_deck(env, code, title, source, control, gear=False, inn=INN):
         ".endc",
         ".end",
     ]
-    return lines
+    return HeldDeck(lines, code, inn)
 
 
 def held_levels(at=""):
@@ -509,17 +518,26 @@ def held_levels(at=""):
     ]
 
 
-def run_held(env, name, lines, code, inn=INN):
-    """Run a held deck; where its operating point fails, again from a settled state.
+def bias_started(env, found):
+    """True where a held deck printed its ready flag over dvdd/2."""
+    return found.get("bias_ready_v", 0.0) > env["DVDD"] / 2
+
+
+def run_held(env, name, deck):
+    """Run a held deck (held_deck); where its operating point fails, again from a settled state.
 
     The bias block has a state with no current, which Newton could find as
     well, so an operating point whose ready flag is under dvdd/2 counts as
     failed. The rerun seeds every node from the end of a power-up transient
-    (settled_state) and is named in RERUNS.
+    at the deck's code and inn (settled_state) and is named in RERUNS. A
+    transient that stops with "timestep too small" is not rerun, since a
+    node set changes only its first point.
     """
+    if not isinstance(deck, HeldDeck):
+        raise BenchError(f"{name}: run_held takes a deck from held_deck")
     try:
-        found = run(env, name, lines)
-        if found.get("bias_ready_v", 0.0) > env["DVDD"] / 2:
+        found = run(env, name, deck)
+        if bias_started(env, found):
             return found
         reason = f"ready at {found.get('bias_ready_v')} V"
     except TimestepError:
@@ -527,9 +545,9 @@ def run_held(env, name, lines, code, inn=INN):
     except BenchError as error:
         reason = str(error).splitlines()[0]
     RERUNS.append(f"{name}: {reason}")
-    seeded = lines[:1] + [f".include {shifted_nodeset(settled_state(env, code, inn), -inn)}"] + lines[1:]
-    found = run(env, f"{name}_settled", seeded)
-    if not found.get("bias_ready_v", 0.0) > env["DVDD"] / 2:
+    nodeset = shifted_nodeset(settled_state(env, deck.code, deck.inn), -deck.inn)
+    found = run(env, f"{name}_settled", deck[:1] + [f".include {nodeset}"] + deck[1:])
+    if not bias_started(env, found):
         raise BenchError(f"{name}_settled: the bias block did not start (ready {found.get('bias_ready_v')} V)")
     return found
 

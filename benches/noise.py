@@ -21,7 +21,7 @@ def noise_deck(env, code):
 def main():
     env = common.environment()
     code, _ = common.calibrate(env)
-    found = common.run_held(env, "noise", noise_deck(env, code), code)
+    found = common.run_held(env, "noise", noise_deck(env, code))
     missing = [key for key in ("hp_inn_uv", "y_inn_mv") if key not in found]
     if missing:
         raise common.BenchError(f"noise: {', '.join(missing)} not printed")

@@ -20,7 +20,7 @@ def ac_deck(env, code, name):
 
 
 def response(env, code, name):
-    found = common.run_held(env, name, ac_deck(env, code, name), code)
+    found = common.run_held(env, name, ac_deck(env, code, name))
     missing = [key for key in ("out_offset_mv", "hp_inn_uv", "y_inn_mv") if key not in found]
     if missing:
         raise common.BenchError(f"{name}: {', '.join(missing)} not printed")

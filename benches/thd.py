@@ -54,7 +54,7 @@ def thd_deck(env, code, inn, offset_v, name):
 
 def thd(env, code, inn, offset_v, name):
     """THD in dB and the state's DC levels and swing extremes, by figure name."""
-    found = common.run_held(env, name, thd_deck(env, code, inn, offset_v, name), code, inn)
+    found = common.run_held(env, name, thd_deck(env, code, inn, offset_v, name))
     expected = ["hp_inn_uv", "y_inn_mv"] + [f"{net}_{sense}_v" for net in SWING_NETS for sense in ("min", "max")]
     missing = [key for key in expected if key not in found]
     if missing:

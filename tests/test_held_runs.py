@@ -14,7 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import common  # noqa: E402
 
 ENV = {"DVDD": 1.2, "DIR": "/nonexistent"}
-DECK = ["* title", "vground vss 0 -0.6", ".end"]
+LINES = ["* title", "vground vss 0 -0.6", ".end"]
+DECK = common.HeldDeck(LINES, 26, 0.6)
 
 
 @pytest.fixture
@@ -32,7 +33,11 @@ def runs(monkeypatch, tmp_path):
     nodeset = tmp_path / "settle.nodeset"
     nodeset.write_text(".nodeset v(avdd)=3.3\n")
     monkeypatch.setattr(common, "run", run)
-    monkeypatch.setattr(common, "settled_state", lambda env, code, inn: str(nodeset))
+    def settled_state(env, code, inn):
+        assert (code, inn) == (26, 0.6)
+        return str(nodeset)
+
+    monkeypatch.setattr(common, "settled_state", settled_state)
     monkeypatch.setattr(common, "RERUNS", [])
     return calls, answers
 
@@ -40,17 +45,17 @@ def runs(monkeypatch, tmp_path):
 def test_started_bias_is_taken_at_once(runs):
     calls, answers = runs
     answers.append({"bias_ready_v": 1.2, "hp_inn_uv": 0.5})
-    assert common.run_held(ENV, "ac", DECK, 26)["hp_inn_uv"] == 0.5
+    assert common.run_held(ENV, "ac", DECK)["hp_inn_uv"] == 0.5
     assert [name for name, _ in calls] == ["ac"] and common.RERUNS == []
 
 
 def test_bias_without_current_is_found_again_from_the_settled_state(runs):
     calls, answers = runs
     answers += [{"bias_ready_v": 0.05}, {"bias_ready_v": 1.19, "hp_inn_uv": 0.4}]
-    assert common.run_held(ENV, "ac", DECK, 26)["hp_inn_uv"] == 0.4
+    assert common.run_held(ENV, "ac", DECK)["hp_inn_uv"] == 0.4
     assert [name for name, _ in calls] == ["ac", "ac_settled"]
     seeded = calls[1][1]
-    assert seeded[0] == DECK[0] and seeded[1].startswith(".include ") and seeded[2:] == DECK[1:]
+    assert seeded[0] == DECK[0] and seeded[1].startswith(".include ") and seeded[2:] == LINES[1:]
     assert len(common.RERUNS) == 1 and "ready" in common.RERUNS[0]
 
 
@@ -58,7 +63,7 @@ def test_ready_just_under_half_dvdd_fails_and_a_failed_op_reruns(runs):
     calls, answers = runs
     answers += [common.BenchError("ngspice failed on ac.sp"), {"bias_ready_v": 0.59}]
     with pytest.raises(common.BenchError):
-        common.run_held(ENV, "ac", DECK, 26)
+        common.run_held(ENV, "ac", DECK)
     assert [name for name, _ in calls] == ["ac", "ac_settled"]
 
 
@@ -66,4 +71,9 @@ def test_missing_ready_figure_is_not_a_pass(runs):
     calls, answers = runs
     answers += [{"hp_inn_uv": 0.5}, {"hp_inn_uv": 0.5}]
     with pytest.raises(common.BenchError):
-        common.run_held(ENV, "ac", DECK, 26)
+        common.run_held(ENV, "ac", DECK)
+
+
+def test_a_plain_list_is_refused(runs):
+    with pytest.raises(common.BenchError):
+        common.run_held(ENV, "ac", list(LINES))

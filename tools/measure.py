@@ -144,8 +144,12 @@ def worst(values, sense):
     return max(values) if sense == "max" else min(values)
 
 
-def figures_in(path, names):
-    """Values printed as "name = number" in a log, by name; each must be there."""
+def figures_found(path, names):
+    """Values printed as "name = number" in a log, for those of names that are there.
+
+    A line naming one of them with no number after it is an error; the last
+    line of a name counts.
+    """
     try:
         text = open(path).read()
     except OSError as error:
@@ -158,6 +162,12 @@ def figures_in(path, names):
                 found[parts[0].strip()] = float(parts[1])
             except ValueError:
                 raise MeasureError(f"{path}: unparsed line {line!r}") from None
+    return found
+
+
+def figures_in(path, names):
+    """Values printed as "name = number" in a log, by name; each must be there."""
+    found = figures_found(path, names)
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"{path}: no figure {', '.join(missing)}")

@@ -16,7 +16,9 @@ import os
 import re
 import sys
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 
@@ -24,22 +26,15 @@ class TableError(RuntimeError):
     pass
 
 
-def figures(path):
-    """The "name = value" figures of one command.log; a garbled value is an error."""
-    found = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = FIGURE.match(line.rstrip("\n"))
-            if not match:
-                continue
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TableError(f"{path}: unreadable figure line: {line.strip()}") from None
-    return found
+def figures(path, names):
+    """The figures of names that one log prints; a garbled value is an error."""
+    try:
+        return measure.figures_found(path, names)
+    except measure.MeasureError as error:
+        raise TableError(str(error)) from None
 
 
-def samples(folder, corners, log_name="command.log"):
+def samples(folder, corners, names, log_name="command.log"):
     """(corner, seed, figures or None) for each sample folder, ordered by corner, then seed."""
     if not os.path.isdir(folder):
         raise TableError(f"{folder}: no such run folder")
@@ -49,14 +44,14 @@ def samples(folder, corners, log_name="command.log"):
         if not match or match.group(1) not in corners:
             continue
         log = os.path.join(folder, name, log_name)
-        rows.append((match.group(1), int(match.group(2)), figures(log) if os.path.exists(log) else None))
+        rows.append((match.group(1), int(match.group(2)), figures(log, names) if os.path.exists(log) else None))
     if not rows:
         raise TableError(f"{folder}: no sample folders for {', '.join(corners)}")
     rows.sort(key=lambda row: (corners.index(row[0]), row[1]))
     return rows
 
 
-def crossings(folder, corners, log_name="command.log"):
+def crossings(folder, corners, names, log_name="command.log"):
     """(corner, None, figures or None) for each corner's folder, in the order given."""
     if not os.path.isdir(folder):
         raise TableError(f"{folder}: no such run folder")
@@ -65,7 +60,7 @@ def crossings(folder, corners, log_name="command.log"):
         log = os.path.join(folder, corner, log_name)
         if not os.path.isdir(os.path.join(folder, corner)):
             raise TableError(f"{folder}: no folder for {corner}")
-        rows.append((corner, None, figures(log) if os.path.exists(log) else None))
+        rows.append((corner, None, figures(log, names) if os.path.exists(log) else None))
     return rows
 
 
@@ -86,12 +81,16 @@ def table(rows, columns):
 
 
 def summary(rows, columns):
-    """Per corner: samples with every figure, and each figure's lowest and highest."""
+    """Per corner for samples, or over every crossing: rows with every figure,
+    and each figure's lowest and highest."""
+    if all(seed is None for _, seed, _ in rows):
+        groups = {"crossings": rows}
+    else:
+        groups = {corner: [row for row in rows if row[0] == corner] for corner in dict.fromkeys(r[0] for r in rows)}
     lines = []
-    for corner in dict.fromkeys(row[0] for row in rows):
-        mine = [row for row in rows if row[0] == corner]
+    for label, mine in groups.items():
         full = [row for row in mine if row[2] and all(col[0] in row[2] for col in columns)]
-        text = f"{corner}: {len(full)} of {len(mine)} samples with every figure"
+        text = f"{label}: {len(full)} of {len(mine)} with every figure"
         for figure, _, form, unit in columns:
             values = [row[2][figure] for row in full]
             if values:
@@ -119,14 +118,15 @@ def main(argv=None):
     try:
         columns = [parse_column(text) for text in args.column]
         corners = args.corners.split(",")
+        names = [column[0] for column in columns]
         if args.crossings:
-            rows = crossings(args.folder, corners, args.log)
+            rows = crossings(args.folder, corners, names, args.log)
         else:
-            rows = samples(args.folder, corners, args.log)
+            rows = samples(args.folder, corners, names, args.log)
         print("\n".join(table(rows, columns)))
         print()
         print("\n".join(".. " + line for line in summary(rows, columns)))
-    except (TableError, OSError) as error:
+    except TableError as error:
         print(f"review_table: {error}", file=sys.stderr)
         return 1
     return 0
