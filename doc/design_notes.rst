@@ -793,3 +793,16 @@ this run and the item is open (signoff/pending, calibration_tolerance): the
 codes of the calibration bench's other sequences, the mismatch samples and
 the review runs carry up to two codes (about 2.8% of the lowpass corner) of
 simulator error.
+
+10.6 Gear stops of the calibration under mismatch
+-------------------------------------------------
+In the 40-seed run at ss_cold and ff_hot (review runs, section 6), gear
+stopped with "timestep too small" in 13 of the 40 calibrations, each on a
+code line's up shifter output (code2_h seven times, code4_h three times,
+code3_h twice, code0_h once) at the clock edge where that bit changed
+(0.78 to 1.54 ms). The rerun with chgtol=1e-16 (9.6) ran all 13 through, at
+371 CPU-seconds each against 152 for a first attempt. A scratch copy of
+ss_cold seed 7 with an estimated 5 fF wire load on the shifter's output
+stopped at the same time, now on vbn_dac, so that load was not added. The
+tt mismatch samples and the corners of the sign-off needed no rerun in the
+CI run of 7e4c64c. The cause is not found; the rerun stands.

@@ -84,8 +84,8 @@ on) and 13.4 uW after done. The search itself runs in d_cosim, so its own
 switching power is not in the figure.
 
 The calibration bench's four sequences ended at codes 25 to 28 at tt, 42 to
-45 at ss_cold and 10 to 11 at ff_hot. That spread is the simulator's: at
-reltol=1e-4 the four sequences ended at 26 at tt, 44 at ss_cold and 10 or
+45 at ss_cold and 10 to 11 at ff_hot. That spread is the simulator's: in
+that run's own decks rerun at reltol=1e-4 the four sequences ended at 26 at tt, 44 at ss_cold and 10 or
 11 at ff_hot (design notes, section 10.5),
 and the tolerance stays open in signoff/pending because it doubles the
 calibrations' CPU time.
@@ -94,9 +94,10 @@ The lowpass corner under mismatch, a stretch row over 20 fixed seeds at tt,
 gates nothing. In the same run all 20 samples gave a figure, from 973.2 to
 1037.8 Hz, within the stretch row's 950 to 1050 Hz, with codes from 23 to
 30 and output offsets (out - inn) from -12.5 to +38.6 mV. No run was rerun.
-Over 20 seeds at ss_cold and at ff_hot (`make review-seeds`, review runs
-document, section 6) the codes ran from 38 to 48 and 7 to 13 and the
-corners from 967.9 to 1048.1 Hz.
+Over 20 seeds at ss_cold and at ff_hot (`make review-seeds` on 2026-12-23,
+extracted section and unit, the rest schematic; review runs document,
+section 6) the codes ran from 38 to 48 and 7 to 13 and the corners from
+967.9 to 1048.1 Hz.
 
 The held channel's operating point is found with the simulator's ground at
 inn, so hp - inn is 0.47 uV at tt and -0.01 uV at ss_cold. At ff_hot it is
