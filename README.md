@@ -37,8 +37,8 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 ## 2. Results
 
 The table gives each row of the specification's limits at the three sign-off
-corners, from one run of .ci/run on a clean clone of commit 7e4c64c
-(2026-12-23, empty HOME, 35.6 minutes on 8 cores), which ran `signoff run`
+corners, from one run of .ci/run on a clean clone of commit 214bf5e
+(2026-12-23, empty HOME, 41.8 minutes on 8 cores), which ran `signoff run`
 on signoff/hp_section.toml (SIGNOFF PASS) and signoff/logvane.toml
 (SIGNOFF OPEN, with only the model, logic and flow rows open, and the
 planted DAC fault caught). The highpass section and the unit OTA are
@@ -104,20 +104,24 @@ inn, so hp - inn is 0.47 uV at tt and -0.01 uV at ss_cold. At ff_hot it is
 32 to 46 uV in the five DC states, the string's own leakage through its
 50 Mohm, and y - inn is -69.8 to +63.0 mV in the thd bench's states.
 
-The whole sign-off of both configurations took 14,818 CPU-seconds of
+The whole sign-off of both configurations took 17,401 CPU-seconds of
 ngspice in that run, each ngspice run's user and system time logged by a
 wrapper outside the repository: the response bench's 20 mismatch samples
-4,193, channel 2,345, calibration 2,230, thd 1,703, response at the three
-corners 892, hp_section 701, noise 670, powerdown 491, power 470, replica
-350, comparator 302, stability 179, startup 100, dac 100 and the DAC fault
-90. The 41 calibration transients are 6,848 of it. The run of 4f50eb4 took
+5,235, channel 2,785, calibration 2,425, thd 1,852, response at the three
+corners 865, hp_section 799, noise 758, powerdown 616, power 557, replica
+514, comparator 424, stability 203, dac 142, startup 124 and the DAC fault
+99. The 41 calibration transients are 7,795 of it. An earlier run of the
+same benches at 7e4c64c, with the same figures, took 14,818 CPU-seconds in
+35.6 minutes, so the sum moves by about 15% between runs on this machine. The run of 4f50eb4 took
 27,391, of which 7,278 were power-up transients of the held decks that are
 no longer run (design notes, section 9.9), with 13 to 16 ngspice runs side
 by side. Eight ngspice runs side by side each
 took more CPU time than one alone (a calibration at tt: 121 CPU-seconds
 alone, 150 to 240 beside seven others), and the run was not repeated
-pinned to two cores. The figure misses the planned 8,000 CPU-seconds, and
-the item stays open in signoff/pending.
+pinned to two cores. At the last measured two-core rate (9,520 CPU-seconds
+in 86 minutes) it would take about 157 minutes, over CI's 120. The figure
+misses the planned 8,000 CPU-seconds, and the item stays open in
+signoff/pending.
 
 ### The highpass section as drawn
 
