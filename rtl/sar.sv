@@ -87,8 +87,8 @@ module sar (
         end else begin
             case (state)
                 IDLE, WAIT: begin
-                    // The replica auto-zeroes through the whole wait, so its
-                    // hold capacitor is settled before the first trial.
+                    // The replica auto-zeroes from the wait's second period
+                    // on, so its hold capacitor is settled before the trial.
                     az <= 1'b1;
                     if (count == 4'(WAIT_PERIODS - 1)) begin
                         state     <= TRIAL;
