@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl gmid test signoff channel crossings review review-seeds review-inn review-settle review-whole \
+.PHONY: all rtl gmid test signoff flow dac-table datasheet-plots model-records channel crossings review review-seeds review-inn review-settle review-whole \
         review-thd-seeds clean
 
 all: rtl
@@ -53,6 +53,44 @@ test: rtl gmid layout
 	  signoff run $$config || exit 1; \
 	done
 	@echo "---- signoff/pending"; cat signoff/pending
+
+# ---- DAC table of the search's testbench
+
+dac-table:
+	$(PYTHON) tools/dac_table.py --out $(BUILD)/dac_table
+
+# ---- OpenROAD flow of the search
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow $(PYTHON) flow/flow.py
+
+# ---- datasheet curves from a sign-off run
+# RUN is the run's spec folder, LABEL its name in the titles.
+
+RUN   ?= $(BUILD)/signoff/logvane/spec
+LABEL ?= last sign-off run
+
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(RUN) --label "$(LABEL)" --out doc
+
+# ---- model records, outside CI
+# The model bench writes each corner's parameter file, and the records run
+# from it: THD against amplitude in three DC states, a long spectrum, the
+# noise density by source, the calibration over a spread of g and the
+# lowpass corner by code (all codes, or MODEL_CODES, such as those of the
+# mismatch samples).
+
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_CODES   ?=
+
+model-records:
+	signoff sim -j $(SIGNOFF_CORES) --samples 0 --out $(BUILD)/model/sim signoff/logvane.toml model \
+	  --corner $(MODEL_CORNERS)
+	@for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  echo "model/records.py at $$corner"; \
+	  $(PYTHON) model/records.py $(BUILD)/model/sim/spec/model/$$corner/model_parameters.json \
+	    --out $(BUILD)/model/records/$$corner $(if $(MODEL_CODES),--codes $(MODEL_CODES)) || exit 1; \
+	done
 
 # ---- channel at typical
 

@@ -23,6 +23,7 @@ SUPPLY_RISE = 10e-6
 EN_AT = 50e-6
 CODE_BITS = 6
 MAX_STEP_S = 15e-6
+CALIBRATION_TRTOL = 7
 
 
 class BenchError(RuntimeError):
@@ -84,17 +85,19 @@ def search_netlist(folder):
 
 
 def loop_netlist(folder):
-    """The top with the channel less its highpass section, for the search's runs.
+    """The top with the channel less its filter, for the search's runs.
 
     While the search runs, hprel holds hp at inn and yrel holds y, so no net
-    of the search's loop (bias, DAC, replica, comparator, shifters and the
-    lowpass integrators on vtail) passes through the highpass section. The
-    section holds 665 of the channel's transistors, and with it in the deck
-    a calibration took about 290 CPU-seconds at tt; without it, the same code
-    and done time came in about 92 s (design notes, CPU of the sign-off). Here hp
-    is held at inn through 1 kohm, as the section's switch holds it, and the
-    section's load on vbias_a and vbias_b stays as devices (HIGHPASS_LOAD).
-    Returns the path of the netlist written into the run folder.
+    of the search's loop (bias, DAC, replica, comparator and shifters)
+    passes through the highpass section or the two integrators, which only
+    load vtail. The section holds 665 of the channel's transistors, and with
+    it in the deck a calibration took about 290 CPU-seconds at tt; without
+    it, the same code and done time came in about 92 s (design notes, CPU of
+    the sign-off). The integrators' 138 transistors were another quarter of
+    the loop's load time. Here hp, lp and out are held at inn through
+    1 kohm, and the filter's load on vbias_a, vbias_b and vtail stays as
+    devices (HIGHPASS_LOAD, LOWPASS_LOAD). Returns the path of the netlist
+    written into the run folder.
     """
     with open(os.path.join(ROOT, "spice", "channel.spice")) as handle:
         channel = handle.read()
@@ -145,19 +148,50 @@ xkb4     kb3      vcn_b    vss      vss     sg13_hv_nmos  w=1u   l=20u
 .ends highpass_load
 """
 
+# The two integrators' six units hang 30 tail and cascode-stack gates of
+# 1 x 20 um on vtail. With hp held, every input sits at inn.
+LOWPASS_LOAD = """
+.subckt lowpass_load inn vtail avdd vss
+
+* ---- six tails, 12 input halves at inn, 12 diode loads
+xt       tail     vtail    avdd     avdd    sg13_hv_pmos  w=6u   l=20u   $ 6 unit tails
+xp       sink     inn      tail     tail    sg13_hv_pmos  w=12u  l=40u   $ 12 input halves of 1/40
+xd       sink     sink     vss      vss     sg13_hv_nmos  w=12u  l=20u   $ 12 diode loads of 1/20
+
+* ---- six cascode bias stacks
+xs1      j1       vtail    avdd     avdd    sg13_hv_pmos  w=6u   l=20u
+xs2      j2       vtail    j1       avdd    sg13_hv_pmos  w=6u   l=20u
+xs3      j3       vtail    j2       avdd    sg13_hv_pmos  w=6u   l=20u
+xs4      vcn      vtail    j3       avdd    sg13_hv_pmos  w=6u   l=20u
+xk1      vcn      vcn      k1       vss     sg13_hv_nmos  w=6u   l=20u
+xk2      k1       vcn      k2       vss     sg13_hv_nmos  w=6u   l=20u
+xk3      k2       vcn      k3       vss     sg13_hv_nmos  w=6u   l=20u
+xk4      k3       vcn      vss      vss     sg13_hv_nmos  w=6u   l=20u
+
+.ends lowpass_load
+"""
+
 
 def loop_text(channel, top):
     """channel_loop and logvane_loop from the text of channel.spice and logvane.spice."""
-    # the load takes the section's place, last, so that mismatch draws of the rest stay as in the channel
+    # the loads take the filter's place, last, so that mismatch draws of the rest stay as in the channel
+    instances = [line.split()[0] for line in channel.splitlines() if line.startswith("x")]
+    filter_at = min((index for index, name in enumerate(instances) if name in ("xlossy", "xlossless", "xhp")),
+                    default=len(instances))
+    if any(name not in ("xlossy", "xlossless", "xhp") for name in instances[filter_at:]):
+        raise BenchError("channel.spice: the filter must come after every block of the search's loop")
+    channel, filters = re.subn(r"^xloss(y|less)\s.*\sloss(y|less)_integrator\s*$\n", "", channel, flags=re.M)
     channel, held = re.subn(r"^xhp\s.*\shp_section\s*$",
-                            "rhold  hp inn 1k\nxhpload inn vbias_a vbias_b avdd vss highpass_load",
+                            "rhold  hp inn 1k\nrholdlp lp inn 1k\nrholdout out inn 1k\n"
+                            "xlpload inn vtail avdd vss lowpass_load\n"
+                            "xhpload inn vbias_a vbias_b avdd vss highpass_load",
                             channel, flags=re.M)
     channel, named = re.subn(r"^(\.subckt|\.ends) channel\b", r"\1 channel_loop", channel, flags=re.M)
     top, used = re.subn(r"\schannel\s*$", " channel_loop", top, flags=re.M)
     top, topped = re.subn(r"^(\.subckt|\.ends) logvane\b", r"\1 logvane_loop", top, flags=re.M)
-    if (held, named, used, topped) != (1, 2, 1, 2):
+    if (filters, held, named, used, topped) != (2, 1, 2, 1, 2):
         raise BenchError("channel.spice or logvane.spice no longer has the lines the loop netlist replaces")
-    return HIGHPASS_LOAD + "\n" + channel + "\n" + top
+    return HIGHPASS_LOAD + LOWPASS_LOAD + "\n" + channel + "\n" + top
 
 
 def run(env, name, lines, timeout_s=1800):
@@ -228,9 +262,9 @@ def reference(env, name, level, ramped, ground="0"):
     junctions on its net while avdd is low.
     """
     if ramped:
-        source = f"b{name} {name}_src {ground} v = {level} * min(1, v(avdd) / {0.9 * env['VDD']:.6g})"
+        source = f"b{name} {name}_src {ground} v = {level:.6g} * min(1, v(avdd) / {0.9 * env['VDD']:.6g})"
     else:
-        source = f"v{name} {name}_src {ground} {level}"
+        source = f"v{name} {name}_src {ground} {level:.6g}"
     return [source, f"r{name} {name}_src {name} 1k"]
 
 
@@ -282,7 +316,8 @@ def ramp(start_s, level, rise_s=10e-9):
     return f"pwl(0 0 {start_s} 0 {start_s + rise_s} {level})"
 
 
-def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6e-3, whole=False):
+def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6e-3, whole=False,
+                     wave="calibration_wave.txt"):
     """The search's loop, or the whole top, from power-up until done.
 
     Prints t_done_ms and the code bits. Every node starts at 0 V and the
@@ -298,7 +333,7 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         lines = includes(env, ["lossy_integrator", "lossless_integrator", "channel", "search", "logvane"])
     else:
         title, top = "search loop calibration", "logvane_loop"
-        lines = includes(env, ["lossy_integrator", "lossless_integrator", "search"])
+        lines = includes(env, ["search"])
         lines.append(f".include {loop_netlist(env['DIR'])}")
     lines = [f"* Logvane {title} at {env['CORNER']}"] + lines
     lines += supplies(env, avdd, dvdd, inp=INN) + clock(env) + [
@@ -306,8 +341,13 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         "ren en_src en 1k",
         f"xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 {top}",
         "cout out 0 100f",
-        ".options method=gear reltol=1e-3 klu",
+        ".options method=gear reltol=1e-4 klu",
         ".control",
+        # The d_cosim search makes ngspice cut trtol to 1 for the whole deck.
+        # At reltol=1e-4 the default trtol of 7 kept the code that trtol=1
+        # gave, at the CPU time that reltol=1e-3 took with trtol=1 (design
+        # notes, calibrated code against the relative tolerance).
+        f"set xtrtol={CALIBRATION_TRTOL}",
         f"stop when v(done) > {env['DVDD'] / 2}",
         # Between clock edges the step ran at the maximum step. Half a clock
         # period leaves the code and t_done as they were at 1 us.
@@ -315,6 +355,8 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         f"meas tran t_done_s when v(done)={env['DVDD'] / 2} rise=1",
         "let t_done_ms = (t_done_s - %g) * 1e3" % start_s,
         "print t_done_ms",
+        # the replica's ramps for the datasheet's calibration plot
+        f"wrdata {wave} v(xdut.xchannel.vrep) v(vcal) v(inn) v(xdut.strobe) v(done)",
         # done and the last code bit change on the same clock edge, so the
         # code is read 5 us later
         "let t_read = t_done_s + 5u",
@@ -338,7 +380,7 @@ def code_from(found, dvdd):
 
 def calibrate(env, name="calibration", **scenario):
     """Run the search transient; return (code, t_done_ms)."""
-    found = run_power_up(env, name, calibration_deck(env, **scenario))
+    found = run_power_up(env, name, calibration_deck(env, wave=f"{name}_wave.txt", **scenario))
     if "t_done_ms" not in found:
         raise BenchError(f"{name}: done never rose")
     return code_from(found, env["DVDD"]), found["t_done_ms"]
@@ -480,15 +522,17 @@ class HeldDeck(list):
         self.inn = inn
 
 
-def held_deck(env, code, title, source, control, gear=False, inn=INN):
+def held_deck(env, code, title, source, control, gear=False, inn=INN, keep_op=False):
     """A deck of the held channel with inp from source; run it by run_held.
 
     Ground is at inn and every source stands on vss (OP_SHUNT_OHM). The
     operating point is found from nothing: with ground at inn it converged
     at every corner and mismatch sample tried, to the state that the end of
     a 1.5 ms power-up transient gave to seven digits (design notes 9.9).
+    With keep_op, an AC analysis keeps its operating point as the plot op1,
+    so that the deck needs no op of its own.
     """
-    method = "method=gear " if gear else ""
+    method = ("method=gear " if gear else "") + ("keepopinfo " if keep_op else "")
     lines = [title] + includes(env, ["lossy_integrator", "lossless_integrator", "channel"])
     lines += [f"vground {VSS_NODE} 0 {-inn:g}"]
     lines += supplies(env, inn=inn, ground=VSS_NODE) + held_channel(env, code, ground=VSS_NODE) + [

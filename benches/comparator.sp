@@ -54,8 +54,10 @@ ccmp    cmp    0   5f
 
 .control
 option method=gear reltol=1e-4
-run
+* every figure comes from the strobes up to the flip, so the run ends there
 let vh   = vdd_cs/2
+stop when v(cmp_h) > $&vh
+run
 let diff = v(vrep) - v(vcal)
 
 * trip: the strobe that first returns high decides it

@@ -85,7 +85,9 @@ cwvr    vrep 0 5f
 .csparam ttri_cs={ttri}
 
 .options method=gear chgtol=1e-16
-.tran 0.5u {tstop}
+* A 2 us ceiling gave the spread and residual of the 0.5 us default to four
+* digits at tt; the switch edges are held to the truncation error.
+.tran 0.5u {tstop} 0 2u
 
 .control
 save v(vrep) v(vcal) v(inn) v(xrep.vs)

@@ -14,9 +14,10 @@ def ac_deck(env, code, name):
     return common.held_deck(
         env, code, f"* Logvane response at {env['CORNER']}, code {code}",
         f"dc {common.INN} ac 1",
-        ["op", "let out_offset_mv = 1e3 * (v(out) - v(inn))", "print out_offset_mv",
-         *common.held_levels(),
-         "ac dec 40 0.5 20k", "let gain = v(out) - v(inn)", f"wrdata {name}.txt gain"])
+        ["ac dec 40 0.5 20k", "let gain = v(out) - v(inn)", f"wrdata {name}.txt gain",
+         "setplot op1", "let out_offset_mv = 1e3 * (v(out) - v(inn))", "print out_offset_mv",
+         *common.held_levels()],
+        keep_op=True)
 
 
 def response(env, code, name):

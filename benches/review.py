@@ -61,21 +61,29 @@ def inn_range():
     figures = {}
     for label, inn in (("inn_low", INN_LOW), ("inn_high", INN_HIGH)):
         name = f"review_{label}"
-        found = common.run(env, name, with_inn(common.calibration_deck(env), inn))
+        found = common.run_power_up(env, name, with_inn(common.calibration_deck(env), inn))
         if "t_done_ms" not in found:
             raise common.BenchError(f"{name}: done never rose")
         figures[f"code_{label}"] = common.code_from(found, env["DVDD"])
         figures[f"t_done_{label}_ms"] = found["t_done_ms"]
+    figures["reruns"] = len(common.RERUNS)
     common.print_figures(figures)
     return 0
 
 
-def settle_deck(env, y_start):
+def settle_deck(env, y_start, supplies_up=False):
+    """The whole top from y at y_start; with supplies_up, avdd and dvdd stand at their levels from 0 s.
+
+    y cannot stand at avdd while avdd ramps from 0 V, so the start from the
+    upper rail has both supplies up at the first step.
+    """
     half = env["DVDD"] / 2
-    lines = netlist_part(common.calibration_deck(env, whole=True))
+    supplies = dict(avdd=f"{env['VDD']:g}", dvdd=f"{env['DVDD']:g}") if supplies_up else {}
+    lines = netlist_part(common.calibration_deck(env, whole=True, **supplies))
     lines += [
         f".ic v({Y_NODE})={y_start:.6g}",
         ".control",
+        f"set xtrtol={common.CALIBRATION_TRTOL}",
         f"save v(done) v(inn) v({HP_NODE}) v({Y_NODE})",
         f"tran 1u {SETTLE_STOP_S} uic",
         f"meas tran t_done_s when v(done)={half} rise=1",
@@ -99,9 +107,9 @@ def settle_deck(env, y_start):
 def settle():
     env = common.environment()
     figures = {}
-    for label, y_start in (("y_low", 0.0), ("y_high", env["VDD"])):
+    for label, y_start, supplies_up in (("y_low", 0.0, False), ("y_high", env["VDD"], True)):
         name = f"review_settle_{label}"
-        found = common.run(env, name, settle_deck(env, y_start))
+        found = common.run(env, name, settle_deck(env, y_start, supplies_up))
         for key in ("t_done_ms", "hp_inn_mv", "hp_inn_done_mv", "y_inn_done_mv", "y_start_v"):
             if key not in found:
                 raise common.BenchError(f"{name}: {key} not printed")

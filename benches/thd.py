@@ -14,9 +14,10 @@ PEAK_V = 5e-3
 SETTLE_PERIODS = 1
 PERIODS = 2
 NOMINAL_HP_HZ = 8.0
-# 390 points a period of the signal; the harmonics to the fifth are read
-# from a uniform resampling of the record (measure.harmonics)
-MAX_STEP_S = 100e-6
+# 196 points a period of the signal; the harmonics to the fifth are read
+# from a uniform resampling of the record (measure.harmonics). At 100 us the
+# worst state at tt gave -68.45 dB against -68.43 dB here.
+MAX_STEP_S = 200e-6
 
 # ---- DC states: name, inn, inp - inn
 # The ends of the inn range carry the input offset that pushes y, lp and out

@@ -25,10 +25,6 @@ xlshr  hprel  hprel_h  dvdd avdd vss ls_up
 xbias  en_h vbias_a vbias_b vbn_dac ready_h avdd vss bias
 xdac   code0_h code1_h code2_h code3_h code4_h code5_h en_h vbn_dac vtail avdd vss dac
 
-* ---- filter
-xlossy    hp  inn lp  vtail avdd vss lossy_integrator
-xlossless lp  inn out vtail avdd vss lossless_integrator
-
 * ---- calibration
 xrep   vcal inn vrep vtail az_h rst_h cal_h avdd vss replica
 xcmp   vrep vcal strobe_h cal_h vbias_a cmp_h avdd vss comparator
@@ -36,10 +32,13 @@ xcmp   vrep vcal strobe_h cal_h vbias_a cmp_h avdd vss comparator
 * ---- down shifters
 xlsrd  ready_h ready dvdd vss ls_down
 xlscm  cmp_h   cmp   dvdd vss ls_down
-* ---- highpass section, placed last
+
+* ---- filter and highpass section, placed last
 * Under mismatch the kit's models draw each device's deviation in netlist
-* order, so the section comes last: a deck that leaves it out (the search's
+* order, so the filter comes last: a deck that leaves it out (the search's
 * loop, benches/common.py) then gives every other device the same draw.
+xlossy    hp  inn lp  vtail avdd vss lossy_integrator
+xlossless lp  inn out vtail avdd vss lossless_integrator
 xhp    inp inn hp vbias_a vbias_b yrel_h hprel_h avdd vss hp_section
 
 * ---- estimated wire loads (removed when drawn)

@@ -280,9 +280,11 @@ def test_loop_text_holds_hp_and_keeps_the_rest():
     assert "hp_section" not in text
     assert re.search(r"^rhold\s+hp\s+inn\s+1k$", text, re.M)
     assert re.search(r"^xhpload\s+inn\s+vbias_a\s+vbias_b\s+avdd\s+vss\s+highpass_load$", text, re.M)
+    assert re.search(r"^xlpload\s+inn\s+vtail\s+avdd\s+vss\s+lowpass_load$", text, re.M)
+    assert "_integrator" not in text.split(".subckt channel_loop")[1]
     assert ".subckt channel_loop " in text and ".subckt logvane_loop " in text
     # every other instance of the channel is kept, word for word
-    kept = [line for line in channel.splitlines() if line[:1] in "xc" and not line.startswith("xhp")]
+    kept = [line for line in channel.splitlines() if line[:1] in "xc" and not line.startswith(("xhp", "xloss"))]
     assert kept and all(line in text for line in kept)
 
 
@@ -304,6 +306,24 @@ def test_loop_load_has_the_sections_gate_area_on_each_bias_line():
     assert (unit, units_a, units_b) == (100.0, 20, 1)
     assert gate_area_um2(common.HIGHPASS_LOAD, "vbias_a") == units_a * unit
     assert gate_area_um2(common.HIGHPASS_LOAD, "vbias_b") == units_b * unit
+
+
+def test_loop_load_has_the_integrators_gate_area_on_vtail():
+    unit = gate_area_um2(spice_text("ota.spice"), "vbias")
+    units = sum(len(re.findall(r"^x\w+\s.*\svtail\s+avdd\s+vss\s+ota$", spice_text(name), re.M))
+                for name in ("lossy_integrator.spice", "lossless_integrator.spice"))
+    assert units == 6
+    assert gate_area_um2(common.LOWPASS_LOAD, "vtail") == units * unit
+
+
+def test_loop_text_with_the_filter_ahead_of_the_replica_fails():
+    lines = spice_text("channel.spice").splitlines()
+    filters = [line for line in lines if line.startswith("xloss")]
+    rest = [line for line in lines if not line.startswith("xloss")]
+    at = next(index for index, line in enumerate(rest) if line.startswith("xrep"))
+    channel = "\n".join(rest[:at] + filters + rest[at:])
+    with pytest.raises(common.BenchError):
+        common.loop_text(channel, spice_text("logvane.spice"))
 
 
 def test_loop_text_without_the_section_fails():
