@@ -74,8 +74,10 @@ The power budget is held at tt. The specification allows 60 uW.
      - Not split from the dvdd share in the sign-off run.
    * - search logic at 32.768 kHz from 1.2 V
      - 1 uW
-     - Not measured: the search runs in d_cosim, so its switching power is
-       not in any figure.
+     - 0.204 uW at the slow Liberty corner (1.08 V, 125 C) with OpenSTA's
+       default activity, about two thirds of it leakage (flow bench, routed
+       netlist, 2026-12-23). The channel's transient benches run the search
+       in d_cosim, so this power is in none of their figures.
    * - total
      - 9 uW
      - 13.1 uW at tt after done, both supplies (sign-off, power bench,

@@ -806,3 +806,259 @@ ss_cold seed 7 with an estimated 5 fF wire load on the shifter's output
 stopped at the same time, now on vbn_dac, so that load was not added. The
 tt mismatch samples and the corners of the sign-off needed no rerun in the
 CI run of 7e4c64c. The cause is not found; the rerun stands.
+
+11. CPU of the sign-off with the model and the flow
+===================================================
+
+The runs of this section are scratch copies of the response bench's
+calibration deck at tt (extracted section and unit, the rest schematic),
+timed by ngspice's own rusage, and `signoff sim` runs of single benches,
+timed by a wrapper that logs each ngspice run's user and system time. They
+were made on 2026-12-23 beside other runs, so their CPU times compare only
+within one table.
+
+11.1 Where the calibration's steps went
+---------------------------------------
+Of the 6,226 accepted steps of one calibration at reltol=1e-3, 2,450 were
+shorter than 1 ns. They came in 43 bursts, each on a clock edge where the
+search changed an output: 60 to 75 steps for one az or rst edge, about 110
+where strobe and the comparator's output moved together. Matrix load took
+81% of the time, and 21% of the steps were rejected. The d_cosim search
+makes ngspice cut trtol from 7 to 1 for the whole deck ("Reducing trtol to
+1 for xspice 'A' devices"), so every analog node was held to a seven times
+tighter truncation error than in the held decks.
+
+11.2 Lowpass integrators out of the search's loop
+-------------------------------------------------
+While the search runs, the two integrators only load vtail, and their 138
+transistors were a quarter of the loop's. With them replaced by their load
+on vtail (benches/common.py, LOWPASS_LOAD, the same 600 um2 of gate area in
+the same regions), the calibration at tt gave the same code (26) and done
+time (2.5900 against 2.5906 ms) in the same number of iterations, with 26%
+less matrix load time. The integrators now come after every block of the
+search's loop in spice/channel.spice, as the highpass section did, so that
+a deck that leaves them out gives every other device the same mismatch draw
+(7.8). The mismatch samples therefore draw differently from the runs before
+this change.
+
+11.3 Bridge edges and trtol
+---------------------------
+Each attempt below is the calibration deck at tt unless it names another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - search outputs with 100 ns bridge edges in place of 1 ns
+     - stopped with "timestep too small" at 0.81 ms on code4_h
+   * - xtrtol=7 at reltol=1e-3
+     - stopped with "timestep too small" at 0.84 ms on code4_h, after
+       1,099 steps against 2,299 to that time with trtol=1
+   * - xtrtol=7, chgtol=1e-16, reltol=1e-3, loop load
+     - code 26, 29,733 iterations, more than without (26,442)
+   * - xtrtol=3, reltol=1e-3, loop load
+     - code 26, or 28 with the loads placed last and lp held, 20,144 to
+       20,395 iterations
+   * - xtrtol=3, reltol=1e-4, loop load
+     - code 26, 36,760 iterations
+   * - xtrtol=7, reltol=1e-4, loop load
+     - code 26, 30,252 iterations
+   * - xtrtol=3 in the powerdown bench at ff_hot, reltol=1e-3
+     - stopped with "timestep too small" at 0.81 ms on the DAC's node d4
+
+At reltol=1e-3 the code moved by two with the order of the netlist alone,
+the simulator error of 10.5. At reltol=1e-4 with trtol 7 the code was the
+one that reltol=1e-4 with trtol 1 gives, in 14% more iterations than the
+earlier calibration at reltol=1e-3, which with the loop load comes to about
+the same CPU time. The calibration decks now run at reltol=1e-4 with
+xtrtol=7. The calibration bench then ended its four sequences at 44, 43, 43
+and 44 at ss_cold and 10, 11, 10 and 10 at ff_hot (signoff sim, schematic),
+against 42 to 45 and 10 to 11 at reltol=1e-3. The whole-top channel bench,
+already at reltol=1e-4, gave codes 25, 44 and 10 and gains 11.512, 11.575
+and 11.393 dB with xtrtol=7, as it did with trtol=1, in 480 to 508 CPU-s a
+corner against 802 at tt. The power and powerdown benches stay at
+reltol=1e-3 with trtol 1.
+
+11.4 AC operating points
+------------------------
+Each held AC deck ran its operating point twice, once for the printed
+levels and once inside the AC analysis, and each took about 1,400 Newton
+iterations of dynamic gmin stepping. The option noopac was ignored for the
+nonlinear channel. With keepopinfo the AC analysis keeps its operating
+point as the plot op1, from which the levels are now printed, so the
+response bench's AC deck runs one operating point. At tt, code 26, the deck
+took 1,425 against 2,856 iterations, and its gain curve matched the earlier
+one within 2e-9 at every point.
+
+11.5 Step ceilings and run lengths
+----------------------------------
+The THD record's ceiling went from 100 to 200 us, and the worst state at tt
+(inn = 0.5 V, -5 mV) gave -68.43 against -68.45 dB in 600 against 1,187
+steps, with the same swing extremes to five digits. The replica bench's
+ceiling went from its 0.5 us print step to 2 us, and gave a trial spread of
+0.0643 codes and a residual of 3.32 uV at tt as before, in 95 CPU-s. The
+comparator bench now stops at the flip, since every figure comes from the
+strobes before it, and gave the same trip (0.130 mV) and kick (0.004 mV) in
+50 against 143 CPU-s. The channel bench's clock stops after 95 periods,
+seven after the latest done, and the power bench's window after done moved
+from 3.9 to 4.4 ms to 2.9 to 3.4 ms, 0.25 ms after done at tt. The power
+after done then read 13.29 against 13.4 uW and the last trial's 16.911 uW
+as before, in 377 CPU-s.
+
+12. Unit OTA against its budget lines
+=====================================
+
+The attempts below are copies of spice/ota.spice in a scratch tree, run by
+``signoff sim signoff/logvane.toml ota --schematic`` at tt, ss_cold and
+ff_hot, or at tt over 20 seeds for the offset (2026-12-23). The unit in the
+design is the first row of each table. None of the attempts was taken into
+the design, because each changes the drawn unit and the section, and each
+moves another line.
+
+12.1 DC gain
+------------
+At ff_hot the output's conductance is set by the PMOS output mirror, whose
+output resistance and gate capacitance both scale with its length, so the
+gain and the mirror pole trade one for the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - gain at tt / ss_cold / ff_hot
+     - mirror pole at ff_hot
+   * - design, xpd and xpo 1/20 um, cascodes 2/2 um
+     - 74.1 / 76.1 / 68.1 dB
+     - 192 kHz
+   * - xpd and xpo 1/40 um
+     - 75.7 / 77.7 / 69.5 dB
+     - 96 kHz
+   * - cascodes xcp and xcm 2/6 um
+     - 74.0 / 75.8 / 68.0 dB
+     - 191 kHz
+   * - xpd and xpo 1/60 um
+     - 76.6 / 78.5 / 70.5 dB
+     - 57 kHz
+
+Only the last meets 70 dB at ff_hot, with the mirror pole at 57 kHz against
+the 183 kHz or more for which the highpass Miller loop was sized (1.3). It
+was not run in the loop.
+
+12.2 Linearity at four times the tail
+-------------------------------------
+A longer input pair runs at a larger overdrive, which makes gm flatter, but
+lowers g at the integrator tail. The DAC then needs a wider span: at
+ss_cold the channel's corner at code 32 is 921.5 Hz, and the DAC's top code
+gives 1.216 times the g of code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - gm spread over +-100 mV at tt / ss_cold / ff_hot
+     - g at the integrator tail, tt
+   * - design, pair 2 x 1/20 um
+     - 1.35 / 1.41 / 1.22%
+     - 96.6 nS
+   * - pair 2 x 1/25 um
+     - 1.07 / 1.11 / 0.97%
+     - 87.5 nS
+   * - pair 2 x 1/30 um
+     - 0.88 / 0.91 / 0.80%
+     - 80.5 nS
+
+The 1/30 um pair meets 1%, but its g is 17% lower, which puts the corner at
+code 32 near 767 Hz at ss_cold, beyond the DAC's span, and its gain at
+ff_hot falls to 66.5 dB. Keeping g would need 20 to 40% more tail current,
+and with it a new bias core and DAC reference.
+
+12.3 Offset
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - offset over 20 seeds at tt
+   * - design
+     - 5.75 mV rms
+   * - NMOS loads and sinks twice as wide
+     - 5.17 mV rms
+   * - PMOS mirror twice as wide
+     - 5.68 mV rms
+   * - input pair twice as wide
+     - 4.31 mV rms
+
+The input pair's threshold mismatch sets the offset, as the 1/sqrt(area)
+of the last row shows. 1 mV rms would need about 33 times the pair's area,
+whose gate capacitance on hp, y and the integrator nodes the design has no
+room for. The channel does not need it. The replica is auto-zeroed, and the
+highpass keeps every offset off hp, so the offsets reach out only through
+the integrators (out - inn from -12.5 to +38.6 mV over the 20 mismatch
+samples of the CI run of 214bf5e) and y (within the THD row over 20 seeds,
+review runs section 7).
+
+13. Model, search and flow
+==========================
+
+13.1 Model's code under the search's
+------------------------------------
+The model calibrates to code 25, 42 and 10 at tt, ss_cold and ff_hot, where
+the search's loop reaches 26, 44 and 10 (model bench, extracted section and
+unit, 2026-12-23). The model's replica ramp ends 0.6 to 1.0 mV above the
+transistors' at the same code, because the reset switch's charge step at
+release (about -0.5 mV on vrep) is not modelled. The lowpass corner is
+compared at the model's own code, where the model and the transistors agree
+within 0.04%, so the row does not see this.
+
+13.2 Highpass corner against its formula
+----------------------------------------
+The formula of the architecture holds with g_a as the whole Na group's
+transconductance. g_a R then measures 104 to 107 at the three corners,
+against the 50 that the architecture gives. The formula reads about 2.5%
+above the model's full nodal result (7.53 against 7.35 Hz at tt), mostly
+from the extracted capacitance on y and hp, so the model uses the nodal
+result.
+
+13.3 Capacitance on vrep
+------------------------
+The replica's Cr was sized with about 110 fF of parasitics on vrep. The
+model bench measures 59 to 76 fF over the three corners, with the
+comparator's input averaged over the ramp (6 to 43 fF along it). The
+difference is 2% of Cr and 2 to 3% of the replica's ramp, which the
+calibrated corners (1006 to 1016 Hz in the CI run of 214bf5e) carry.
+
+13.4 Search against the plan's sequence
+---------------------------------------
+The plan's calibration section gives 2 reset, 12 integrate and 1 strobe
+periods, vs = (vcal - inn)/16 and a wait of 16 periods, 108 in all. The
+search as built waits 5 periods and runs six trials of 12 (77 periods after
+the synchronised ready), with vs = (vcal - inn)/8 (9.1 and 9.3). The
+search's testbench holds the sequence as built, in the datasheet's
+table. Two details differ from the plan's words as well:
+
+* az is low in the first period of the wait, because the sequencer reads the
+  synchronised ready one edge after cal and yrel rise. Raising az on that
+  edge would put it on the edge that gear stopped on (9.6), so the wait
+  auto-zeroes for four periods, and the RTL's comment now says so.
+* A fall of ready after done restarts the search, where the plan held the
+  code until en falls. ready falls only when a bias core loses its current,
+  and the code found before then no longer holds, so the search keeps this.
+  The testbench drops ready only during the search.
+
+13.5 Reset test on the gates
+----------------------------
+Icarus refuses the kit's Verilog cell models' specify blocks unless it is
+run with -gno-specify, so the gate-level reset test runs without their
+timing. The test judges values, so no check depends on it.
+
+13.6 Flow of the search
+-----------------------
+The platform's KLayout deck, run on the block alone, reports one error for
+each global density rule of Activ, GatPoly and the metals. Those rules apply
+to the die with its fill, so the flow's DRC runs with the density rules off,
+and every other rule is clean. With pins on the east and west edges, the
+clk pin sat beside the power ring's via stacks and left one Metal3 spacing
+error that held detailed routing for 25 iterations, so the pins are placed
+on the north and south edges.

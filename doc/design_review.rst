@@ -35,7 +35,8 @@ are recorded in the review runs document.
        corner and crossing (replica bench, R19).
      - Stretch row lowpass_corner_mismatch over 20 fixed seeds (response
        bench). Calibration at inn = 0.5 V and 0.7 V (``make review-inn``):
-       ss_cold at 0.7 V stopped at power-up and stays open.
+       every corner kept its code at both ends in the rerun of 2026-12-23
+       (review runs, section 2).
    * - R2
      - StrongARM kickback on the 2.2 pF replica node moves the trip point
        by 4 to 18% of the 200 mV ramp.
@@ -48,7 +49,7 @@ are recorded in the review runs document.
      - Six bits with 3% steps cannot span a 2.39 to 1 Gm/C spread, and the
        code lands near 5 at ff_hot.
      - high
-     - The DAC reference comes from the resistor-less core, k0 = 44, Cr is
+     - The DAC reference comes from the resistor-less core, k0 = 43, Cr is
        set half a step high.
      - DAC bench printing g against code; the calibration bench prints the
        code.
@@ -74,9 +75,10 @@ are recorded in the review runs document.
      - y is tied to hp and hp to inn while down; y is released at ready and
        hp at done.
      - Whole channel from .ic y = 0 and y = avdd at ss_cold (``make
-       review-settle``): hp - inn is 26 uV at done + 1 ms from both. The
-       start from avdd falls with the avdd ramp, so a start with avdd
-       already up stays open.
+       review-settle``): hp - inn is 26 uV at done + 1 ms from both, and
+       63 uV from y = 0 in the rerun of 2026-12-23. A start from avdd with
+       the supplies up cannot arise, because the tie gate holds y to hp
+       whenever avdd is up and yrel low (review runs, section 3).
    * - R7
      - A 300 ms channel transient with the clock running costs about 20 CPU
        minutes.
@@ -112,11 +114,13 @@ are recorded in the review runs document.
      - At an inversion coefficient of 20, g goes as I^0.55, so k0 = 80
        spans g only 0.84 to 1.14 and the code pins at 63.
      - medium
-     - k0 = 44, so g spans 0.72 to 1.21 of mid code with steps of at most
+     - k0 = 43, so g spans 0.72 to 1.21 of mid code with steps of at most
        1.37% of g.
      - DAC bench printing g (not current) against code at every corner.
        The 20-seed calibration at ss_cold (``make review-seeds``) ended at
-       code 63 in 4 of 18 samples, and stays open.
+       code 63 in 4 of 18 samples with the earlier DAC, and at codes 38 to
+       48 with every sample within 950 to 1050 Hz with the DAC as built
+       (review runs, section 6).
    * - R12
      - Two self-biased cores under one start-up can leave one core off, and
        a fixed-level ready never fires at ss_cold.

@@ -140,6 +140,33 @@ whether the main units follow the replica there is not shown. The residual
 offset, which R1 is also about, is measured by the replica bench in
 section 4.
 
+The bench was run again on 2026-12-23 on the design as it now stands, with
+the calibration at reltol=1e-4 and its reruns on "timestep too small"
+(``signoff sim crossings/review.toml review_inn --corner ss_cold``, then
+``--corner tt,ff_hot``, extracted section and unit, the rest schematic).
+Every case finished, none needed a rerun, and the ends of the range gave
+the code of inn = 0.6 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inn = 0.5 V
+     - inn = 0.7 V
+     - done after en
+   * - tt
+     - 26
+     - 26
+     - 2.590 and 2.590 ms
+   * - ss_cold
+     - 44
+     - 44
+     - 2.561 and 2.561 ms
+   * - ff_hot
+     - 10
+     - 10
+     - 2.592 and 2.590 ms
+
 3. Settling of node y from either rail (R6)
 ===========================================
 
@@ -179,7 +206,24 @@ the finding, though. Every node of the calibration deck starts at 0 V and
 the supplies rise over 10 us, so a y held at 3.0 V while avdd is still near
 0 V discharges through the junctions on y within the first microsecond.
 The case of y at avdd with the supply already up, before en, is therefore
-not covered, and finding R6 stays open for it.
+not covered by that run.
+
+The bench was run again on 2026-12-23 (``signoff sim crossings/review.toml
+review_settle --corner ss_cold``, extracted section and unit, the rest
+schematic), with the start from avdd now taking both supplies up at 0 s.
+From y = 0 V, y was 0.067 V after 1 us, done rose 2.559 ms after en, and
+hp - inn was 1.25 mV at done and 63 uV 1 ms after it, with y - inn 3.32 mV
+at done. The start from avdd with the supplies up stopped at its first
+time point ("timestep too small", a singular matrix inside the rhigh
+string), because every other node starts at 0 V under the full supplies.
+
+That case cannot arise in the channel, though. While yrel is low, a
+transmission gate on avdd ties y to hp (spice/hp_section.spice), and a
+second one ties hp to inn while hprel is low. So with avdd up and the
+channel down, y sits at hp, and it leaves hp only after ready, driven by
+Nb. A rail can hold y only while avdd itself is too low to turn the gates
+on, which is the ramp that the first run covers. The finding is closed by
+the two runs and this.
 
 4. Replica residual offset in the search's timing
 =================================================

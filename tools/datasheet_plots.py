@@ -22,6 +22,14 @@ CLOCK_PERIOD_S = 1 / 32768.0
 EN_AT_S = 50e-6
 
 
+def finish(figure, axis, title, out, legend):
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc=legend, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def response(run, title, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     for corner in CORNERS:
@@ -33,11 +41,7 @@ def response(run, title, out):
     axis.set_ylim(-30, 15)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("out - inn over inp - inn (dB)")
-    axis.set_title(title, fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(loc="lower center", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, title, out, "lower center")
 
 
 def calibration(run, title, out):
@@ -51,11 +55,7 @@ def calibration(run, title, out):
     axis.set_xlim(0, (time[-1] - EN_AT_S) * 1e3)
     axis.set_xlabel("time from enable (ms)")
     axis.set_ylabel("mV")
-    axis.set_title(title, fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(loc="upper left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, title, out, "upper left")
 
 
 def noise(run, title, out):
@@ -66,11 +66,7 @@ def noise(run, title, out):
     axis.axvspan(8, 1000, color="0.92", label="integrated band")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/sqrt(Hz))")
-    axis.set_title(title, fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, title, out, "lower left")
 
 
 def main(argv=None):

@@ -1,0 +1,714 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst       Logvane channel datasheet
+.. ----------------------------------------------------------------------------
+
+=================
+Logvane datasheet
+=================
+
+Logvane is a self-tuning gm-C bandpass channel for the readout of a
+duty-cycled electric field mill. It passes 8 Hz to 1 kHz with 12 dB of gain,
+powers down between bursts of the mill's motor, and retunes its lowpass
+corner within 5 ms of each enable, so it keeps no stored trim. It is built in
+IHP SG13G2 from sg13_hv MOS, cap_cmim and rhigh on a 3.3 V supply, with its
+search logic on the chip's 1.2 V core supply.
+
+Unless a table says otherwise, every figure below comes from one run of
+.ci/run on a clean clone of commit {{commit}} ({{ci_date}}, {{ci_cores}}),
+which ran ``signoff run`` on signoff/logvane.toml and
+signoff/hp_section.toml. In that run the highpass section and the unit OTA
+are simulated from their drawn layouts, extracted with capacitance only, and
+every other block from its schematic with estimated wire loads. Figures of
+this kind are marked *extracted*. Figures from the Python model are marked
+*model*, and runs with every block as its schematic are marked *schematic*.
+
+1. Design
+=========
+
+The channel is an OTA capacitance-simulator cascade. Every OTA is the same
+unit, a symmetrical mirror OTA with a PMOS input pair, and transconductance
+ratios come from repeated instances.
+
+* The highpass section is a CR highpass whose capacitor is multiplied by a
+  Miller loop. Twenty units (Na) drive node y from inp - hp and one unit (Nb)
+  returns hp - y, so the 40 pF from y to hp acts as K times 40 pF from inp to
+  hp, with K = 20 g_a / g_b near 10. R is a 50 Mohm rhigh string to inn. The
+  Na units take their tail from a constant-gm core on rhigh, and Nb from a
+  resistor-less core, so K tracks rhigh and the corner rests on C over mu Cox
+  UT. The corner is not trimmed.
+* A lossy integrator (four input units, one resistor unit, C1 = 10 pF) sets
+  the gain of 4, and a lossless integrator in unity feedback (one unit,
+  C2 = 10 pF) completes the lowpass. Both poles sit near 1.53 kHz, so the
+  -3 dB corner against the 100 Hz gain is near 1 kHz.
+* A 6-bit binary current DAC on a fixed offset of 43 units feeds the tails of
+  every integrator unit. At each enable a successive-approximation search
+  sets it so that a replica integrator's Gm/C matches the 32.768 kHz clock.
+  The replica auto-zeroes, integrates (vcal - inn)/8 onto its capacitor for
+  six clock periods, and a StrongARM comparator with two preamplifiers
+  compares the result with vcal.
+
+The whole channel is referenced to inn, so out - inn is the filtered
+inp - inn. The block diagram and the block files are in the README.
+
+2. Ports
+========
+
+The channel top ``logvane`` (spice/logvane.spice) has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 60
+
+   * - port
+     - direction
+     - domain
+     - description
+   * - avdd
+     - supply
+     - 3.3 V
+     - analog supply
+   * - dvdd
+     - supply
+     - 1.2 V
+     - logic supply
+   * - vss
+     - ground
+     -
+     - shared ground
+   * - inp, inn
+     - in
+     - analog
+     - differential input, inn at 0.6 V (0.5 to 0.7 V), inp - inn within
+       5 mV DC, fed through at least 1 kohm
+   * - out
+     - out
+     - analog
+     - output referenced to inn, load at most 100 fF with no DC path
+   * - vcal
+     - in
+     - analog
+     - calibration reference, inn + 200 mV
+   * - clk
+     - in
+     - 1.2 V
+     - 32.768 kHz clock
+   * - en
+     - in
+     - 1.2 V
+     - enable, asynchronous, low powers the channel down
+   * - done
+     - out
+     - 1.2 V
+     - calibration finished, code held
+   * - code0 to code5
+     - out
+     - 1.2 V
+     - calibrated DAC code, for test
+
+3. Operating conditions
+=======================
+
+The channel is specified over the ranges below. The sign-off corners pair
+slow MOS with the low supplies, cold and the passives' worst-case models, and
+fast MOS with the high supplies, hot and the best-case models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - condition
+     - tt
+     - ss_cold
+     - ff_hot
+   * - MOS process
+     - typical
+     - slow
+     - fast
+   * - rhigh, cap_cmim, HBT
+     - typical
+     - wcs
+     - bcs
+   * - avdd
+     - 3.3 V
+     - 3.0 V
+     - 3.6 V
+   * - dvdd
+     - 1.2 V
+     - 1.08 V
+     - 1.32 V
+   * - temperature
+     - 27 C
+     - 0 C
+     - 70 C
+
+The other pairings that the ranges allow were run outside CI and are in the
+crossings document.
+
+4. Operation
+============
+
+While en is low, or dvdd is absent, the channel draws only leakage. When en
+rises, the bias block starts and raises ready. The search waits for the
+synchronised ready with the DAC at code 32, auto-zeroes the replica in the
+last four periods of a wait of five, then runs six trials of twelve periods
+each, one per bit. In each trial the replica is reset for periods 0 to 4,
+auto-zeroed in periods 1 to 3, integrates in periods 5 to 10, and the
+comparator is strobed in period 11. A high comparator output means Gm/C is
+too high, and the trial's bit is cleared. The search keeps the largest code
+that is not too high, and the replica's capacitor is sized half a step high
+to centre that truncation. After the sixth trial done rises, the replica is
+held in reset, the comparator and divider are off, and hp is released. y is
+released at ready, so the highpass has settled while the search runs.
+
+A fall of en, or of ready, at any time restarts the search from its wait. The
+search's control outputs follow the sequence below, in clock periods counted
+from the edge on which the trial starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - phase
+     - rst
+     - az
+     - strobe
+     - cal
+     - yrel
+     - hprel
+   * - en low, and two edges after it rises
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - until ready is synchronised
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wait periods 0 to 4
+     - 1
+     - 1 in 1 to 4
+     - 0
+     - 1
+     - 1
+     - 0
+   * - trial periods 0 to 4
+     - 1
+     - 1 in 1 to 3
+     - 0
+     - 1
+     - 1
+     - 0
+   * - trial periods 5 to 10
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+   * - trial period 11
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+   * - after done
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+
+5. Results against the specification
+====================================
+
+The table gives every row of the specification at the three corners. Each
+figure is *extracted*, from the bench named in its row. The calibrated
+benches find their code on the search's loop, with the search in d_cosim,
+and then measure the whole channel held at that code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 12 12 18
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+   * - lowpass corner, calibrated
+     - 900 to 1100 Hz
+     - {{response.f_lp_hz.tt:.1f}}
+     - {{response.f_lp_hz.ss_cold:.1f}}
+     - {{response.f_lp_hz.ff_hot:.1f}}
+     - response
+   * - highpass corner, untrimmed
+     - 5.6 to 10.4 Hz
+     - {{response.f_hp_hz.tt:.2f}}
+     - {{response.f_hp_hz.ss_cold:.2f}}
+     - {{response.f_hp_hz.ff_hot:.2f}}
+     - response
+   * - midband gain at 100 Hz
+     - 11 to 13 dB
+     - {{response.gain_db.tt:.2f}}
+     - {{response.gain_db.ss_cold:.2f}}
+     - {{response.gain_db.ff_hot:.2f}}
+     - response
+   * - calibration time, worst of four sequences
+     - at most 5 ms
+     - {{calibration.t_done_ms.tt:.2f}}
+     - {{calibration.t_done_ms.ss_cold:.2f}}
+     - {{calibration.t_done_ms.ff_hot:.2f}}
+     - calibration
+   * - THD at 5 mV peak and 25.5 Hz, worst of five DC states
+     - at most -40 dB
+     - {{thd.thd_db.tt:.1f}}
+     - {{thd.thd_db.ss_cold:.1f}}
+     - {{thd.thd_db.ff_hot:.1f}}
+     - thd
+   * - output noise, 8 Hz to 1 kHz
+     - at most 400 uV rms
+     - {{noise.vout_uv.tt:.0f}}
+     - {{noise.vout_uv.ss_cold:.0f}}
+     - {{noise.vout_uv.ff_hot:.0f}}
+     - noise
+   * - active power, both supplies
+     - at most 60 uW (tt)
+     - {{power.active_uw.tt:.1f}}
+     -
+     -
+     - power
+   * - power-down current from avdd
+     - at most 200 nA (ff_hot)
+     -
+     -
+     - {{powerdown.iavdd_na.ff_hot:.2f}}
+     - powerdown
+   * - channel gain at 25.5 Hz from the mill model, calibrating itself
+     - 11 to 12.5 dB (tt), 10 to 13 dB
+     - {{channel.gain_db.tt:.2f}}
+     - {{channel.gain_db.ss_cold:.2f}}
+     - {{channel.gain_db.ff_hot:.2f}}
+     - channel
+   * - highpass loop phase margin
+     - at least 60 deg
+     - {{stability.pm_highpass_deg.tt:.1f}}
+     - {{stability.pm_highpass_deg.ss_cold:.1f}}
+     - {{stability.pm_highpass_deg.ff_hot:.1f}}
+     - stability
+   * - lossy loop phase margin, worst code
+     - at least 60 deg
+     - {{stability.pm_lossy_deg.tt:.1f}}
+     - {{stability.pm_lossy_deg.ss_cold:.1f}}
+     - {{stability.pm_lossy_deg.ff_hot:.1f}}
+     - stability
+   * - lossless loop phase margin, worst code
+     - at least 60 deg
+     - {{stability.pm_lossless_deg.tt:.1f}}
+     - {{stability.pm_lossless_deg.ss_cold:.1f}}
+     - {{stability.pm_lossless_deg.ff_hot:.1f}}
+     - stability
+   * - bias start-up, worst of enable and supply ramp
+     - at most 1000 us
+     - {{startup.t_bias_us.tt:.0f}}
+     - {{startup.t_bias_us.ss_cold:.0f}}
+     - {{startup.t_bias_us.ff_hot:.0f}}
+     - startup
+   * - model lowpass corner against the transistors'
+     - at most 5%
+     - {{model.f_lp_error_pct.tt:.3f}}
+     - {{model.f_lp_error_pct.ss_cold:.3f}}
+     - {{model.f_lp_error_pct.ff_hot:.3f}}
+     - model
+   * - failed checks of the search's testbench
+     - 0
+     - {{logic.failures.tt:.0f}}
+     -
+     -
+     - logic
+   * - outputs unknown after reset
+     - 0
+     - {{logic.unknown_outputs.tt:.0f}}
+     -
+     -
+     - logic
+   * - setup slack of the routed search, slow and fast, 5% derate
+     - at least 0 ns
+     - {{flow.setup_slack_ns.tt:.0f}}
+     -
+     -
+     - flow
+   * - hold slack of the routed search, slow and fast, 5% derate
+     - at least 0 ns
+     - {{flow.hold_slack_ns.tt:.3f}}
+     -
+     -
+     - flow
+   * - routing and DRC violations of the routed search
+     - 0
+     - {{flow.violations.tt:.0f}}
+     -
+     -
+     - flow
+
+The five DC states of the thd bench are inp - inn at -5, 0 and +5 mV with
+inn at 0.6 V, and the two ends of the inn range with the offset that pushes
+y towards the nearer rail (0.5 V with -5 mV, 0.7 V with +5 mV). The noise is
+the .noise figure of the channel held in its state after done, an estimate
+for the clocked circuit, because ngspice has no periodic noise analysis.
+The rows of the logic and the flow have no process corner and sit at tt.
+The two stretch rows follow in sections 9 and 11.
+
+6. Calibration
+==============
+
+The calibration moves the lowpass corner from its spread at code 32 to
+within a few percent of 1 kHz. The table gives the corner at code 32, the
+calibrated code and corner, and the done time of each of the calibration
+bench's four sequences (*extracted*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lowpass corner at code 32
+     - {{response.f_lp_uncal_hz.tt:.1f}} Hz
+     - {{response.f_lp_uncal_hz.ss_cold:.1f}} Hz
+     - {{response.f_lp_uncal_hz.ff_hot:.1f}} Hz
+   * - calibrated code, supplies settled
+     - {{response.code.tt:.0f}}
+     - {{response.code.ss_cold:.0f}}
+     - {{response.code.ff_hot:.0f}}
+   * - calibrated lowpass corner
+     - {{response.f_lp_hz.tt:.1f}} Hz
+     - {{response.f_lp_hz.ss_cold:.1f}} Hz
+     - {{response.f_lp_hz.ff_hot:.1f}} Hz
+   * - done after en, supplies settled
+     - {{calibration.t_done_settled_ms.tt:.3f}} ms, code {{calibration.code_settled.tt:.0f}}
+     - {{calibration.t_done_settled_ms.ss_cold:.3f}} ms, code {{calibration.code_settled.ss_cold:.0f}}
+     - {{calibration.t_done_settled_ms.ff_hot:.3f}} ms, code {{calibration.code_settled.ff_hot:.0f}}
+   * - avdd ramping under en, done after avdd starts
+     - {{calibration.t_done_avdd_last_ms.tt:.3f}} ms, code {{calibration.code_avdd_last.tt:.0f}}
+     - {{calibration.t_done_avdd_last_ms.ss_cold:.3f}} ms, code {{calibration.code_avdd_last.ss_cold:.0f}}
+     - {{calibration.t_done_avdd_last_ms.ff_hot:.3f}} ms, code {{calibration.code_avdd_last.ff_hot:.0f}}
+   * - dvdd and en ramping, avdd up
+     - {{calibration.t_done_dvdd_last_ms.tt:.3f}} ms, code {{calibration.code_dvdd_last.tt:.0f}}
+     - {{calibration.t_done_dvdd_last_ms.ss_cold:.3f}} ms, code {{calibration.code_dvdd_last.ss_cold:.0f}}
+     - {{calibration.t_done_dvdd_last_ms.ff_hot:.3f}} ms, code {{calibration.code_dvdd_last.ff_hot:.0f}}
+   * - en low for 40 us during the search, done after its return
+     - {{calibration.t_done_en_pulse_ms.tt:.3f}} ms, code {{calibration.code_en_pulse.tt:.0f}}
+     - {{calibration.t_done_en_pulse_ms.ss_cold:.3f}} ms, code {{calibration.code_en_pulse.ss_cold:.0f}}
+     - {{calibration.t_done_en_pulse_ms.ff_hot:.3f}} ms, code {{calibration.code_en_pulse.ff_hot:.0f}}
+   * - whole top from the mill model, code and done
+     - {{channel.code.tt:.0f}}, {{channel.t_done_ms.tt:.3f}} ms
+     - {{channel.code.ss_cold:.0f}}, {{channel.t_done_ms.ss_cold:.3f}} ms
+     - {{channel.code.ff_hot:.0f}}, {{channel.t_done_ms.ff_hot:.3f}} ms
+
+The uncalibrated corner spreads {{uncal_spread}} over the corners, and the
+calibrated corner {{cal_spread}}. The whole top, with its highpass section
+in the deck, reaches the same code as the search's loop or one code from
+it. The calibration at the ends of the inn range and over 20 seeds at
+ss_cold and ff_hot is in the review runs document.
+
+.. figure:: calibration_tt.png
+
+   The replica's ramps in the six trials at tt, supplies settled, from the
+   calibration bench in the same CI run (search's loop, *extracted* unit).
+
+7. Power by phase
+=================
+
+The table gives the power of each phase. The analog figures are
+transistor-level transients with the clock running (*extracted*). The
+search runs in d_cosim, so its own switching power is taken from the
+routed netlist in the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - phase
+     - corner
+     - figure
+   * - last trial, replica and comparator on, both supplies
+     - tt
+     - {{power.active_trial_uw.tt:.2f}} uW
+   * - after done, both supplies
+     - tt
+     - {{power.active_done_uw.tt:.2f}} uW
+   * - en low, avdd current
+     - ff_hot
+     - {{powerdown.iavdd_enlow_na.ff_hot:.2f}} nA
+   * - dvdd absent, avdd current
+     - ff_hot
+     - {{powerdown.iavdd_nodvdd_na.ff_hot:.2f}} nA
+   * - search logic at 32.768 kHz, OpenSTA's default activity
+     - slow Liberty corner
+     - {{flow.power_uw.tt:.3f}} uW
+
+8. Linearity, noise and dynamic range
+=====================================
+
+The THD of each DC state is *extracted*, from the thd bench. The model's
+THD is at inn = 0.6 V and 0 mV, from the units' DC curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - DC state
+     - tt
+     - ss_cold
+     - ff_hot
+   * - inn 0.6 V, 0 mV
+     - {{thd.thd_0mv_db.tt:.1f}} dB
+     - {{thd.thd_0mv_db.ss_cold:.1f}} dB
+     - {{thd.thd_0mv_db.ff_hot:.1f}} dB
+   * - inn 0.6 V, +5 mV
+     - {{thd.thd_5mv_db.tt:.1f}} dB
+     - {{thd.thd_5mv_db.ss_cold:.1f}} dB
+     - {{thd.thd_5mv_db.ff_hot:.1f}} dB
+   * - inn 0.6 V, -5 mV
+     - {{thd.thd_m5mv_db.tt:.1f}} dB
+     - {{thd.thd_m5mv_db.ss_cold:.1f}} dB
+     - {{thd.thd_m5mv_db.ff_hot:.1f}} dB
+   * - inn 0.5 V, -5 mV
+     - {{thd.thd_inn_lo_db.tt:.1f}} dB
+     - {{thd.thd_inn_lo_db.ss_cold:.1f}} dB
+     - {{thd.thd_inn_lo_db.ff_hot:.1f}} dB
+   * - inn 0.7 V, +5 mV
+     - {{thd.thd_inn_hi_db.tt:.1f}} dB
+     - {{thd.thd_inn_hi_db.ss_cold:.1f}} dB
+     - {{thd.thd_inn_hi_db.ff_hot:.1f}} dB
+   * - model, inn 0.6 V, 0 mV
+     - {{model.thd_5mv_db.tt:.1f}} dB
+     - {{model.thd_5mv_db.ss_cold:.1f}} dB
+     - {{model.thd_5mv_db.ff_hot:.1f}} dB
+
+The output noise splits by source as the model gives it below, beside the
+transistors' .noise figure. The stretch row dynamic_range (at least 40 dB)
+is the input at -40 dB THD over the input at 0 dB SNR, on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - output noise, transistors (*extracted*)
+     - {{noise.vout_uv.tt:.0f}} uV
+     - {{noise.vout_uv.ss_cold:.0f}} uV
+     - {{noise.vout_uv.ff_hot:.0f}} uV
+   * - output noise, model
+     - {{model.vout_uv.tt:.0f}} uV
+     - {{model.vout_uv.ss_cold:.0f}} uV
+     - {{model.vout_uv.ff_hot:.0f}} uV
+   * - highpass units, model
+     - {{model.vout_highpass_units_uv.tt:.0f}} uV
+     - {{model.vout_highpass_units_uv.ss_cold:.0f}} uV
+     - {{model.vout_highpass_units_uv.ff_hot:.0f}} uV
+   * - lossy integrator, model
+     - {{model.vout_lossy_uv.tt:.0f}} uV
+     - {{model.vout_lossy_uv.ss_cold:.0f}} uV
+     - {{model.vout_lossy_uv.ff_hot:.0f}} uV
+   * - lossless integrator, model
+     - {{model.vout_lossless_uv.tt:.0f}} uV
+     - {{model.vout_lossless_uv.ss_cold:.0f}} uV
+     - {{model.vout_lossless_uv.ff_hot:.0f}} uV
+   * - highpass resistor, model
+     - {{model.vout_resistor_uv.tt:.1f}} uV
+     - {{model.vout_resistor_uv.ss_cold:.1f}} uV
+     - {{model.vout_resistor_uv.ff_hot:.1f}} uV
+   * - dynamic range, model (stretch row, at least 40 dB)
+     - {{model.dr_db.tt:.1f}} dB
+     - {{model.dr_db.ss_cold:.1f}} dB
+     - {{model.dr_db.ff_hot:.1f}} dB
+
+.. figure:: noise_density.png
+
+   Output noise density of the channel held after done at the three
+   corners, by .noise in the same CI run (*extracted*).
+
+9. Model against the transistors
+================================
+
+model/channel.py computes the channel from its equations, with each unit's
+g, output admittance, offset and noise density, the DAC's g against code and
+the capacitors taken from block simulations at the same corner in the model
+bench. The bench then runs the two integrators with their bias at the
+model's calibrated code, so the lowpass corner is compared at the same
+corner and code. The model's figures stand beside the transistors' below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model's calibrated code
+     - {{model.code.tt:.0f}}
+     - {{model.code.ss_cold:.0f}}
+     - {{model.code.ff_hot:.0f}}
+   * - lowpass alone at that code, model
+     - {{model.f_lp_lowpass_hz.tt:.1f}} Hz
+     - {{model.f_lp_lowpass_hz.ss_cold:.1f}} Hz
+     - {{model.f_lp_lowpass_hz.ff_hot:.1f}} Hz
+   * - lowpass alone at that code, transistors (*extracted* unit)
+     - {{model.f_lp_transistor_hz.tt:.1f}} Hz
+     - {{model.f_lp_transistor_hz.ss_cold:.1f}} Hz
+     - {{model.f_lp_transistor_hz.ff_hot:.1f}} Hz
+   * - model_agreement (at most 5%)
+     - {{model.f_lp_error_pct.tt:.3f}}%
+     - {{model.f_lp_error_pct.ss_cold:.3f}}%
+     - {{model.f_lp_error_pct.ff_hot:.3f}}%
+   * - whole channel's lowpass corner, model
+     - {{model.f_lp_hz.tt:.1f}} Hz
+     - {{model.f_lp_hz.ss_cold:.1f}} Hz
+     - {{model.f_lp_hz.ff_hot:.1f}} Hz
+   * - lowpass corner at code 32, model
+     - {{model.f_lp_code32_hz.tt:.1f}} Hz
+     - {{model.f_lp_code32_hz.ss_cold:.1f}} Hz
+     - {{model.f_lp_code32_hz.ff_hot:.1f}} Hz
+   * - highpass corner, model
+     - {{model.f_hp_hz.tt:.2f}} Hz
+     - {{model.f_hp_hz.ss_cold:.2f}} Hz
+     - {{model.f_hp_hz.ff_hot:.2f}} Hz
+   * - midband gain, model
+     - {{model.gain_db.tt:.2f}} dB
+     - {{model.gain_db.ss_cold:.2f}} dB
+     - {{model.gain_db.ff_hot:.2f}} dB
+   * - vrep - vcal at the strobe, model
+     - {{model.replica_mv.tt:.2f}} mV
+     - {{model.replica_mv.ss_cold:.2f}} mV
+     - {{model.replica_mv.ff_hot:.2f}} mV
+   * - vrep - vcal at the strobe, transistors
+     - {{model.replica_transistor_mv.tt:.2f}} mV
+     - {{model.replica_transistor_mv.ss_cold:.2f}} mV
+     - {{model.replica_transistor_mv.ff_hot:.2f}} mV
+
+The model's code is one or two under the search's loop, because the
+replica's charge step at release is not modelled (design notes 13.1). The
+records too long for CI (THD against amplitude, long spectra, the
+calibration over a spread of g, and the corner at every code) are made by
+``make model-records``.
+
+10. Budgets
+===========
+
+The plan's budgets stand beside the measured figures in the budgets
+document. The lines that the design misses are below, each with its best
+figure. None of them moves a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - line
+     - budget
+     - measured
+   * - unit offset
+     - 1 mV rms
+     - 5.75 mV rms over 20 seeds at tt (*schematic*), 4.31 mV rms with a
+       pair twice as wide (design notes 12.3)
+   * - unit gm over +-100 mV at four times the tail
+     - within 1%
+     - 1.22 to 1.41% (*schematic*, design notes 12.2)
+   * - unit DC gain
+     - 70 dB or more
+     - 68.1 dB at ff_hot (*schematic*, design notes 12.1)
+   * - highpass section area
+     - 0.04 mm2
+     - 0.127 mm2, drawn
+
+11. Crossings and mismatch
+==========================
+
+The stretch row lowpass_corner_mismatch holds the calibrated corner within
+950 to 1050 Hz over 20 fixed seeds at tt. It gates nothing. The table gives
+each sample's corner and code (*extracted*).
+
+{{mismatch_table}}
+
+Each block's shortest bench was also run at the crossings that the ranges
+allow (crossings document), and the calibration over 20 seeds at ss_cold
+and ff_hot, at the ends of the inn range, and with y started at either rail
+is in the review runs document.
+
+12. Search logic
+================
+
+The search is rtl/sar.sv, synthesised and placed by the kit's stock
+OpenROAD flow (flow/flow.py) with the platform's slow and fast Liberty and a
+5% derate. Its testbench runs {{logic.runs.tt:.0f}} searches around a
+behavioural replica and comparator over the DAC's g against code at the
+three corners, and the reset test runs on the RTL and on the synthesised
+gates. The table gives the flow's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - value
+   * - standard cells, fillers left out
+     - {{flow.cells.tt:.0f}}
+   * - core area
+     - {{flow.core_area_um2.tt:.0f}} um2
+   * - timed endpoints, setup and hold, at each corner
+     - {{flow.setup_endpoints.tt:.0f}} and {{flow.hold_endpoints.tt:.0f}}
+   * - cell area, fillers left out
+     - {{flow.area_um2.tt:.0f}} um2
+   * - worst setup slack, slow corner
+     - {{flow.setup_slack_ns.tt:.0f}} ns
+   * - worst hold slack, fast corner
+     - {{flow.hold_slack_ns.tt:.3f}} ns
+   * - power at the slow corner, default activity
+     - {{flow.power_uw.tt:.3f}} uW
+   * - worst done time in the testbench, ready up to 1 ms after en
+     - {{logic.done_worst_ms.tt:.2f}} ms
+
+13. Layout
+==========
+
+The highpass section is drawn by layout/hp_section.py, with its 21 units in
+a 3 by 7 array around Nb, a dummy column at each end and dummy rows above
+and below, and its ten 5 pF MIM units in a 2 by 5 common-centroid array
+over the 89 rhigh bars of R. It passes DRC and LVS in
+signoff/hp_section.toml, and its corner from the extracted layout is
+{{hp_range}} over the five DC states at tt, ss_cold and ff_hot. The unit OTA
+is one drawn cell, 1,413 um2, and the section 0.127 mm2 (311.5 by 406.5 um).
+
+.. figure:: hp_section_layout.png
+
+   The drawn highpass section, plotted from its GDS by layout/plot.py.
+
+14. Response
+============
+
+.. figure:: response_corners.png
+
+   Calibrated response at the three corners, from the response bench in the
+   same CI run (*extracted*).
+
+15. Open items
+==============
+
+The items still open are listed in signoff/pending, which CI prints. At
+this run they are the budget lines of section 10, the review run of y
+started at avdd with the supply already up, and the CPU budget of the
+sign-off.

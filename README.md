@@ -36,92 +36,41 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 
 ## 2. Results
 
-The table gives each row of the specification's limits at the three sign-off
-corners, from one run of .ci/run on a clean clone of commit 214bf5e
-(2026-12-23, empty HOME, 41.8 minutes on 8 cores), which ran `signoff run`
-on signoff/hp_section.toml (SIGNOFF PASS) and signoff/logvane.toml
-(SIGNOFF OPEN, with only the model, logic and flow rows open, and the
-planted DAC fault caught). The highpass section and the unit OTA are
-simulated from their drawn layouts, extracted with capacitance only. Every
-other block is its schematic with estimated wire loads. The search runs in
-d_cosim with Icarus. The calibration, response, thd and noise benches find
-the code on the search's loop, the channel with its highpass section
-replaced by the section's load on the bias lines (hp is held at inn through
-1 kohm, as hprel holds it until done), and then measure the whole channel
-held at that code, its operating point found by ngspice from no node set.
-The channel bench runs the whole top from power-up and reached codes 25, 44
-and 10 against the loop's 26, 45 and 10 (design notes, section 10.5).
+The channel meets every row of the specification at the three sign-off
+corners. The table gives the worst corner of each row, from one run of
+.ci/run on a clean clone of commit {{commit}} ({{ci_date}}, empty HOME,
+{{ci_cores}}), in which `signoff run` gave SIGNOFF PASS on
+signoff/hp_section.toml and {{logvane_verdict}} on signoff/logvane.toml. The
+highpass section and the unit OTA are simulated from their drawn layouts,
+extracted with capacitance only, and every other block from its schematic.
+The datasheet, doc/datasheet.rst, gives every figure at every corner, the
+calibration, power by phase, the model beside the transistors, the search's
+flow, the mismatch samples and the layout.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| lowpass corner, calibrated | 900 to 1100 Hz | 1006.2 | 1008.0 | 1015.9 | response |
-| highpass corner, untrimmed | 5.6 to 10.4 Hz | 7.39 | 6.48 | 8.66 | response |
-| midband gain at 100 Hz | 11 to 13 dB | 11.84 | 11.84 | 11.82 | response |
-| calibrated code | | 26 | 45 | 10 | response |
-| lowpass corner at code 32 | (reported) | 1054.5 | 921.5 | 1235.3 | response |
-| calibration time, worst of four sequences | at most 5 ms | 2.60 | 2.60 | 2.59 | calibration |
-| THD at 5 mV peak, 25.5 Hz, worst of five DC states | at most -40 dB | -68.5 | -59.9 | -63.2 | thd |
-| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 145 | 141 | 154 | noise |
-| active power, worst of last trial and after done | at most 60 uW (tt) | 16.9 | | | power |
-| power-down current from avdd | at most 200 nA (ff_hot) | | | 5.98 | powerdown |
-| channel gain at 25.5 Hz, mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.51 | 11.57 | 11.39 | channel |
-| highpass loop phase margin | at least 60 deg | 84.0 | 84.7 | 83.3 | stability |
-| lossy loop phase margin, worst code | at least 60 deg | 89.2 | 89.3 | 89.2 | stability |
-| lossless loop phase margin, worst code | at least 60 deg | 89.4 | 89.5 | 89.3 | stability |
-| bias start-up, worst case | at most 1000 us | 423 | 434 | 412 | startup |
-| highpass corner of the drawn section alone, five DC states | 5.6 to 10.4 Hz | 7.45 to 7.47 | 6.53 to 6.55 | 8.67 to 8.75 | hp_section |
-| model agreement, logic bench and reset, flow | | open | | | signoff/pending |
+| row | limit | worst figure | bench |
+|---|---|---|---|
+| lowpass corner, calibrated | 900 to 1100 Hz | {{lp_worst}} | | response |
+| highpass corner, untrimmed | 5.6 to 10.4 Hz | {{hp_worst}} | | response |
+| midband gain at 100 Hz | 11 to 13 dB | {{gain_worst}} | | response |
+| calibration time | at most 5 ms | {{cal_worst}} | | calibration |
+| THD at 5 mV peak, 25.5 Hz | at most -40 dB | {{thd_worst}} | | thd |
+| output noise, 8 Hz to 1 kHz | at most 400 uV rms | {{noise_worst}} | | noise |
+| active power | at most 60 uW | {{power.active_uw.tt:.1f}} uW (tt) | power |
+| power-down current | at most 200 nA | {{powerdown.iavdd_na.ff_hot:.2f}} nA (ff_hot) | powerdown |
+| channel gain from the mill model | 11 to 12.5 dB (tt), 10 to 13 dB | {{channel_worst}} | | channel |
+| phase margins, three loops | at least 60 deg | {{pm_worst}} | | stability |
+| bias start-up | at most 1000 us | {{startup_worst}} | | startup |
+| model against transistors, lowpass corner | at most 5% | {{model_worst}} | | model |
+| search testbench failures, unknown outputs after reset | 0, 0 | {{logic.failures.tt:.0f}}, {{logic.unknown_outputs.tt:.0f}} | | logic |
+| routed search: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | {{flow.setup_slack_ns.tt:.0f}} ns, {{flow.hold_slack_ns.tt:.3f}} ns, {{flow.violations.tt:.0f}} (slow, fast) | flow |
 
-The five DC states of the thd and hp_section benches are inp - inn at -5, 0
-and +5 mV with inn at 0.6 V, and the two ends of the inn range with the
-offset that pushes y towards the nearer rail (0.5 V with -5 mV, 0.7 V with
-+5 mV). The worst THD is at inn = 0.5 V and -5 mV at tt and ff_hot and at
-inn = 0.7 V and +5 mV at ss_cold. The noise is the .noise figure of the
-channel held in its state after done, because ngspice has no periodic noise
-analysis. The active power is the transistor-level power of both supplies
-with the clock running, 16.9 uW in the last trial (comparator and replica
-on) and 13.4 uW after done. The search itself runs in d_cosim, so its own
-switching power is not in the figure.
+The stretch rows gate nothing. Over 20 fixed seeds at tt the calibrated
+lowpass corner ran from {{mismatch_range}} (950 to 1050 Hz), and the
+model's dynamic range is {{dr_range}} (at least 40 dB). The items still
+open are in signoff/pending, which CI prints: the budget lines that the
+unit OTA and the drawn section miss, one review run, and {{cpu_item}}.
 
-The calibration bench's four sequences ended at codes 25 to 28 at tt, 42 to
-45 at ss_cold and 10 to 11 at ff_hot. That spread is the simulator's: in
-that run's own decks rerun at reltol=1e-4 the four sequences ended at 26 at tt, 44 at ss_cold and 10 or
-11 at ff_hot (design notes, section 10.5),
-and the tolerance stays open in signoff/pending because it doubles the
-calibrations' CPU time.
-
-The lowpass corner under mismatch, a stretch row over 20 fixed seeds at tt,
-gates nothing. In the same run all 20 samples gave a figure, from 973.2 to
-1037.8 Hz, within the stretch row's 950 to 1050 Hz, with codes from 23 to
-30 and output offsets (out - inn) from -12.5 to +38.6 mV. No run was rerun.
-Over 20 seeds at ss_cold and at ff_hot (`make review-seeds` on 2026-12-23,
-extracted section and unit, the rest schematic; review runs document,
-section 6) the codes ran from 38 to 48 and 7 to 13 and the corners from
-967.9 to 1048.1 Hz.
-
-The held channel's operating point is found with the simulator's ground at
-inn, so hp - inn is 0.47 uV at tt and -0.01 uV at ss_cold. At ff_hot it is
-32 to 46 uV in the five DC states, the string's own leakage through its
-50 Mohm, and y - inn is -69.8 to +63.0 mV in the thd bench's states.
-
-The whole sign-off of both configurations took 17,401 CPU-seconds of
-ngspice in that run, each ngspice run's user and system time logged by a
-wrapper outside the repository: the response bench's 20 mismatch samples
-5,235, channel 2,785, calibration 2,425, thd 1,852, response at the three
-corners 865, hp_section 799, noise 758, powerdown 616, power 557, replica
-514, comparator 424, stability 203, dac 142, startup 124 and the DAC fault
-99. The 41 calibration transients are 7,795 of it. An earlier run of the
-same benches at 7e4c64c, with the same figures, took 14,818 CPU-seconds in
-35.6 minutes, so the sum moves by about 15% between runs on this machine. The run of 4f50eb4 took
-27,391, of which 7,278 were power-up transients of the held decks that are
-no longer run (design notes, section 9.9), with 13 to 16 ngspice runs side
-by side. Eight ngspice runs side by side each
-took more CPU time than one alone (a calibration at tt: 121 CPU-seconds
-alone, 150 to 240 beside seven others), and the run was not repeated
-pinned to two cores. At the last measured two-core rate (9,520 CPU-seconds
-in 86 minutes) it would take about 157 minutes, over CI's 120. The figure
-misses the planned 8,000 CPU-seconds, and the item stays open in
-signoff/pending.
+{{cpu_paragraph}}
 
 ### The highpass section as drawn
 
@@ -176,7 +125,8 @@ extracted section, CI run at fd46836).
 Two commands do everything. Both need `make`, ngspice 45 with Icarus for
 d_cosim, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in
 requirements.txt, KLayout's Python module in `$PYTHON_EXE` (with gdstk
-installed there too), and the sign-off command `signoff`.
+installed there too), Yosys, OpenROAD with the OpenROAD flow scripts in
+`$FLOW_HOME`, and the sign-off command `signoff`.
 
 | command | what it does |
 |---|---|
@@ -190,6 +140,10 @@ Further targets serve the design work and are not run by CI.
 | `make gmid` | writes the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss_cold and ff_hot into build/gmid/ (tools/gmid.py) |
 | `make layout` | draws the unit OTA and the highpass section into build/gds/ (layout/hp_section.py) |
 | `make layout-png` | redraws doc/hp_section_layout.png from that GDS (layout/plot.py) |
+| `make flow` | takes the search through the stock OpenROAD flow into build/flow/ (flow/flow.py) |
+| `make dac-table` | rewrites tests/cases/dac_g_table.txt, the DAC's g against code that the search's testbench reads (tools/dac_table.py) |
+| `make model-records` | runs the model bench at the three corners and the model's long records from its parameters into build/model/ (model/records.py) |
+| `make datasheet-plots RUN=... LABEL=...` | redraws the datasheet's curves from a sign-off run's spec folder (tools/datasheet_plots.py) |
 | `make crossings` | runs each block's bench at the range crossings (crossings/crossings.toml), recorded in doc/crossings.rst |
 | `make review` | runs the review runs of findings R1, R6, R20, R21 and R22 (crossings/review.toml), recorded in doc/review_runs.rst |
 
@@ -199,7 +153,9 @@ The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Two configurations are signed off. signoff/logvane.toml
 runs every bench of the channel at the typical, slow and fast corners, with
 the highpass section and the unit OTA simulated from their extracted
-layouts and every other block as its schematic. signoff/hp_section.toml
+layouts and every other block as its schematic, and the channel model, the
+search's testbench and reset test, and the search's OpenROAD flow once each.
+signoff/hp_section.toml
 checks the drawn section and unit (DRC, LVS, extraction) and holds the
 section alone to its corner. Each includes its copy of the locked limits
 (signoff/logvane.limits.toml, signoff/hp_section.limits.toml). Only a run
@@ -213,10 +169,12 @@ CI prints.
 |---|---|
 | spice/ | one SPICE subcircuit per block, and the channel top |
 | rtl/ | the search in SystemVerilog and its d_cosim wrapper |
+| model/ | the Python model of the channel's errors and noise, and its long records |
+| flow/ | the OpenROAD flow script, configuration and constraints of the search |
 | layout/ | the drawing script of the highpass section and its unit, and its plot |
-| benches/ | ngspice benches and the command benches that calibrate first |
-| tools/ | gm/ID sweep, measurement code, channel plot |
-| tests/ | tests of the measurement code; tests/cases holds their inputs, tests/faults the planted faults |
+| benches/ | ngspice benches, the command benches that calibrate first, the model bench, and the search's testbenches (benches/logic/) |
+| tools/ | gm/ID sweep, measurement code, DAC table, channel and datasheet plots, review tables |
+| tests/ | tests of the measurement code, the model and the flow's report reading; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configurations of the crossings and review runs, outside CI |
-| doc/ | design review, design notes, budgets, crossings, review runs and plots |
+| doc/ | datasheet, design review, design notes, budgets, crossings, review runs and plots |
