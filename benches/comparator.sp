@@ -54,10 +54,15 @@ ccmp    cmp    0   5f
 
 .control
 option method=gear reltol=1e-4
-* every figure comes from the strobes up to the flip, so the run ends there
+* Every figure comes from the strobes up to the flip, so the run ends there.
+* cmp_h can start high until the first strobe resets it (ss_cold), so the
+* stop on its rise is set only after that strobe.
 let vh   = vdd_cs/2
-stop when v(cmp_h) > $&vh
+stop when time > 15u
 run
+delete all
+stop when v(cmp_h) > $&vh
+resume
 let diff = v(vrep) - v(vcal)
 
 * trip: the strobe that first returns high decides it

@@ -605,7 +605,9 @@ The model's code is one or two under the search's loop, because the
 replica's charge step at release is not modelled (design notes 13.1). The
 records too long for CI (THD against amplitude, long spectra, the
 calibration over a spread of g, and the corner at every code) are made by
-``make model-records``.
+``make model-records`` and recorded in the review runs document, section 9.
+There the model calibrates to within 989 to 1000 Hz at tt for every unit's g
+scaled from 0.8 to 1.25 times, and reaches -40 dB THD at 38 to 41 mV peak.
 
 10. Budgets
 ===========

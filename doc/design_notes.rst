@@ -900,7 +900,12 @@ ceiling went from its 0.5 us print step to 2 us, and gave a trial spread of
 0.0643 codes and a residual of 3.32 uV at tt as before, in 95 CPU-s. The
 comparator bench now stops at the flip, since every figure comes from the
 strobes before it, and gave the same trip (0.130 mV) and kick (0.004 mV) in
-50 against 143 CPU-s. The channel bench's clock stops after 95 periods,
+50 against 143 CPU-s. In the first CI run with it (67b9bbf, pinned to two
+cores) the bench gave no figure at ss_cold: cmp_h started high there, so
+the stop came at the first time point. The stop on its rise is now set
+only after the first strobe (15 us), and the bench gave trip 0.130, 0.108
+and 0.026 mV and kick 0.004, -0.001 and 0.011 mV at tt, ss_cold and
+ff_hot. The channel bench's clock stops after 95 periods,
 seven after the latest done, and the power bench's window after done moved
 from 3.9 to 4.4 ms to 2.9 to 3.4 ms, 0.25 ms after done at tt. The power
 after done then read 13.29 against 13.4 uW and the last trial's 16.911 uW
@@ -942,8 +947,13 @@ gain and the mirror pole trade one for the other.
      - 57 kHz
 
 Only the last meets 70 dB at ff_hot, with the mirror pole at 57 kHz against
-the 183 kHz or more for which the highpass Miller loop was sized (1.3). It
-was not run in the loop.
+the 183 kHz or more for which the highpass Miller loop was sized (1.3). The
+stability bench with that unit in every loop (schematic, same scratch tree)
+gave the highpass loop 74.1, 75.7 and 72.4 degrees at tt, ss_cold and
+ff_hot, against 84.0, 84.7 and 83.3 with the design's unit, and the two
+integrator loops 88.2 degrees or more. So the line can be met with a longer
+output mirror. It is not taken yet, because the drawn unit and section, and
+every figure on them, would have to be made again.
 
 12.2 Linearity at four times the tail
 -------------------------------------
@@ -970,8 +980,12 @@ gives 1.216 times the g of code 32.
 
 The 1/30 um pair meets 1%, but its g is 17% lower, which puts the corner at
 code 32 near 767 Hz at ss_cold, beyond the DAC's span, and its gain at
-ff_hot falls to 66.5 dB. Keeping g would need 20 to 40% more tail current,
-and with it a new bias core and DAC reference.
+ff_hot falls to 66.5 dB. With the same pair at a 72 nA tail (288 nA at four
+times), the spread was 0.71, 0.74 and 0.65% and g 89.1 nS at tt, so a tail
+near 85 nA would keep g and the line. That needs a new bias core and DAC
+reference, and its gain at ff_hot (66.2 dB) moves the gain line the other
+way, so it would go with the longer output mirror of 12.1. It is not taken
+yet for the same reason.
 
 12.3 Offset
 -----------

@@ -931,3 +931,49 @@ last: 11 on the loop, 9 on the whole top). Without mismatch the sign-off's
 codes are 44 at ss_cold and 10 at ff_hot. A code is about 1.4% of g, so the
 whole top's lowpass corner stays within about 3% of the loop's; the spread
 is of the kind that design notes, section 10.4, records between runs.
+
+9. Model records
+================
+
+``make model-records`` runs the model bench at tt, ss_cold and ff_hot
+(``signoff sim signoff/logvane.toml model``, extracted section and unit,
+the rest schematic), then model/records.py on each corner's parameter file,
+writing its tables into build/model/records/. It ran on 2026-12-23 in
+about 2.5 CPU minutes for the bench and 3 for the records. Every figure
+below is the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model's calibrated code
+     - 25
+     - 42
+     - 10
+   * - input peak at -40 dB THD, 25.5 Hz, inp - inn at 0 mV DC
+     - 38.6 mV
+     - 38.6 mV
+     - 40.9 mV
+   * - the same at -5 and +5 mV DC
+     - 38.2 and 38.8 mV
+     - 38.4 and 38.7 mV
+     - 39.8 and 41.5 mV
+   * - THD at 5 mV peak over a long record
+     - -72.5 dB
+     - -74.1 dB
+     - -70.7 dB
+   * - calibrated corner with every unit's g scaled, code inside 1 to 62
+     - 989.2 to 1000.1 Hz for 0.8 to 1.25 times g
+     - 978.7 to 989.8 Hz for 0.9 to 1.45 times g
+     - 1004.3 to 1015.0 Hz for 0.7 to 1.1 times g
+   * - lowpass corner over codes 0 to 63
+     - 770.7 to 1283.4 Hz
+     - 673.3 to 1121.1 Hz
+     - 903.9 to 1499.2 Hz
+
+Outside those ranges of g the code pins at 0 or 63 and the corner follows g.
+The model's THD is for inn = 0.6 V alone. It holds no state at the ends of
+the inn range, which the thd bench runs on the transistors.
