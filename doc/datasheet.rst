@@ -14,7 +14,7 @@ IHP SG13G2 from sg13_hv MOS, cap_cmim and rhigh on a 3.3 V supply, with its
 search logic on the chip's 1.2 V core supply.
 
 Unless a table says otherwise, every figure below comes from one run of
-.ci/run on a clean clone of commit {{commit}} ({{ci_date}}, {{ci_cores}}),
+.ci/run on a clean clone of commit e361716 (2026-12-23, 31 minutes on 8 cores),
 which ran ``signoff run`` on signoff/logvane.toml and
 signoff/hp_section.toml. In that run the highpass section and the unit OTA
 are simulated from their drawn layouts, extracted with capacitance only, and
@@ -245,43 +245,43 @@ and then measure the whole channel held at that code.
      - bench
    * - lowpass corner, calibrated
      - 900 to 1100 Hz
-     - {{response.f_lp_hz.tt:.1f}}
-     - {{response.f_lp_hz.ss_cold:.1f}}
-     - {{response.f_lp_hz.ff_hot:.1f}}
+     - 1006.2
+     - 1001.8
+     - 1015.9
      - response
    * - highpass corner, untrimmed
      - 5.6 to 10.4 Hz
-     - {{response.f_hp_hz.tt:.2f}}
-     - {{response.f_hp_hz.ss_cold:.2f}}
-     - {{response.f_hp_hz.ff_hot:.2f}}
+     - 7.39
+     - 6.48
+     - 8.66
      - response
    * - midband gain at 100 Hz
      - 11 to 13 dB
-     - {{response.gain_db.tt:.2f}}
-     - {{response.gain_db.ss_cold:.2f}}
-     - {{response.gain_db.ff_hot:.2f}}
+     - 11.84
+     - 11.84
+     - 11.82
      - response
    * - calibration time, worst of four sequences
      - at most 5 ms
-     - {{calibration.t_done_ms.tt:.2f}}
-     - {{calibration.t_done_ms.ss_cold:.2f}}
-     - {{calibration.t_done_ms.ff_hot:.2f}}
+     - 2.60
+     - 2.60
+     - 2.59
      - calibration
    * - THD at 5 mV peak and 25.5 Hz, worst of five DC states
      - at most -40 dB
-     - {{thd.thd_db.tt:.1f}}
-     - {{thd.thd_db.ss_cold:.1f}}
-     - {{thd.thd_db.ff_hot:.1f}}
+     - -68.4
+     - -59.9
+     - -63.2
      - thd
    * - output noise, 8 Hz to 1 kHz
      - at most 400 uV rms
-     - {{noise.vout_uv.tt:.0f}}
-     - {{noise.vout_uv.ss_cold:.0f}}
-     - {{noise.vout_uv.ff_hot:.0f}}
+     - 145
+     - 140
+     - 154
      - noise
    * - active power, both supplies
      - at most 60 uW (tt)
-     - {{power.active_uw.tt:.1f}}
+     - 16.9
      -
      -
      - power
@@ -289,71 +289,71 @@ and then measure the whole channel held at that code.
      - at most 200 nA (ff_hot)
      -
      -
-     - {{powerdown.iavdd_na.ff_hot:.2f}}
+     - 5.98
      - powerdown
    * - channel gain at 25.5 Hz from the mill model, calibrating itself
      - 11 to 12.5 dB (tt), 10 to 13 dB
-     - {{channel.gain_db.tt:.2f}}
-     - {{channel.gain_db.ss_cold:.2f}}
-     - {{channel.gain_db.ff_hot:.2f}}
+     - 11.51
+     - 11.57
+     - 11.39
      - channel
    * - highpass loop phase margin
      - at least 60 deg
-     - {{stability.pm_highpass_deg.tt:.1f}}
-     - {{stability.pm_highpass_deg.ss_cold:.1f}}
-     - {{stability.pm_highpass_deg.ff_hot:.1f}}
+     - 84.0
+     - 84.7
+     - 83.3
      - stability
    * - lossy loop phase margin, worst code
      - at least 60 deg
-     - {{stability.pm_lossy_deg.tt:.1f}}
-     - {{stability.pm_lossy_deg.ss_cold:.1f}}
-     - {{stability.pm_lossy_deg.ff_hot:.1f}}
+     - 89.2
+     - 89.3
+     - 89.2
      - stability
    * - lossless loop phase margin, worst code
      - at least 60 deg
-     - {{stability.pm_lossless_deg.tt:.1f}}
-     - {{stability.pm_lossless_deg.ss_cold:.1f}}
-     - {{stability.pm_lossless_deg.ff_hot:.1f}}
+     - 89.4
+     - 89.5
+     - 89.3
      - stability
    * - bias start-up, worst of enable and supply ramp
      - at most 1000 us
-     - {{startup.t_bias_us.tt:.0f}}
-     - {{startup.t_bias_us.ss_cold:.0f}}
-     - {{startup.t_bias_us.ff_hot:.0f}}
+     - 423
+     - 434
+     - 412
      - startup
    * - model lowpass corner against the transistors'
      - at most 5%
-     - {{model.f_lp_error_pct.tt:.3f}}
-     - {{model.f_lp_error_pct.ss_cold:.3f}}
-     - {{model.f_lp_error_pct.ff_hot:.3f}}
+     - 0.019
+     - 0.035
+     - 0.031
      - model
    * - failed checks of the search's testbench
      - 0
-     - {{logic.failures.tt:.0f}}
+     - 0
      -
      -
      - logic
    * - outputs unknown after reset
      - 0
-     - {{logic.unknown_outputs.tt:.0f}}
+     - 0
      -
      -
      - logic
    * - setup slack of the routed search, slow and fast, 5% derate
      - at least 0 ns
-     - {{flow.setup_slack_ns.tt:.0f}}
+     - 24413
      -
      -
      - flow
    * - hold slack of the routed search, slow and fast, 5% derate
      - at least 0 ns
-     - {{flow.hold_slack_ns.tt:.3f}}
+     - 0.116
      -
      -
      - flow
    * - routing and DRC violations of the routed search
      - 0
-     - {{flow.violations.tt:.0f}}
+     - 0
      -
      -
      - flow
@@ -383,40 +383,40 @@ bench's four sequences (*extracted*).
      - ss_cold
      - ff_hot
    * - lowpass corner at code 32
-     - {{response.f_lp_uncal_hz.tt:.1f}} Hz
-     - {{response.f_lp_uncal_hz.ss_cold:.1f}} Hz
-     - {{response.f_lp_uncal_hz.ff_hot:.1f}} Hz
+     - 1054.5 Hz
+     - 921.5 Hz
+     - 1235.3 Hz
    * - calibrated code, supplies settled
-     - {{response.code.tt:.0f}}
-     - {{response.code.ss_cold:.0f}}
-     - {{response.code.ff_hot:.0f}}
+     - 26
+     - 44
+     - 10
    * - calibrated lowpass corner
-     - {{response.f_lp_hz.tt:.1f}} Hz
-     - {{response.f_lp_hz.ss_cold:.1f}} Hz
-     - {{response.f_lp_hz.ff_hot:.1f}} Hz
+     - 1006.2 Hz
+     - 1001.8 Hz
+     - 1015.9 Hz
    * - done after en, supplies settled
-     - {{calibration.t_done_settled_ms.tt:.3f}} ms, code {{calibration.code_settled.tt:.0f}}
-     - {{calibration.t_done_settled_ms.ss_cold:.3f}} ms, code {{calibration.code_settled.ss_cold:.0f}}
-     - {{calibration.t_done_settled_ms.ff_hot:.3f}} ms, code {{calibration.code_settled.ff_hot:.0f}}
+     - 2.590 ms, code 26
+     - 2.561 ms, code 44
+     - 2.591 ms, code 10
    * - avdd ramping under en, done after avdd starts
-     - {{calibration.t_done_avdd_last_ms.tt:.3f}} ms, code {{calibration.code_avdd_last.tt:.0f}}
-     - {{calibration.t_done_avdd_last_ms.ss_cold:.3f}} ms, code {{calibration.code_avdd_last.ss_cold:.0f}}
-     - {{calibration.t_done_avdd_last_ms.ff_hot:.3f}} ms, code {{calibration.code_avdd_last.ff_hot:.0f}}
+     - 2.480 ms, code 25
+     - 2.511 ms, code 43
+     - 2.480 ms, code 11
    * - dvdd and en ramping, avdd up
-     - {{calibration.t_done_dvdd_last_ms.tt:.3f}} ms, code {{calibration.code_dvdd_last.tt:.0f}}
-     - {{calibration.t_done_dvdd_last_ms.ss_cold:.3f}} ms, code {{calibration.code_dvdd_last.ss_cold:.0f}}
-     - {{calibration.t_done_dvdd_last_ms.ff_hot:.3f}} ms, code {{calibration.code_dvdd_last.ff_hot:.0f}}
+     - 2.601 ms, code 26
+     - 2.603 ms, code 43
+     - 2.570 ms, code 10
    * - en low for 40 us during the search, done after its return
-     - {{calibration.t_done_en_pulse_ms.tt:.3f}} ms, code {{calibration.code_en_pulse.tt:.0f}}
-     - {{calibration.t_done_en_pulse_ms.ss_cold:.3f}} ms, code {{calibration.code_en_pulse.ss_cold:.0f}}
-     - {{calibration.t_done_en_pulse_ms.ff_hot:.3f}} ms, code {{calibration.code_en_pulse.ff_hot:.0f}}
+     - 2.505 ms, code 27
+     - 2.474 ms, code 44
+     - 2.537 ms, code 10
    * - whole top from the mill model, code and done
-     - {{channel.code.tt:.0f}}, {{channel.t_done_ms.tt:.3f}} ms
-     - {{channel.code.ss_cold:.0f}}, {{channel.t_done_ms.ss_cold:.3f}} ms
-     - {{channel.code.ff_hot:.0f}}, {{channel.t_done_ms.ff_hot:.3f}} ms
+     - 25, 2.590 ms
+     - 44, 2.561 ms
+     - 10, 2.592 ms
 
-The uncalibrated corner spreads {{uncal_spread}} over the corners, and the
-calibrated corner {{cal_spread}}. The whole top, with its highpass section
+The uncalibrated corner spreads from 921.5 to 1235.3 Hz over the corners, and the
+calibrated corner from 1001.8 to 1015.9 Hz. The whole top, with its highpass section
 in the deck, reaches the same code as the search's loop or one code from
 it. The calibration at the ends of the inn range and over 20 seeds at
 ss_cold and ff_hot is in the review runs document.
@@ -443,19 +443,19 @@ routed netlist in the flow.
      - figure
    * - last trial, replica and comparator on, both supplies
      - tt
-     - {{power.active_trial_uw.tt:.2f}} uW
+     - 16.91 uW
    * - after done, both supplies
      - tt
-     - {{power.active_done_uw.tt:.2f}} uW
+     - 13.29 uW
    * - en low, avdd current
      - ff_hot
-     - {{powerdown.iavdd_enlow_na.ff_hot:.2f}} nA
+     - 5.98 nA
    * - dvdd absent, avdd current
      - ff_hot
-     - {{powerdown.iavdd_nodvdd_na.ff_hot:.2f}} nA
+     - 5.83 nA
    * - search logic at 32.768 kHz, OpenSTA's default activity
      - slow Liberty corner
-     - {{flow.power_uw.tt:.3f}} uW
+     - 0.204 uW
 
 8. Linearity, noise and dynamic range
 =====================================
@@ -472,29 +472,29 @@ THD is at inn = 0.6 V and 0 mV, from the units' DC curves.
      - ss_cold
      - ff_hot
    * - inn 0.6 V, 0 mV
-     - {{thd.thd_0mv_db.tt:.1f}} dB
-     - {{thd.thd_0mv_db.ss_cold:.1f}} dB
-     - {{thd.thd_0mv_db.ff_hot:.1f}} dB
+     - -70.8 dB
+     - -60.0 dB
+     - -65.1 dB
    * - inn 0.6 V, +5 mV
-     - {{thd.thd_5mv_db.tt:.1f}} dB
-     - {{thd.thd_5mv_db.ss_cold:.1f}} dB
-     - {{thd.thd_5mv_db.ff_hot:.1f}} dB
+     - -71.9 dB
+     - -59.9 dB
+     - -66.7 dB
    * - inn 0.6 V, -5 mV
-     - {{thd.thd_m5mv_db.tt:.1f}} dB
-     - {{thd.thd_m5mv_db.ss_cold:.1f}} dB
-     - {{thd.thd_m5mv_db.ff_hot:.1f}} dB
+     - -68.6 dB
+     - -59.9 dB
+     - -63.3 dB
    * - inn 0.5 V, -5 mV
-     - {{thd.thd_inn_lo_db.tt:.1f}} dB
-     - {{thd.thd_inn_lo_db.ss_cold:.1f}} dB
-     - {{thd.thd_inn_lo_db.ff_hot:.1f}} dB
+     - -68.4 dB
+     - -59.9 dB
+     - -63.2 dB
    * - inn 0.7 V, +5 mV
-     - {{thd.thd_inn_hi_db.tt:.1f}} dB
-     - {{thd.thd_inn_hi_db.ss_cold:.1f}} dB
-     - {{thd.thd_inn_hi_db.ff_hot:.1f}} dB
+     - -71.9 dB
+     - -59.9 dB
+     - -66.9 dB
    * - model, inn 0.6 V, 0 mV
-     - {{model.thd_5mv_db.tt:.1f}} dB
-     - {{model.thd_5mv_db.ss_cold:.1f}} dB
-     - {{model.thd_5mv_db.ff_hot:.1f}} dB
+     - -72.5 dB
+     - -74.1 dB
+     - -70.7 dB
 
 The output noise splits by source as the model gives it below, beside the
 transistors' .noise figure. The stretch row dynamic_range (at least 40 dB)
@@ -509,33 +509,33 @@ is the input at -40 dB THD over the input at 0 dB SNR, on the model.
      - ss_cold
      - ff_hot
    * - output noise, transistors (*extracted*)
-     - {{noise.vout_uv.tt:.0f}} uV
-     - {{noise.vout_uv.ss_cold:.0f}} uV
-     - {{noise.vout_uv.ff_hot:.0f}} uV
+     - 145 uV
+     - 140 uV
+     - 154 uV
    * - output noise, model
-     - {{model.vout_uv.tt:.0f}} uV
-     - {{model.vout_uv.ss_cold:.0f}} uV
-     - {{model.vout_uv.ff_hot:.0f}} uV
+     - 144 uV
+     - 140 uV
+     - 154 uV
    * - highpass units, model
-     - {{model.vout_highpass_units_uv.tt:.0f}} uV
-     - {{model.vout_highpass_units_uv.ss_cold:.0f}} uV
-     - {{model.vout_highpass_units_uv.ff_hot:.0f}} uV
+     - 52 uV
+     - 54 uV
+     - 54 uV
    * - lossy integrator, model
-     - {{model.vout_lossy_uv.tt:.0f}} uV
-     - {{model.vout_lossy_uv.ss_cold:.0f}} uV
-     - {{model.vout_lossy_uv.ff_hot:.0f}} uV
+     - 122 uV
+     - 117 uV
+     - 131 uV
    * - lossless integrator, model
-     - {{model.vout_lossless_uv.tt:.0f}} uV
-     - {{model.vout_lossless_uv.ss_cold:.0f}} uV
-     - {{model.vout_lossless_uv.ff_hot:.0f}} uV
+     - 56 uV
+     - 54 uV
+     - 60 uV
    * - highpass resistor, model
-     - {{model.vout_resistor_uv.tt:.1f}} uV
-     - {{model.vout_resistor_uv.ss_cold:.1f}} uV
-     - {{model.vout_resistor_uv.ff_hot:.1f}} uV
+     - 9.0 uV
+     - 8.9 uV
+     - 9.0 uV
    * - dynamic range, model (stretch row, at least 40 dB)
-     - {{model.dr_db.tt:.1f}} dB
-     - {{model.dr_db.ss_cold:.1f}} dB
-     - {{model.dr_db.ff_hot:.1f}} dB
+     - 57.1 dB
+     - 57.4 dB
+     - 56.9 dB
 
 .. figure:: noise_density.png
 
@@ -561,45 +561,45 @@ corner and code. The model's figures stand beside the transistors' below.
      - ss_cold
      - ff_hot
    * - model's calibrated code
-     - {{model.code.tt:.0f}}
-     - {{model.code.ss_cold:.0f}}
-     - {{model.code.ff_hot:.0f}}
+     - 25
+     - 42
+     - 10
    * - lowpass alone at that code, model
-     - {{model.f_lp_lowpass_hz.tt:.1f}} Hz
-     - {{model.f_lp_lowpass_hz.ss_cold:.1f}} Hz
-     - {{model.f_lp_lowpass_hz.ff_hot:.1f}} Hz
+     - 994.3 Hz
+     - 987.7 Hz
+     - 1009.9 Hz
    * - lowpass alone at that code, transistors (*extracted* unit)
-     - {{model.f_lp_transistor_hz.tt:.1f}} Hz
-     - {{model.f_lp_transistor_hz.ss_cold:.1f}} Hz
-     - {{model.f_lp_transistor_hz.ff_hot:.1f}} Hz
+     - 994.1 Hz
+     - 987.3 Hz
+     - 1009.6 Hz
    * - model_agreement (at most 5%)
-     - {{model.f_lp_error_pct.tt:.3f}}%
-     - {{model.f_lp_error_pct.ss_cold:.3f}}%
-     - {{model.f_lp_error_pct.ff_hot:.3f}}%
+     - 0.019%
+     - 0.035%
+     - 0.031%
    * - whole channel's lowpass corner, model
-     - {{model.f_lp_hz.tt:.1f}} Hz
-     - {{model.f_lp_hz.ss_cold:.1f}} Hz
-     - {{model.f_lp_hz.ff_hot:.1f}} Hz
+     - 997.8 Hz
+     - 988.9 Hz
+     - 1015.9 Hz
    * - lowpass corner at code 32, model
-     - {{model.f_lp_code32_hz.tt:.1f}} Hz
-     - {{model.f_lp_code32_hz.ss_cold:.1f}} Hz
-     - {{model.f_lp_code32_hz.ff_hot:.1f}} Hz
+     - 1054.7 Hz
+     - 921.2 Hz
+     - 1234.1 Hz
    * - highpass corner, model
-     - {{model.f_hp_hz.tt:.2f}} Hz
-     - {{model.f_hp_hz.ss_cold:.2f}} Hz
-     - {{model.f_hp_hz.ff_hot:.2f}} Hz
+     - 7.35 Hz
+     - 6.43 Hz
+     - 8.62 Hz
    * - midband gain, model
-     - {{model.gain_db.tt:.2f}} dB
-     - {{model.gain_db.ss_cold:.2f}} dB
-     - {{model.gain_db.ff_hot:.2f}} dB
+     - 11.84 dB
+     - 11.85 dB
+     - 11.82 dB
    * - vrep - vcal at the strobe, model
-     - {{model.replica_mv.tt:.2f}} mV
-     - {{model.replica_mv.ss_cold:.2f}} mV
-     - {{model.replica_mv.ff_hot:.2f}} mV
+     - -1.00 mV
+     - -0.70 mV
+     - -0.17 mV
    * - vrep - vcal at the strobe, transistors
-     - {{model.replica_transistor_mv.tt:.2f}} mV
-     - {{model.replica_transistor_mv.ss_cold:.2f}} mV
-     - {{model.replica_transistor_mv.ff_hot:.2f}} mV
+     - -1.63 mV
+     - -1.67 mV
+     - -0.91 mV
 
 The model's code is one or two under the search's loop, because the
 replica's charge step at release is not modelled (design notes 13.1). The
@@ -644,7 +644,77 @@ The stretch row lowpass_corner_mismatch holds the calibrated corner within
 950 to 1050 Hz over 20 fixed seeds at tt. It gates nothing. The table gives
 each sample's corner and code (*extracted*).
 
-{{mismatch_table}}
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - corner
+     - code
+     - sample
+     - corner
+     - code
+   * - 1
+     - 1035.2 Hz
+     - 31
+     - 11
+     - 1001.4 Hz
+     - 28
+   * - 2
+     - 1060.5 Hz
+     - 33
+     - 12
+     - 1028.2 Hz
+     - 27
+   * - 3
+     - 1025.7 Hz
+     - 30
+     - 13
+     - 1018.4 Hz
+     - 25
+   * - 4
+     - 997.5 Hz
+     - 26
+     - 14
+     - 993.2 Hz
+     - 25
+   * - 5
+     - 1007.5 Hz
+     - 25
+     - 15
+     - 987.2 Hz
+     - 24
+   * - 6
+     - 1023.4 Hz
+     - 27
+     - 16
+     - 1050.0 Hz
+     - 30
+   * - 7
+     - 1009.5 Hz
+     - 26
+     - 17
+     - 1007.2 Hz
+     - 24
+   * - 8
+     - 1044.7 Hz
+     - 29
+     - 18
+     - 999.1 Hz
+     - 25
+   * - 9
+     - 1028.9 Hz
+     - 29
+     - 19
+     - 988.1 Hz
+     - 26
+   * - 10
+     - 1005.8 Hz
+     - 25
+     - 20
+     - 1008.5 Hz
+     - 25
+
+The corners run from 987.2 to 1060.5 Hz and the codes from 24 to 33. Sample 2 calibrated to code 33 and 1060.5 Hz, outside the stretch row's 950 to 1050 Hz, so the stretch row is missed in that sample. A stretch row gates nothing and is never listed as pending. The other 19 samples are within it.
 
 Each block's shortest bench was also run at the crossings that the ranges
 allow (crossings document), and the calibration over 20 seeds at ss_cold
@@ -656,7 +726,7 @@ is in the review runs document.
 
 The search is rtl/sar.sv, synthesised and placed by the kit's stock
 OpenROAD flow (flow/flow.py) with the platform's slow and fast Liberty and a
-5% derate. Its testbench runs {{logic.runs.tt:.0f}} searches around a
+5% derate. Its testbench runs 945 searches around a
 behavioural replica and comparator over the DAC's g against code at the
 three corners, and the reset test runs on the RTL and on the synthesised
 gates. The table gives the flow's figures.
@@ -668,21 +738,21 @@ gates. The table gives the flow's figures.
    * - figure
      - value
    * - standard cells, fillers left out
-     - {{flow.cells.tt:.0f}}
+     - 172
    * - core area
-     - {{flow.core_area_um2.tt:.0f}} um2
+     - 7265 um2
    * - timed endpoints, setup and hold, at each corner
-     - {{flow.setup_endpoints.tt:.0f}} and {{flow.hold_endpoints.tt:.0f}}
+     - 65 and 65
    * - cell area, fillers left out
-     - {{flow.area_um2.tt:.0f}} um2
+     - 2591 um2
    * - worst setup slack, slow corner
-     - {{flow.setup_slack_ns.tt:.0f}} ns
+     - 24413 ns
    * - worst hold slack, fast corner
-     - {{flow.hold_slack_ns.tt:.3f}} ns
+     - 0.116 ns
    * - power at the slow corner, default activity
-     - {{flow.power_uw.tt:.3f}} uW
+     - 0.204 uW
    * - worst done time in the testbench, ready up to 1 ms after en
-     - {{logic.done_worst_ms.tt:.2f}} ms
+     - 3.41 ms
 
 13. Layout
 ==========
@@ -692,7 +762,7 @@ a 3 by 7 array around Nb, a dummy column at each end and dummy rows above
 and below, and its ten 5 pF MIM units in a 2 by 5 common-centroid array
 over the 89 rhigh bars of R. It passes DRC and LVS in
 signoff/hp_section.toml, and its corner from the extracted layout is
-{{hp_range}} over the five DC states at tt, ss_cold and ff_hot. The unit OTA
+7.45 to 7.47 Hz at tt, 6.53 to 6.55 Hz at ss_cold and 8.67 to 8.75 Hz at ff_hot over the five DC states at tt, ss_cold and ff_hot. The unit OTA
 is one drawn cell, 1,413 um2, and the section 0.127 mm2 (311.5 by 406.5 um).
 
 .. figure:: hp_section_layout.png
@@ -711,6 +781,7 @@ is one drawn cell, 1,413 um2, and the section 0.127 mm2 (311.5 by 406.5 um).
 ==============
 
 The items still open are listed in signoff/pending, which CI prints. At
-this run they are the budget lines of section 10, the review run of y
-started at avdd with the supply already up, and the CPU budget of the
-sign-off.
+this run they are the four budget lines of section 10. Two of them, the
+unit's gain and linearity, can be met by a longer output mirror and a
+longer input pair at a larger tail, which the drawn unit does not have yet
+(design notes, section 12).

@@ -38,9 +38,9 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 
 The channel meets every row of the specification at the three sign-off
 corners. The table gives the worst corner of each row, from one run of
-.ci/run on a clean clone of commit {{commit}} ({{ci_date}}, empty HOME,
-{{ci_cores}}), in which `signoff run` gave SIGNOFF PASS on
-signoff/hp_section.toml and {{logvane_verdict}} on signoff/logvane.toml. The
+.ci/run on a clean clone of commit e361716 (2026-12-23, empty HOME,
+31 minutes on 8 cores), in which `signoff run` gave SIGNOFF PASS on
+signoff/hp_section.toml and SIGNOFF PASS on signoff/logvane.toml. The
 highpass section and the unit OTA are simulated from their drawn layouts,
 extracted with capacitance only, and every other block from its schematic.
 The datasheet, doc/datasheet.rst, gives every figure at every corner, the
@@ -49,28 +49,38 @@ flow, the mismatch samples and the layout.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| lowpass corner, calibrated | 900 to 1100 Hz | {{lp_worst}} | | response |
-| highpass corner, untrimmed | 5.6 to 10.4 Hz | {{hp_worst}} | | response |
-| midband gain at 100 Hz | 11 to 13 dB | {{gain_worst}} | | response |
-| calibration time | at most 5 ms | {{cal_worst}} | | calibration |
-| THD at 5 mV peak, 25.5 Hz | at most -40 dB | {{thd_worst}} | | thd |
-| output noise, 8 Hz to 1 kHz | at most 400 uV rms | {{noise_worst}} | | noise |
-| active power | at most 60 uW | {{power.active_uw.tt:.1f}} uW (tt) | power |
-| power-down current | at most 200 nA | {{powerdown.iavdd_na.ff_hot:.2f}} nA (ff_hot) | powerdown |
-| channel gain from the mill model | 11 to 12.5 dB (tt), 10 to 13 dB | {{channel_worst}} | | channel |
-| phase margins, three loops | at least 60 deg | {{pm_worst}} | | stability |
-| bias start-up | at most 1000 us | {{startup_worst}} | | startup |
-| model against transistors, lowpass corner | at most 5% | {{model_worst}} | | model |
-| search testbench failures, unknown outputs after reset | 0, 0 | {{logic.failures.tt:.0f}}, {{logic.unknown_outputs.tt:.0f}} | | logic |
-| routed search: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | {{flow.setup_slack_ns.tt:.0f}} ns, {{flow.hold_slack_ns.tt:.3f}} ns, {{flow.violations.tt:.0f}} (slow, fast) | flow |
+| lowpass corner, calibrated | 900 to 1100 Hz | 1015.9 Hz (ff_hot) | response |
+| highpass corner, untrimmed | 5.6 to 10.4 Hz | 6.48 Hz (ss_cold) | response |
+| midband gain at 100 Hz | 11 to 13 dB | 11.82 dB (ff_hot) | response |
+| calibration time | at most 5 ms | 2.60 ms (ss_cold) | calibration |
+| THD at 5 mV peak, 25.5 Hz | at most -40 dB | -59.9 dB (ss_cold) | thd |
+| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 154 uV rms (ff_hot) | noise |
+| active power | at most 60 uW | 16.9 uW (tt) | power |
+| power-down current | at most 200 nA | 5.98 nA (ff_hot) | powerdown |
+| channel gain from the mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.39 dB (ff_hot) | channel |
+| phase margins, three loops | at least 60 deg | 83.3 deg (ff_hot, highpass loop) | stability |
+| bias start-up | at most 1000 us | 434 us (ss_cold) | startup |
+| model against transistors, lowpass corner | at most 5% | 0.035 % (ss_cold) | model |
+| search testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
+| routed search: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | 24413 ns, 0.116 ns, 0 (slow, fast) | flow |
 
 The stretch rows gate nothing. Over 20 fixed seeds at tt the calibrated
-lowpass corner ran from {{mismatch_range}} (950 to 1050 Hz), and the
-model's dynamic range is {{dr_range}} (at least 40 dB). The items still
+lowpass corner ran from 987.2 to 1060.5 Hz against 950 to 1050 Hz, sample 2
+at code 33 being the one outside (datasheet, section 11), and the
+model's dynamic range is 56.9 to 57.4 dB (at least 40 dB). The items still
 open are in signoff/pending, which CI prints: the budget lines that the
-unit OTA and the drawn section miss, one review run, and {{cpu_item}}.
+unit OTA and the drawn section miss (doc/budgets.rst and design notes,
+section 12).
 
-{{cpu_paragraph}}
+The sign-off's CPU time is summed over every ngspice run by a wrapper outside
+the repository that logs each run's user and system time. In the run above
+(8 cores) it came to 12,592 CPU-seconds, and .ci/run as a whole to 12,865
+(user and system). The run of 67b9bbf pinned to two cores (`taskset -c 0,1`)
+took 85.4 minutes and 9,724 CPU-seconds of ngspice (9,985 for the whole
+run), within CI's 120 minutes. That run failed one figure, the comparator
+bench's at ss_cold, which e361716 mends (design notes, section 11.5), and
+ran every other bench and fault. The per-bench times are in design notes,
+section 11.6.
 
 ### The highpass section as drawn
 
