@@ -346,7 +346,7 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         # The d_cosim search makes ngspice cut trtol to 1 for the whole deck.
         # At reltol=1e-4 the default trtol of 7 kept the code that trtol=1
         # gave, at the CPU time that reltol=1e-3 took with trtol=1 (design
-        # notes, calibrated code against the relative tolerance).
+        # notes, bridge edges and trtol).
         f"set xtrtol={CALIBRATION_TRTOL}",
         f"stop when v(done) > {env['DVDD'] / 2}",
         # Between clock edges the step ran at the maximum step. Half a clock
