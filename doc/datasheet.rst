@@ -781,7 +781,8 @@ is one drawn cell, 1,413 um2, and the section 0.127 mm2 (311.5 by 406.5 um).
 ==============
 
 The items still open are listed in signoff/pending, which CI prints. At
-this run they are the four budget lines of section 10. Two of them, the
+this run they are the four budget lines of section 10 and the sign-off's
+CPU time, 9,724 CPU-seconds on two cores against 8,000 planned. Two of them, the
 unit's gain and linearity, can be met by a longer output mirror and a
 longer input pair at a larger tail, which the drawn unit does not have yet
 (design notes, section 12).

@@ -911,6 +911,18 @@ from 3.9 to 4.4 ms to 2.9 to 3.4 ms, 0.25 ms after done at tt. The power
 after done then read 13.29 against 13.4 uW and the last trial's 16.911 uW
 as before, in 377 CPU-s.
 
+11.7 Review decks that did not run
+----------------------------------
+The inn-range review run stopped before simulating: its helper moves inn,
+inp and vcal by finding each source's level in the calibration deck's text,
+and vcal was written as 0.7999999999999999 (0.6 + 0.8 - 0.6), so "0.8" was
+not found. The references are now written with six significant digits, so
+the deck holds 0.8, and the run went through at every corner. The settling
+run from y = avdd with both supplies up from 0 s stopped at its first time
+point with a singular matrix inside the rhigh string, every other node
+starting at 0 V under the full supplies. It was not mended, because the
+state it starts from cannot arise (review runs, section 3).
+
 12. Unit OTA against its budget lines
 =====================================
 
@@ -1076,18 +1088,6 @@ and every other rule is clean. With pins on the east and west edges, the
 clk pin sat beside the power ring's via stacks and left one Metal3 spacing
 error that held detailed routing for 25 iterations, so the pins are placed
 on the north and south edges.
-
-11.7 Review decks that did not run
-----------------------------------
-The inn-range review run stopped before simulating: its helper moves inn,
-inp and vcal by finding each source's level in the calibration deck's text,
-and vcal was written as 0.7999999999999999 (0.6 + 0.8 - 0.6), so "0.8" was
-not found. The references are now written with six significant digits, so
-the deck holds 0.8, and the run went through at every corner. The settling
-run from y = avdd with both supplies up from 0 s stopped at its first time
-point with a singular matrix inside the rhigh string, every other node
-starting at 0 V under the full supplies. It was not mended, because the
-state it starts from cannot arise (review runs, section 3).
 
 11.6 The sign-off's CPU
 -----------------------

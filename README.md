@@ -70,7 +70,8 @@ at code 33 being the one outside (datasheet, section 11), and the
 model's dynamic range is 56.9 to 57.4 dB (at least 40 dB). The items still
 open are in signoff/pending, which CI prints: the budget lines that the
 unit OTA and the drawn section miss (doc/budgets.rst and design notes,
-section 12).
+section 12), and the sign-off's CPU time, which lands within CI's 120
+minutes on two cores but over the 8,000 CPU-seconds planned.
 
 The sign-off's CPU time is summed over every ngspice run by a wrapper outside
 the repository that logs each run's user and system time. In the run above
