@@ -911,6 +911,81 @@ from 3.9 to 4.4 ms to 2.9 to 3.4 ms, 0.25 ms after done at tt. The power
 after done then read 13.29 against 13.4 uW and the last trial's 16.911 uW
 as before, in 377 CPU-s.
 
+11.6 The sign-off's CPU
+-----------------------
+The CI run of 67b9bbf on a clean clone, pinned to two cores (taskset -c
+0,1, 2026-12-23), took 85.4 minutes and 9,724 CPU-seconds of ngspice,
+against 17,401 in the CI run of 214bf5e on 8 cores. It failed only the
+comparator's figure at ss_cold (11.5). The CI run of e361716 on 8 cores
+took 31.0 minutes, every check passing, and 12,592 CPU-seconds, eight runs
+side by side each taking more CPU time than two do. The table gives each
+bench's share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - two cores (67b9bbf)
+     - eight cores (e361716)
+   * - response, 20 mismatch samples
+     - 2,782
+     - 3,654
+   * - calibration
+     - 1,444
+     - 1,827
+   * - channel
+     - 1,321
+     - 1,676
+   * - thd
+     - 926
+     - 1,304
+   * - hp_section
+     - 586
+     - 607
+   * - powerdown
+     - 443
+     - 533
+   * - response, three corners
+     - 441
+     - 614
+   * - noise
+     - 423
+     - 573
+   * - power
+     - 370
+     - 471
+   * - replica
+     - 316
+     - 364
+   * - stability
+     - 151
+     - 209
+   * - dac
+     - 99
+     - 129
+   * - DAC fault
+     - 96
+     - 93
+   * - model
+     - 85
+     - 113
+   * - model fault
+     - 84
+     - 84
+   * - comparator
+     - 79
+     - 200
+   * - startup
+     - 75
+     - 140
+   * - total
+     - 9,724
+     - 12,592
+
+The search's flow took about 125 CPU-seconds of OpenROAD, Yosys and
+KLayout, and its testbenches a few seconds of Icarus, outside these sums.
+.ci/run as a whole took 9,985 CPU-seconds on two cores and 12,865 on eight.
+
 11.7 Review decks that did not run
 ----------------------------------
 The inn-range review run stopped before simulating: its helper moves inn,
@@ -1088,78 +1163,3 @@ and every other rule is clean. With pins on the east and west edges, the
 clk pin sat beside the power ring's via stacks and left one Metal3 spacing
 error that held detailed routing for 25 iterations, so the pins are placed
 on the north and south edges.
-
-11.6 The sign-off's CPU
------------------------
-The CI run of 67b9bbf on a clean clone, pinned to two cores (taskset -c
-0,1, 2026-12-23), took 85.4 minutes and 9,724 CPU-seconds of ngspice,
-against 17,401 in the CI run of 214bf5e on 8 cores. It failed only the
-comparator's figure at ss_cold (11.5). The CI run of e361716 on 8 cores
-took 31.0 minutes, every check passing, and 12,592 CPU-seconds, eight runs
-side by side each taking more CPU time than two do. The table gives each
-bench's share.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - two cores (67b9bbf)
-     - eight cores (e361716)
-   * - response, 20 mismatch samples
-     - 2,782
-     - 3,654
-   * - calibration
-     - 1,444
-     - 1,827
-   * - channel
-     - 1,321
-     - 1,676
-   * - thd
-     - 926
-     - 1,304
-   * - hp_section
-     - 586
-     - 607
-   * - powerdown
-     - 443
-     - 533
-   * - response, three corners
-     - 441
-     - 614
-   * - noise
-     - 423
-     - 573
-   * - power
-     - 370
-     - 471
-   * - replica
-     - 316
-     - 364
-   * - stability
-     - 151
-     - 209
-   * - dac
-     - 99
-     - 129
-   * - DAC fault
-     - 96
-     - 93
-   * - model
-     - 85
-     - 113
-   * - model fault
-     - 84
-     - 84
-   * - comparator
-     - 79
-     - 200
-   * - startup
-     - 75
-     - 140
-   * - total
-     - 9,724
-     - 12,592
-
-The search's flow took about 125 CPU-seconds of OpenROAD, Yosys and
-KLayout, and its testbenches a few seconds of Icarus, outside these sums.
-.ci/run as a whole took 9,985 CPU-seconds on two cores and 12,865 on eight.
