@@ -18,7 +18,7 @@ rinn  inn_src  inn 1k
 bcal  vcal_src 0 v = 0.8 * min(1, v(avdd) / {0.9 * vdd})
 rcal  vcal_src vcal 1k
 
-* ---- bench clock, stopped at 2.91 ms, seven periods after the latest done
+* ---- bench clock, stopped at 3.03 ms, seven periods after the latest done
 * The search holds its code after done and no analog block uses the clock,
 * so stopping it lets the 160 ms record take long time steps. The gain is
 * taken over the last two periods, after the highpass has settled for 75 ms.
@@ -26,7 +26,7 @@ rcal  vcal_src vcal 1k
 * still puts a breakpoint at every edge and held the step near 1 us. The
 * 5 us edges cross dvdd/2 at the half periods, as in the Python benches,
 * and let the step regrow from a larger size after each corner.
-vclk  clk_src 0 pulse(0 {dvdd} 12.76u 5u 5u 10.26u 30.5176u 95)
+vclk  clk_src 0 pulse(0 {dvdd} 12.76u 5u 5u 10.26u 30.5176u 99)
 rclk  clk_src clk 1k
 
 * ---- enable

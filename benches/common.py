@@ -110,63 +110,55 @@ def loop_netlist(folder):
     return path
 
 
-# The section's 21 units hang 100 tail and cascode-stack gates of 1 x 20 um
-# on vbias_a and 5 on vbias_b, with 20 and 1 stacks drawing from avdd. Each
-# group below is one wide device for all the units' like devices, so the
-# bias lines see the same gate area in the same operating regions.
+# The section's 21 units hang 60 tail-sized gates (their tails and the 1/40
+# devices of their cascode bias) on vbias_a and 3 on vbias_b, with 20 and 1
+# sets of bias branches drawing from avdd. Each group below is one wide
+# device for all the units' like devices, so the bias lines see the same
+# gate area in the same operating regions.
 HIGHPASS_LOAD = """
 .subckt highpass_load inn vbias_a vbias_b avdd vss
 
 * ---- Na: 20 tails, 40 input halves at inn, 40 diode loads
 xta      tail_a   vbias_a  avdd     avdd    sg13_hv_pmos  w=20u  l=20u   $ 20 unit tails
-xpa      sink_a   inn      tail_a   tail_a  sg13_hv_pmos  w=40u  l=40u   $ 40 input halves of 1/40
-xda      sink_a   sink_a   vss      vss     sg13_hv_nmos  w=40u  l=20u   $ 40 diode loads of 1/20
+xpa      sink_a   inn      tail_a   tail_a  sg13_hv_pmos  w=40u  l=36u   $ 40 input halves of 1/36
+xda      sink_a   sink_a   vss      vss     sg13_hv_nmos  w=240u l=40u   $ 40 diode loads of 6/40
 
-* ---- Na: 20 cascode bias stacks
-xsa1     ja1      vbias_a  avdd     avdd    sg13_hv_pmos  w=20u  l=20u   $ 20 stack devices at each place
-xsa2     ja2      vbias_a  ja1      avdd    sg13_hv_pmos  w=20u  l=20u
-xsa3     ja3      vbias_a  ja2      avdd    sg13_hv_pmos  w=20u  l=20u
-xsa4     vcn_a    vbias_a  ja3      avdd    sg13_hv_pmos  w=20u  l=20u
-xka1     vcn_a    vcn_a    ka1      vss     sg13_hv_nmos  w=20u  l=20u   $ 20 stack diodes at each place
-xka2     ka1      vcn_a    ka2      vss     sg13_hv_nmos  w=20u  l=20u
-xka3     ka2      vcn_a    ka3      vss     sg13_hv_nmos  w=20u  l=20u
-xka4     ka3      vcn_a    vss      vss     sg13_hv_nmos  w=20u  l=20u
+* ---- Na: 20 cascode bias branches
+xsa      vcn_a    vbias_a  avdd     avdd    sg13_hv_pmos  w=20u  l=40u   $ 20 devices at each place
+xka      vcn_a    vcn_a    vss      vss     sg13_hv_nmos  w=20u  l=30u
+xca      vcp_a    vcn_a    vss      vss     sg13_hv_nmos  w=20u  l=30u
+xqa1     cj_a     vcp_a    avdd     avdd    sg13_hv_pmos  w=20u  l=30u
+xqa2     vcp_a    vcp_a    cj_a     avdd    sg13_hv_pmos  w=20u  l=30u
 
-* ---- Nb: one unit's tail, input pair, loads and stack
+* ---- Nb: one unit's tail, input pair, loads and bias branches
 xtb      tail_b   vbias_b  avdd     avdd    sg13_hv_pmos  w=1u   l=20u
-xpb      sink_b   inn      tail_b   tail_b  sg13_hv_pmos  w=2u   l=40u   $ 2 input halves of 1/40
-xdb      sink_b   sink_b   vss      vss     sg13_hv_nmos  w=2u   l=20u   $ 2 diode loads of 1/20
-xsb1     jb1      vbias_b  avdd     avdd    sg13_hv_pmos  w=1u   l=20u
-xsb2     jb2      vbias_b  jb1      avdd    sg13_hv_pmos  w=1u   l=20u
-xsb3     jb3      vbias_b  jb2      avdd    sg13_hv_pmos  w=1u   l=20u
-xsb4     vcn_b    vbias_b  jb3      avdd    sg13_hv_pmos  w=1u   l=20u
-xkb1     vcn_b    vcn_b    kb1      vss     sg13_hv_nmos  w=1u   l=20u
-xkb2     kb1      vcn_b    kb2      vss     sg13_hv_nmos  w=1u   l=20u
-xkb3     kb2      vcn_b    kb3      vss     sg13_hv_nmos  w=1u   l=20u
-xkb4     kb3      vcn_b    vss      vss     sg13_hv_nmos  w=1u   l=20u
+xpb      sink_b   inn      tail_b   tail_b  sg13_hv_pmos  w=2u   l=36u   $ 2 input halves of 1/36
+xdb      sink_b   sink_b   vss      vss     sg13_hv_nmos  w=12u  l=40u   $ 2 diode loads of 6/40
+xsb      vcn_b    vbias_b  avdd     avdd    sg13_hv_pmos  w=1u   l=40u
+xkb      vcn_b    vcn_b    vss      vss     sg13_hv_nmos  w=1u   l=30u
+xcb      vcp_b    vcn_b    vss      vss     sg13_hv_nmos  w=1u   l=30u
+xqb1     cj_b     vcp_b    avdd     avdd    sg13_hv_pmos  w=1u   l=30u
+xqb2     vcp_b    vcp_b    cj_b     avdd    sg13_hv_pmos  w=1u   l=30u
 
 .ends highpass_load
 """
 
-# The two integrators' six units hang 30 tail and cascode-stack gates of
-# 1 x 20 um on vtail. With hp held, every input sits at inn.
+# The two integrators' six units hang 18 tail-sized gates on vtail. With hp
+# held, every input sits at inn.
 LOWPASS_LOAD = """
 .subckt lowpass_load inn vtail avdd vss
 
 * ---- six tails, 12 input halves at inn, 12 diode loads
 xt       tail     vtail    avdd     avdd    sg13_hv_pmos  w=6u   l=20u   $ 6 unit tails
-xp       sink     inn      tail     tail    sg13_hv_pmos  w=12u  l=40u   $ 12 input halves of 1/40
-xd       sink     sink     vss      vss     sg13_hv_nmos  w=12u  l=20u   $ 12 diode loads of 1/20
+xp       sink     inn      tail     tail    sg13_hv_pmos  w=12u  l=36u   $ 12 input halves of 1/36
+xd       sink     sink     vss      vss     sg13_hv_nmos  w=72u  l=40u   $ 12 diode loads of 6/40
 
-* ---- six cascode bias stacks
-xs1      j1       vtail    avdd     avdd    sg13_hv_pmos  w=6u   l=20u
-xs2      j2       vtail    j1       avdd    sg13_hv_pmos  w=6u   l=20u
-xs3      j3       vtail    j2       avdd    sg13_hv_pmos  w=6u   l=20u
-xs4      vcn      vtail    j3       avdd    sg13_hv_pmos  w=6u   l=20u
-xk1      vcn      vcn      k1       vss     sg13_hv_nmos  w=6u   l=20u
-xk2      k1       vcn      k2       vss     sg13_hv_nmos  w=6u   l=20u
-xk3      k2       vcn      k3       vss     sg13_hv_nmos  w=6u   l=20u
-xk4      k3       vcn      vss      vss     sg13_hv_nmos  w=6u   l=20u
+* ---- six cascode bias branches
+xs       vcn      vtail    avdd     avdd    sg13_hv_pmos  w=6u   l=40u
+xk       vcn      vcn      vss      vss     sg13_hv_nmos  w=6u   l=30u
+xc       vcp      vcn      vss      vss     sg13_hv_nmos  w=6u   l=30u
+xq1      cj       vcp      avdd     avdd    sg13_hv_pmos  w=6u   l=30u
+xq2      vcp      vcp      cj       avdd    sg13_hv_pmos  w=6u   l=30u
 
 .ends lowpass_load
 """

@@ -24,7 +24,7 @@ cbias   vbias  0   1p
 * lag so that it moves 0.1 mV between strobes from the start.
 vramp   ramp   0 pwl(0 {vstart + slope*rsrc*cr} 250u {vstart + slope*rsrc*cr + slope*250u})
 rsrc    ramp   vrep {rsrc}
-xcr     vrep   inn  cap_cmim w=36.5u l=36.5u
+xcr     vrep   inn  cap_cmim w=37.45u l=37.45u
 vinn    inn    0 {inn}
 vref    ref    0 {vcal}
 rcal    ref    vcal 10k

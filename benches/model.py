@@ -409,10 +409,10 @@ def trial_deck(env, codes):
                        f"rcode{bit}  code{bit}_s code{bit} 1k"]
     lines += bias_and_dac(env, code_lines)
     lines += [
-        "* ---- gates of the channel's other units on the bias lines, five tail-sized gates a unit",
-        "xla     0 vbias_a avdd avdd sg13_hv_pmos w=100u l=20u ng=100",
-        "xlb     0 vbias_b avdd avdd sg13_hv_pmos w=5u   l=20u ng=5",
-        "xlv     0 vtail   avdd avdd sg13_hv_pmos w=30u  l=20u ng=30",
+        "* ---- gates of the channel's other units on the bias lines, three tail-sized gates a unit",
+        "xla     0 vbias_a avdd avdd sg13_hv_pmos w=60u l=20u ng=60",
+        "xlb     0 vbias_b avdd avdd sg13_hv_pmos w=3u   l=20u ng=3",
+        "xlv     0 vtail   avdd avdd sg13_hv_pmos w=18u  l=20u ng=18",
         *wires(env),
         "* ---- search outputs at dvdd through 1 kohm into the up shifters",
         f"vcal_l  cal_l 0 {dvdd}",

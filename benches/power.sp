@@ -32,7 +32,7 @@ cout out 0 100f
 
 .options method=gear reltol=1e-3 klu
 .control
-tran 1u 3.4m uic
+tran 1u 3.5m uic
 meas tran t_done_s when v(done)=0.6 rise=1
 let t_done_ms = (t_done_s - 50u) * 1e3
 print t_done_ms
@@ -47,9 +47,9 @@ let pdvdd = -v(dvdd) * i(vdvdd)
 meas tran pavdd_trial_w avg pavdd from=$&t_trial_from to=$&t_trial_to
 meas tran pdvdd_trial_w avg pdvdd from=$&t_trial_from to=$&t_trial_to
 
-* ---- after done, 0.5 ms or 16 clock periods from 0.25 ms after it
-meas tran pavdd_done_w avg pavdd from=2.9m to=3.4m
-meas tran pdvdd_done_w avg pdvdd from=2.9m to=3.4m
+* ---- after done, 0.5 ms or 16 clock periods from about 0.28 ms after it
+meas tran pavdd_done_w avg pavdd from=3.0m to=3.5m
+meas tran pdvdd_done_w avg pdvdd from=3.0m to=3.5m
 
 * ---- figures, active_uw the worse window
 let avdd_trial_uw   = pavdd_trial_w * 1e6

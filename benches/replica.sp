@@ -17,7 +17,7 @@ Replica trials and residual offset in the search's timing
 * The search starts 1.08 ms after en, past the bias block's start-up at
 * every corner and crossing (at most 976 us, at ff_cold_high).
 .param t0    = 1.1m
-.param twait = {5*tclk}
+.param twait = {9*tclk}
 .param ttri  = {12*tclk}
 .param s0    = {t0 + twait}
 .param s6    = {s0 + 6*ttri}
@@ -43,16 +43,16 @@ xbias   en vbias_a vbias_b vbn_dac ready avdd 0 bias
 xdac    code0 0 0 0 0 avdd en vbn_dac vtail avdd 0 dac
 
 * ---- other loads on the bias lines
-* Five tail-sized gates a unit: 20 Na units on vbias_a, Nb on vbias_b, and
+* Three tail-sized gates a unit: 20 Na units on vbias_a, Nb on vbias_b, and
 * the six integrator units on vtail.
-xla     0 vbias_a avdd avdd sg13_hv_pmos w=100u l=20u ng=100
-xlb     0 vbias_b avdd avdd sg13_hv_pmos w=5u   l=20u ng=5
-xlv     0 vtail   avdd avdd sg13_hv_pmos w=30u  l=20u ng=30
+xla     0 vbias_a avdd avdd sg13_hv_pmos w=60u l=20u ng=60
+xlb     0 vbias_b avdd avdd sg13_hv_pmos w=3u   l=20u ng=3
+xlv     0 vtail   avdd avdd sg13_hv_pmos w=18u  l=20u ng=18
 cwvt    vtail   0 40f
 cwva    vbias_a 0 40f
 
 * ---- search outputs at 1.2 V through 1 kohm, on clock edges
-* The wait keeps az and rst high for 5 periods. Each trial then holds rst
+* The wait keeps az and rst high for 9 periods. Each trial then holds rst
 * for 5 periods with az in the second to fourth, integrates for 6 and
 * strobes in the twelfth.
 vcal_l  cal_s   0 pulse(0 {dvdd} {t0} {tedge} {tedge} 1 2)
@@ -85,9 +85,9 @@ cwvr    vrep 0 5f
 .csparam ttri_cs={ttri}
 
 .options method=gear chgtol=1e-16
-* A 2 us ceiling gave the spread and residual of the 0.5 us default to four
-* digits at tt; the switch edges are held to the truncation error.
-.tran 0.5u {tstop} 0 2u
+* A 1 us ceiling: with 2 us, gear stopped on inn during the bias start-up at
+* ff_hot. The switch edges are held to the truncation error.
+.tran 0.5u {tstop} 0 1u
 
 .control
 save v(vrep) v(vcal) v(inn) v(xrep.vs)

@@ -26,34 +26,34 @@ ren_zb  avdd_zb en_zb 1k
 * ---- case _en
 xbias_en en_en vbias_a_en vbias_b_en vbn_dac_en ready_en avdd_en 0 bias
 xdac_en  0 0 0 0 0 avdd_en en_en vbn_dac_en vtail_en avdd_en 0 dac
-xla_en   inn_en vbias_a_en avdd_en avdd_en sg13_hv_pmos w=100u l=20u ng=100
-xlb_en   inn_en vbias_b_en avdd_en avdd_en sg13_hv_pmos w=5u l=20u ng=5
-xlv_en   inn_en vtail_en avdd_en avdd_en sg13_hv_pmos w=5u l=20u ng=5
+xla_en   inn_en vbias_a_en avdd_en avdd_en sg13_hv_pmos w=60u l=20u ng=60
+xlb_en   inn_en vbias_b_en avdd_en avdd_en sg13_hv_pmos w=3u l=20u ng=3
+xlv_en   inn_en vtail_en avdd_en avdd_en sg13_hv_pmos w=3u l=20u ng=3
 
 * ---- case _rp
 xbias_rp en_rp vbias_a_rp vbias_b_rp vbn_dac_rp ready_rp avdd_rp 0 bias
 xdac_rp  0 0 0 0 0 avdd_rp en_rp vbn_dac_rp vtail_rp avdd_rp 0 dac
-xla_rp   inn_rp vbias_a_rp avdd_rp avdd_rp sg13_hv_pmos w=100u l=20u ng=100
-xlb_rp   inn_rp vbias_b_rp avdd_rp avdd_rp sg13_hv_pmos w=5u l=20u ng=5
-xlv_rp   inn_rp vtail_rp avdd_rp avdd_rp sg13_hv_pmos w=5u l=20u ng=5
+xla_rp   inn_rp vbias_a_rp avdd_rp avdd_rp sg13_hv_pmos w=60u l=20u ng=60
+xlb_rp   inn_rp vbias_b_rp avdd_rp avdd_rp sg13_hv_pmos w=3u l=20u ng=3
+xlv_rp   inn_rp vtail_rp avdd_rp avdd_rp sg13_hv_pmos w=3u l=20u ng=3
 
 * ---- case _za
 xbias_za en_za vbias_a_za vbias_b_za vbn_dac_za ready_za avdd_za 0 bias
 xdac_za  0 0 0 0 0 avdd_za en_za vbn_dac_za vtail_za avdd_za 0 dac
-xla_za   inn_za vbias_a_za avdd_za avdd_za sg13_hv_pmos w=100u l=20u ng=100
-xlb_za   inn_za vbias_b_za avdd_za avdd_za sg13_hv_pmos w=5u l=20u ng=5
-xlv_za   inn_za vtail_za avdd_za avdd_za sg13_hv_pmos w=5u l=20u ng=5
+xla_za   inn_za vbias_a_za avdd_za avdd_za sg13_hv_pmos w=60u l=20u ng=60
+xlb_za   inn_za vbias_b_za avdd_za avdd_za sg13_hv_pmos w=3u l=20u ng=3
+xlv_za   inn_za vtail_za avdd_za avdd_za sg13_hv_pmos w=3u l=20u ng=3
 
 * ---- case _zb
 xbias_zb en_zb vbias_a_zb vbias_b_zb vbn_dac_zb ready_zb avdd_zb 0 bias
 xdac_zb  0 0 0 0 0 avdd_zb en_zb vbn_dac_zb vtail_zb avdd_zb 0 dac
-xla_zb   inn_zb vbias_a_zb avdd_zb avdd_zb sg13_hv_pmos w=100u l=20u ng=100
-xlb_zb   inn_zb vbias_b_zb avdd_zb avdd_zb sg13_hv_pmos w=5u l=20u ng=5
-xlv_zb   inn_zb vtail_zb avdd_zb avdd_zb sg13_hv_pmos w=5u l=20u ng=5
+xla_zb   inn_zb vbias_a_zb avdd_zb avdd_zb sg13_hv_pmos w=60u l=20u ng=60
+xlb_zb   inn_zb vbias_b_zb avdd_zb avdd_zb sg13_hv_pmos w=3u l=20u ng=3
+xlv_zb   inn_zb vtail_zb avdd_zb avdd_zb sg13_hv_pmos w=3u l=20u ng=3
 
 * ---- load returns, 1.0 V at 3.3 V, following each supply
-* Each unit puts five tail-sized PMOS gates on its bias (tail and cascode
-* bias stack). They are drawn here as saturated tails, which slightly
+* Each unit puts three tail-sized PMOS gates on its bias (its tail and the
+* 1/40 device of its cascode bias). They are drawn here as saturated tails, which slightly
 * overstates the load, and return to a node that follows the supply so
 * that no junction is forward biased during the ramp.
 rinn1_en avdd_en inn_en 23k

@@ -40,35 +40,33 @@ LABEL  = 25
 # go to the left or right end of the device as their tracks fall.
 OTA_ROWS = [
     ("ptap", "vss"),
-    ("n", 1,   20,  "bk3",    "vcn",    "vss"),
-    ("n", 1,   20,  "bk2",    "vcn",    "bk3"),
-    ("n", 1,   20,  "bk1",    "vcn",    "bk2"),
-    ("n", 1,   20,  "vcn",    "vcn",    "bk1"),
-    ("n", 1,   20,  "dp",     "dp",     "vss"),
-    ("n", 1,   20,  "ap",     "dp",     "vss"),
-    ("n", 1,   20,  "sp",     "dp",     "ap"),
-    ("n", 2,   2,   "out",    "vcn",    "sp"),
-    ("n", 2,   2,   "g7",     "vcn",    "sm"),
-    ("n", 1,   20,  "sm",     "dm",     "am"),
-    ("n", 1,   20,  "am",     "dm",     "vss"),
-    ("n", 1,   20,  "dm",     "dm",     "vss"),
+    ("n", 1,   30,  "vcn",    "vcn",    "vss"),
+    ("n", 1,   30,  "vcp",    "vcn",    "vss"),
+    ("n", 6,   40,  "dp",     "dp",     "vss"),
+    ("n", 3,   40,  "sp",     "dp",     "vss"),
+    ("n", 4,   2,   "out",    "vcn",    "sp"),
+    ("n", 4,   2,   "g7",     "vcn",    "sm"),
+    ("n", 3,   40,  "sm",     "dm",     "vss"),
+    ("n", 6,   40,  "dm",     "dm",     "vss"),
     ("ptap", "vss"),
     ("ntap", "tail"),
-    ("p", 1,   20,  "jp",     "inp",    "tail",   "tail"),
-    ("p", 1,   20,  "dp",     "inp",    "jp",     "tail"),
-    ("p", 1,   20,  "jm",     "inm",    "tail",   "tail"),
-    ("p", 1,   20,  "dm",     "inm",    "jm",     "tail"),
+    ("p", 1,   18,  "jp",     "inp",    "tail",   "tail"),
+    ("p", 1,   18,  "dp",     "inp",    "jp",     "tail"),
+    ("p", 1,   18,  "jm",     "inm",    "tail",   "tail"),
+    ("p", 1,   18,  "dm",     "inm",    "jm",     "tail"),
     ("p", 1,   20,  "tail",   "vbias",  "avdd",   "avdd"),
-    ("p", 1,   20,  "g7",     "g7",     "avdd",   "avdd"),
-    ("p", 1,   20,  "out",    "g7",     "avdd",   "avdd"),
-    ("p", 1,   20,  "bj1",    "vbias",  "avdd",   "avdd"),
-    ("p", 1,   20,  "bj2",    "vbias",  "bj1",    "avdd"),
-    ("p", 1,   20,  "bj3",    "vbias",  "bj2",    "avdd"),
-    ("p", 1,   20,  "vcn",    "vbias",  "bj3",    "avdd"),
+    ("p", 1,   20,  "td",     "g7",     "avdd",   "avdd"),
+    ("p", 2,   2,   "g7",     "vcp",    "td",     "avdd"),
+    ("p", 2,   2,   "out",    "vcp",    "to",     "avdd"),
+    ("p", 1,   20,  "to",     "g7",     "avdd",   "avdd"),
+    ("p", 1,   40,  "vcn",    "vbias",  "avdd",   "avdd"),
+    ("p", 1,   30,  "cj",     "vcp",    "avdd",   "avdd"),
+    ("p", 1,   30,  "vcp",    "vcp",    "cj",     "avdd"),
     ("ntap", "avdd"),
 ]
-OTA_TRACKS = ["avdd", "vbias", "bj1", "bj2", "bj3", "tail", "inp", "jp", "jm", "inm", "g7", "out",
-              "vcn", "sp", "sm", "ap", "am", "dp", "dm", "bk1", "bk2", "bk3", "vss"]
+# Each short cascode sits on its gate track, between its drain and source tracks.
+OTA_TRACKS = ["avdd", "vbias", "cj", "tail", "inp", "jp", "jm", "inm", "td", "to", "vcp", "g7", "out",
+              "vcn", "sp", "sm", "dp", "dm", "vss"]
 OTA_PORTS  = ["inp", "inm", "out", "vbias", "avdd", "vss"]
 
 # ---- switches and their inverters
@@ -90,7 +88,7 @@ SWITCH_PORTS  = ["y", "yrel", "hp", "avdd", "vss", "hprel", "inn"]
 # ---- section floorplan
 ROWS, COLUMNS = 3, 9                  # dummy columns at both ends
 NB            = (1, 4)
-COLUMN_PITCH  = 24.0
+COLUMN_PITCH  = 44.0
 R_SEGMENTS    = 89
 R_LENGTH      = 190.0                 # 89 x 190u = 10 x 1691u
 R_PITCH       = 1.8

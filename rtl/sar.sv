@@ -21,8 +21,10 @@ module sar (
 
     // ---- trial timing, in clock periods
     // Every trial returns the replica output to inn, auto-zeroes, releases
-    // and integrates, so that each starts from the same settled state.
-    localparam int WAIT_PERIODS    = 5;
+    // and integrates, so that each starts from the same settled state. The
+    // wait is 9 periods because the replica's unit takes about 50 us to
+    // power up from cal before its auto-zero can settle.
+    localparam int WAIT_PERIODS    = 9;
     localparam int AZ_FIRST        = 1;
     localparam int AZ_PERIODS      = 3;
     localparam int RESET_PERIODS   = 5;

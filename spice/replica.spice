@@ -48,19 +48,23 @@ xdaz  ninm  azb   ninm  vss   sg13_hv_nmos w=0.3u l=0.45u
 xcaz  ninm  inn   cap_cmim w=51.6u l=51.6u
 
 * ---- integration capacitor
-* Cr + Cp = 2 pi fp x 6 T x (vs / (vcal - inn)) x C x 1.004 x 0.98 = 0.2172 C.
-* fp = 1535 Hz puts the lowpass corner at 1 kHz when it is read against the
-* gain at 100 Hz, which the 8 Hz highpass and the two poles lower by 0.7%.
-* C = 10.25 pF is the geometric mean of C1 and C2 with their node
-* parasitics (360 and 130 fF at 10 kHz). 1.004 is half a DAC step near mid
-* code, which centres the truncation. 0.98 is the share of the vs step that
-* reaches the pair, because the pair's gate capacitance puts 2% of it onto
-* caz through the tail. Cp is about 110 fF on vrep (the comparator's input,
-* the switches, the unit's output and wiring), so the MIM is 2.12 pF.
+* Cr + Cp = 2 pi fp x 6 T x (vs / (vcal - inn)) x C x 1.004 x 0.984 x 0.995
+* = 0.2169 C. fp = 1535 Hz puts the lowpass corner at 1 kHz when it is read
+* against the gain at 100 Hz, which the 8 Hz highpass and the two poles
+* lower by 0.7%. C = 10.02 pF is the geometric mean of the two integrators'
+* capacitances as their poles see them, 10.06 and 9.98 pF (model bench at
+* tt): C1 and C2 with the units' loads, of which the lossless unit's input
+* coupling takes 23 fF off C2. 1.004 is half a DAC step near mid code,
+* which centres the truncation. 0.984 is the share of the vs step that
+* reaches the pair, because the pair's gate capacitance puts 1.6% of it onto
+* caz through the tail. 0.995 is the unit's lag at release: its output
+* follows the vs step through the mirror poles and starts 1.1 mV behind on
+* the 200 mV ramp. Cp is 67 fF on vrep (the comparator's input, the
+* switches, the unit's output and wiring), so the MIM is 2.11 pF.
 xsrst vrep  rst   rstb  inn   avdd vss replica_tgate
 * dummy on the Cr side takes back the reset switch's channel charge
 xdrst vrep  rstb  vrep  vss   sg13_hv_nmos w=0.6u l=0.45u
-xcr   vrep  inn   cap_cmim w=37.5u l=37.5u
+xcr   vrep  inn   cap_cmim w=37.45u l=37.45u
 
 * ---- estimated wire loads (removed when drawn)
 cw1 vrep  vss 10f

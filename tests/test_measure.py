@@ -303,7 +303,7 @@ def test_loop_load_has_the_sections_gate_area_on_each_bias_line():
     section = spice_text("hp_section.spice")
     units_a = len(re.findall(r"^xa\d+\s.*\svbias_a\s+avdd\s+vss\s+ota$", section, re.M))
     units_b = len(re.findall(r"^xb\s.*\svbias_b\s+avdd\s+vss\s+ota$", section, re.M))
-    assert (unit, units_a, units_b) == (100.0, 20, 1)
+    assert (unit, units_a, units_b) == (60.0, 20, 1)
     assert gate_area_um2(common.HIGHPASS_LOAD, "vbias_a") == units_a * unit
     assert gate_area_um2(common.HIGHPASS_LOAD, "vbias_b") == units_b * unit
 

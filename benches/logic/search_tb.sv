@@ -35,10 +35,10 @@ module search_tb;
     // az rises one period into the wait, at the first edge on which the
     // sequencer reads the synchronised ready, so neither az nor the code
     // changes on the edge that raises cal and yrel
-    // wait period         0  1  2  3  4
-    localparam bit [0:4]  WAIT_AZ      = 5'b0__1__1__1__1;
+    // wait period         0  1  2  3  4  5  6  7  8
+    localparam bit [0:8]  WAIT_AZ      = 9'b0__1__1__1__1__1__1__1__1;
 
-    localparam int WAIT_PERIODS  = 5;
+    localparam int WAIT_PERIODS  = 9;
     localparam int TRIAL_PERIODS = 12;
     localparam int TRIALS        = 6;
     localparam int DONE_PHASE    = WAIT_PERIODS + TRIALS * TRIAL_PERIODS;
