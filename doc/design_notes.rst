@@ -1001,18 +1001,19 @@ state it starts from cannot arise (review runs, section 3).
 12. Unit OTA against its budget lines
 =====================================
 
-The attempts below are copies of spice/ota.spice in a scratch tree, run by
-``signoff sim signoff/logvane.toml ota --schematic`` at tt, ss_cold and
-ff_hot, or at tt over 20 seeds for the offset (2026-12-23). The unit in the
-design is the first row of each table. None of the attempts was taken into
-the design, because each changes the drawn unit and the section, and each
-moves another line.
+The first unit (a pair of 2 x 1/20 um, 1/20 um NMOS diodes with 2:1 sinks
+of 1/40 um, a plain PMOS mirror of 1/20 um and four-device cascode bias
+stacks) missed three of the unit's budget lines. The attempts in 12.1 to
+12.3 were copies of spice/ota.spice in a scratch tree, run by ``signoff sim
+signoff/logvane.toml ota --schematic`` at tt, ss_cold and ff_hot, or at tt
+over 20 seeds for the offset (2026-12-23). The unit was then redrawn as
+12.4 describes, and 12.5 to 12.8 record what the new unit moved elsewhere.
 
 12.1 DC gain
 ------------
-At ff_hot the output's conductance is set by the PMOS output mirror, whose
-output resistance and gate capacitance both scale with its length, so the
-gain and the mirror pole trade one for the other.
+At ff_hot the first unit's output conductance was set by its PMOS output
+mirror, whose output resistance and gate capacitance both scale with its
+length, so a longer mirror traded gain against the mirror pole.
 
 .. list-table::
    :header-rows: 1
@@ -1020,7 +1021,7 @@ gain and the mirror pole trade one for the other.
    * - unit
      - gain at tt / ss_cold / ff_hot
      - mirror pole at ff_hot
-   * - design, xpd and xpo 1/20 um, cascodes 2/2 um
+   * - first unit, xpd and xpo 1/20 um, cascodes 2/2 um
      - 74.1 / 76.1 / 68.1 dB
      - 192 kHz
    * - xpd and xpo 1/40 um
@@ -1032,47 +1033,60 @@ gain and the mirror pole trade one for the other.
    * - xpd and xpo 1/60 um
      - 76.6 / 78.5 / 70.5 dB
      - 57 kHz
+   * - low-voltage cascode on the PMOS mirror (the unit as built)
+     - 92.9 / 97.9 / 79.9 dB
+     - 100 kHz
 
-Only the last meets 70 dB at ff_hot, with the mirror pole at 57 kHz against
-the 183 kHz or more for which the highpass Miller loop was sized (1.3). The
-stability bench with that unit in every loop (schematic, same scratch tree)
-gave the highpass loop 74.1, 75.7 and 72.4 degrees at tt, ss_cold and
-ff_hot, against 84.0, 84.7 and 83.3 with the design's unit, and the two
-integrator loops 88.2 degrees or more. So the line can be met with a longer
-output mirror. It is not taken yet, because the drawn unit and section, and
-every figure on them, would have to be made again.
+With the PMOS mirror cascoded, the first try left the gain at 64.5 dB at
+ff_hot, because the NMOS sinks then set the output conductance: their
+cascode gate stood only 0.18 V over their source, at the edge of
+saturation. A longer vcn diode raised that to 0.2 V and more, and the
+gain to 77 to 80 dB at ff_hot. The unit as built has 20 devices against
+the first unit's 23, because each cascode bias branch is one long diode
+and one long source instead of a four-device stack.
 
 12.2 Linearity at four times the tail
 -------------------------------------
-A longer input pair runs at a larger overdrive, which makes gm flatter, but
-lowers g at the integrator tail. The DAC then needs a wider span: at
-ss_cold the channel's corner at code 32 is 921.5 Hz, and the DAC's top code
-gives 1.216 times the g of code 32.
+A longer input pair runs at a larger overdrive, which makes gm flatter at
+four times the tail, but it also raises the pair's inversion level at the
+unit tail and lowers the exponent x of g against the tail current. The
+DAC's rows need that exponent: with a 6-bit binary DAC on k0 units, the
+first step is about x / k0 of g and the span is ((k0 + 63) / k0)^x, so
+dac_step (1.4%), dac_span_low (0.73) and dac_span_high (1.21) hold
+together only for x of about 0.57 and more. The first unit had x = 0.576
+and met the three rows with margins of 0.01 to 0.02.
 
 .. list-table::
    :header-rows: 1
 
-   * - unit
+   * - unit, with the new mirrors and cascodes
      - gm spread over +-100 mV at tt / ss_cold / ff_hot
-     - g at the integrator tail, tt
-   * - design, pair 2 x 1/20 um
-     - 1.35 / 1.41 / 1.22%
-     - 96.6 nS
-   * - pair 2 x 1/25 um
-     - 1.07 / 1.11 / 0.97%
-     - 87.5 nS
-   * - pair 2 x 1/30 um
-     - 0.88 / 0.91 / 0.80%
-     - 80.5 nS
+     - x from 40 to 90 nA, tt
+     - DAC rows
+   * - pair 2 x 1/36 um, 2:3 mirror
+     - 0.61 / 0.65 / 0.54%
+     - 0.543
+     - span_low 0.739, span_high 1.199 at ff_hot (k0 = 43), both missed
+   * - pair 2 x 1/28 um, 3:5 mirror
+     - 0.81 / 0.86 / 0.72%
+     - 0.554
+     - span_high 1.204 at k0 = 41 and 1.202 at k0 = 42, missed
+   * - pair 2 x 1/20 um, 2:1 mirror
+     - 1.17 / 1.24 / 1.04%
+     - 0.569
+     - span_high 1.209 at ff_hot (k0 = 43), missed
+   * - pair 2 x 1/18 um, 2:1 mirror (the unit as built)
+     - 1.31 / 1.39 / 1.16%
+     - 0.574
+     - step 1.383%, span_low 0.726, span_high 1.211, all met
 
-The 1/30 um pair meets 1%, but its g is 17% lower, which puts the corner at
-code 32 near 767 Hz at ss_cold, beyond the DAC's span, and its gain at
-ff_hot falls to 66.5 dB. With the same pair at a 72 nA tail (288 nA at four
-times), the spread was 0.71, 0.74 and 0.65% and g 89.1 nS at tt, so a tail
-near 85 nA would keep g and the line. That needs a new bias core and DAC
-reference, and its gain at ff_hot (66.2 dB) moves the gain line the other
-way, so it would go with the longer output mirror of 12.1. It is not taken
-yet for the same reason.
+So the line of 1% is out of reach while the same unit serves the DAC's
+tunable integrators at the unit tail and Nb at four times it: the rows that
+keep the calibration's range and step hold only where gm at four times the
+tail spreads by 1.2% or more. The new mirrors took the spread from 1.35 to
+1.41% down to 1.16 to 1.39% at the same exponent. Nb's DC burden enters
+the highpass corner, which the section's rows hold in five DC states
+(highpass_corner_dc_positive and its neighbours).
 
 12.3 Offset
 -----------
@@ -1082,7 +1096,7 @@ yet for the same reason.
 
    * - unit
      - offset over 20 seeds at tt
-   * - design
+   * - first unit
      - 5.75 mV rms
    * - NMOS loads and sinks twice as wide
      - 5.17 mV rms
@@ -1090,15 +1104,78 @@ yet for the same reason.
      - 5.68 mV rms
    * - input pair twice as wide
      - 4.31 mV rms
+   * - the unit as built, NMOS mirror of 6/40 and 3/40 um
+     - 4.13 mV sigma (schematic), 3.95 mV rms (extracted)
 
-The input pair's threshold mismatch sets the offset, as the 1/sqrt(area)
-of the last row shows. 1 mV rms would need about 33 times the pair's area,
-whose gate capacitance on hp, y and the integrator nodes the design has no
-room for. The channel does not need it. The replica is auto-zeroed, and the
-highpass keeps every offset off hp, so the offsets reach out only through
-the integrators (out - inn from -12.5 to +38.6 mV over the 20 mismatch
-samples of the CI run of 214bf5e) and y (within the THD row over 20 seeds,
-review runs section 7).
+Each NMOS device carries 7 mV um of threshold mismatch in the kit's model,
+and the mirror runs near weak inversion (gm/ID of 17.6), so its current
+mismatch, referred through the pair's gm/ID of 6.4, sets most of the
+offset. The unit as built puts 240 and 120 um2 in each diode and sink
+against 20 and 40 um2 before. The g of the unit spreads 1.13% (schematic)
+and 1.40% (extracted) over the same seeds, against 1.58% and 1.66% for the
+first unit. 1 mV rms would need about 16 times the mirror's area again,
+whose gate capacitance would bring the mirror pole under 10 kHz, into the
+integrators' band.
+
+12.4 The unit as built
+----------------------
+The unit keeps the first unit's pair and tail and its 2:1 NMOS mirror, now
+of 6/40 and 3/40 um single-finger devices, with NMOS cascodes of 4/2 um.
+The PMOS mirror is cascoded by two 2/2 um devices, with xpd's gate on
+xpdc's drain, so td and to stand at the same voltage. Two branches at half
+the tail bias the cascodes: a 1/40 um PMOS on vbias into a 1/30 um NMOS
+diode for vcn, and a 1/30 um NMOS on vcn into a PMOS diode of 2 x 1/30 um
+for vcp. The branches add 60 nA a unit at the unit tail, so the channel
+draws 21.5 uW in the last trial at tt against 16.9 uW. The drawn unit is a
+column of 42.1 by 77.4 um (3,257 um2 against 1,413 um2), because the long
+mirror devices set its width, and the section grows from 0.127 to
+0.189 mm2 (signoff run --only drc,lvs,pex of signoff/hp_section.toml,
+clean).
+
+12.5 First trial after the wait
+-------------------------------
+With the new unit the replica bench read its first trial 0.6 mV under the
+later ones at ss_cold, 0.52 codes against the row's third of a code. A
+scratch copy of the deck that saved caz showed the held offset at 0.71 mV
+at the first trial's auto-zero against 0.055 mV at the later ones. The
+unit powers up from cal in about 50 us, because its NMOS mirror's 1 pF of
+gate on each side charges from 30 nA, so the wait's first auto-zero
+periods were lost. With a wait of 9 periods in the bench the spread fell to
+0.059 codes, and the search now waits 9 periods (done 0.12 ms later, 2.72
+ms after en at tt).
+
+12.6 Cr against the new unit
+----------------------------
+With Cr at 37.5 um the calibrated corner rose to 1035, 1027 and 1056 Hz at
+tt, ss_cold and ff_hot (response bench, codes 30, 50 and 13). Three terms
+of the equation had moved. The larger mirror delays the unit's output
+current after the vs step, which the replica bench reads as a step of
+-1.1 to -1.6 mV at release against about 0 mV before. The model bench
+measured the integrators' capacitances as their poles see them at 10.06
+and 9.98 pF, under the 10.25 pF taken from node parasitics before, and Cp
+on vrep at 67 fF against the 110 fF estimated. The share of vs that reaches
+the pair was 98.4%. With these terms Cr is 37.45 um square, and the corner
+is 1017.7, 1012.6 and 1026.9 Hz at codes 27, 46 and 10 (response bench,
+extracted unit and section, 2026-12-23). The search's loop still ends one
+to two codes above the model's calibration (code 25 at tt, 1001.5 Hz),
+whose cause is not found.
+
+12.7 Replica bench stopped at ff_hot
+------------------------------------
+With the new unit the replica bench stopped with "timestep too small" on
+inn at 203 us at ff_hot, during the bias block's start-up. Without its
+chgtol=1e-16 it ran there, but stopped at 2.47 ms at ff_cold_high, the
+crossing that the charge tolerance was added for (9.6). With the charge
+tolerance and a ceiling of 1 us in place of 2 us it runs at the three
+corners and the six crossings, at about twice the CPU time of the bench.
+
+12.8 Highpass string length
+---------------------------
+The first try of the new unit, with a pair of 2 x 1/36 um, moved the
+section's corner to 6.19, 7.16 and 8.53 Hz at ss_cold, tt and ff_hot, and a
+string of 85 bars re-centred it. With the pair of 2 x 1/18 um the 85 bars
+gave 6.82, 7.79 and 9.11 Hz (hp_section bench, extracted), above the
+window's geometric middle, so the string keeps its 89 bars.
 
 13. Model, search and flow
 ==========================
