@@ -12,13 +12,10 @@ other pairings, and the passives can sit at one end while the transistors
 sit at the other. Each block's shortest bench was run once at those
 crossings, outside CI. This document records the figures and the project's
 rows that each block holds or misses there. Every figure is a schematic
-simulation, run on 2026-12-22. The blocks carry their estimated wire loads,
-except the unit OTA, whose wire loads were removed from its schematic for
-its layout before these runs. No circuit was changed for them. The runs
-came before the replica's Cr was trimmed from 37.5 um to 36.5 um for the
-drawn unit, and before the crossings configuration took the drawn section
-and unit from their layouts. Of the benches recorded here only the
-comparator bench holds Cr, at 37.5 um then.
+simulation. The blocks carry their estimated wire loads, except the unit
+OTA and the highpass section, whose wire loads were removed from their
+schematics for their layouts. No circuit was changed for the runs. The
+comparator bench holds its own Cr, at 37.45 um square as in the replica.
 
 1. Crossings
 ============
@@ -123,13 +120,16 @@ res and cap, which is why the crossings are corners. A deck that sets
 the run below ran them as they stand, at each crossing's dvdd.
 
 Sections 3 to 11 come from one run of the whole target on 2026-12-23
-(``SIGNOFF_CORES=6 make crossings``, build/crossings, 14.5 minutes of wall
-time) with the design of commit 4f50eb4 (resized bias core, design notes
-section 2.6; Cr from its equation, section 9.4) and the benches of commit
-7e4c64c (held decks from their operating point and 5 us clock edges,
-section 9.9). Every bench is its schematic. Every row that the target
-judges was met at every crossing. The tables were written by
-``tools/review_table.py --crossings`` from the run's logs.
+(``SIGNOFF_CORES=6 make crossings``, build/crossings, 6.7 minutes of wall
+time) with the design of commits 5b0e313 and 1aa7365. That design has the
+unit OTA with a low-voltage cascode on its PMOS output mirror and NMOS
+mirrors of 6/40 and 3/40 um (design notes, section 12.4), the search's wait
+of 9 clock periods before its first trial (section 12.5) and Cr at
+37.45 um square (section 12.6). The replica bench runs on a 1 us time-step
+ceiling (section 12.7). Every bench is its schematic. Every row that the
+target judges was met at every crossing. The tables were written by
+``tools/review_table.py --crossings`` from the run's logs, with the
+stability bench's margins read from its post.log.
 
 3. Highpass section
 ===================
@@ -144,8 +144,8 @@ inn = 0.7 V and +5 mV, and y at inn = 0.5 V and -5 mV (against vss). The
 project's rows highpass_corner_drawn, highpass_corner_dc_positive,
 highpass_corner_dc_negative, highpass_corner_inn_low,
 highpass_corner_inn_high (5.6 to 10.4 Hz) and highpass_tail_headroom (at
-least 0 V) are held at every crossing, with the lowest corner 6.45 Hz and
-the smallest tail margin 0.52 V, both at ss_hot_low.
+least 0 V) are held at every crossing, with the lowest corner 6.44 Hz and
+the smallest tail margin 0.55 V, both at ss_hot_low.
 
 .. list-table::
    :header-rows: 1
@@ -160,67 +160,67 @@ the smallest tail margin 0.52 V, both at ss_hot_low.
      - tail margin
      - y at inn 0.5 V
    * - ss_hot_low
-     - 6.46 Hz
      - 6.45 Hz
-     - 6.45 Hz
-     - 6.46 Hz
-     - 6.45 Hz
-     - 9.32
-     - 0.52 V
-     - 0.460 V
+     - 6.44 Hz
+     - 6.44 Hz
+     - 6.44 Hz
+     - 6.44 Hz
+     - 9.36
+     - 0.55 V
+     - 0.456 V
    * - ff_cold_high
-     - 8.74 Hz
-     - 8.72 Hz
-     - 8.67 Hz
-     - 8.73 Hz
-     - 8.67 Hz
-     - 11.54
-     - 1.37 V
-     - 0.455 V
-   * - ff_hot_low
+     - 8.71 Hz
+     - 8.68 Hz
      - 8.66 Hz
-     - 8.64 Hz
-     - 8.62 Hz
+     - 8.69 Hz
+     - 8.66 Hz
+     - 11.59
+     - 1.40 V
+     - 0.449 V
+   * - ff_hot_low
      - 8.65 Hz
      - 8.62 Hz
-     - 13.62
-     - 0.61 V
-     - 0.441 V
+     - 8.61 Hz
+     - 8.62 Hz
+     - 8.61 Hz
+     - 13.67
+     - 0.65 V
+     - 0.433 V
    * - ss_cold_high
-     - 6.52 Hz
-     - 6.52 Hz
      - 6.50 Hz
-     - 6.52 Hz
-     - 6.50 Hz
-     - 7.94
-     - 1.28 V
-     - 0.469 V
+     - 6.49 Hz
+     - 6.49 Hz
+     - 6.49 Hz
+     - 6.49 Hz
+     - 7.98
+     - 1.31 V
+     - 0.466 V
    * - ss_bcs
-     - 8.15 Hz
-     - 8.12 Hz
-     - 8.09 Hz
      - 8.13 Hz
+     - 8.08 Hz
+     - 8.08 Hz
      - 8.09 Hz
-     - 13.17
-     - 0.90 V
-     - 0.443 V
+     - 8.08 Hz
+     - 13.22
+     - 0.94 V
+     - 0.437 V
    * - ff_wcs
-     - 6.99 Hz
      - 6.98 Hz
      - 6.97 Hz
-     - 6.98 Hz
      - 6.97 Hz
-     - 7.82
-     - 1.02 V
-     - 0.468 V
+     - 6.97 Hz
+     - 6.97 Hz
+     - 7.84
+     - 1.05 V
+     - 0.464 V
 
-K follows rhigh as intended (13.62 with bcs rhigh at ff_hot_low, 7.82 with
-wcs rhigh at ff_wcs), and the corner stays within 6.45 to 8.74 Hz. At
-inn = 0.5 V and -5 mV, y sits at 0.441 to 0.469 V, under the unit's 0.5 V
+K follows rhigh as intended (13.67 with bcs rhigh at ff_hot_low, 7.84 with
+wcs rhigh at ff_wcs), and the corner stays within 6.44 to 8.71 Hz. At
+inn = 0.5 V and -5 mV, y sits at 0.433 to 0.466 V, under the unit's 0.5 V
 output floor of the design review's finding R13 at every crossing, before
-any signal; the lowest is at ff_hot_low. No row holds y, and the corner
-there is still within its rows. The thd bench's states under mismatch are
-in the review runs document, section 7.
+any signal. The lowest is at ff_hot_low. No row holds y, and the corner
+there is still within its rows. The thd bench's states under mismatch, run
+on the first unit, are in the review runs document, section 7.
 
 4. DAC
 ======
@@ -228,8 +228,9 @@ in the review runs document, section 7.
 The DAC bench sweeps all 64 codes and reads the unit's g at each. The table
 gives the span, the largest step and g at code 32. The project's rows
 dac_step (at most 1.4%), dac_span_low (at most 0.73) and dac_span_high (at
-least 1.21) are held at every crossing: the largest step is 1.382% at
-ss_cold_high, and the spans are 0.722 to 0.724 and 1.213 to 1.216.
+least 1.21) are held at every crossing. The largest step is 1.379% at
+ss_cold_high, and the spans are 0.723 to 0.725 and 1.213 to 1.215, both
+nearest their limits at ff_hot_low.
 
 .. list-table::
    :header-rows: 1
@@ -240,35 +241,35 @@ ss_cold_high, and the spans are 0.722 to 0.724 and 1.213 to 1.216.
      - largest step
      - g at code 32
    * - ss_hot_low
-     - 0.723
-     - 1.214
-     - 1.377 %
-     - 96.1 nS
-   * - ff_cold_high
-     - 0.723
-     - 1.215
-     - 1.378 %
-     - 109.2 nS
-   * - ff_hot_low
      - 0.724
      - 1.213
-     - 1.373 %
-     - 104.5 nS
-   * - ss_cold_high
-     - 0.722
-     - 1.216
-     - 1.382 %
-     - 99.8 nS
-   * - ss_bcs
-     - 0.723
-     - 1.215
-     - 1.381 %
-     - 98.3 nS
-   * - ff_wcs
-     - 0.723
+     - 1.372 %
+     - 96.4 nS
+   * - ff_cold_high
+     - 0.724
      - 1.214
      - 1.377 %
-     - 107.1 nS
+     - 107.7 nS
+   * - ff_hot_low
+     - 0.725
+     - 1.213
+     - 1.370 %
+     - 104.6 nS
+   * - ss_cold_high
+     - 0.723
+     - 1.215
+     - 1.379 %
+     - 98.8 nS
+   * - ss_bcs
+     - 0.724
+     - 1.214
+     - 1.377 %
+     - 97.9 nS
+   * - ff_wcs
+     - 0.724
+     - 1.214
+     - 1.375 %
+     - 106.3 nS
 
 5. Bias
 =======
@@ -347,11 +348,11 @@ The level shifter bench drives the up shifter from a kit buffer and the
 down shifter into one, then removes dvdd with avdd up. The shifters have no
 row. Their budget is a delay below 1 us, no static current, and the up
 shifter off when dvdd is absent. That budget is held at every crossing,
-including the four crossings of dvdd against avdd (ls_*): delays of 2.1 to
-4.3 ns up and 7.2 to 10.0 ns down, static current at most 0.068 nA, and
-the output at most 44 nV with dvdd gone, falling 0.57 to 2.66 us after
-dvdd. The static current is the up shifter's avdd current with its output
-low or dvdd gone.
+including the four crossings of dvdd against avdd (ls_*). The delays are
+2.1 to 4.3 ns up and 7.2 to 10.0 ns down, the static current is at most
+0.068 nA, and the output is at most 44 nV with dvdd gone, falling 0.57 to
+2.66 us after dvdd. The static current is the up shifter's avdd current
+with its output low or dvdd gone.
 
 .. list-table::
    :header-rows: 1
@@ -429,9 +430,9 @@ low or dvdd gone.
 The startup bench starts the bias from an en edge, from an avdd ramp, and
 with each core held at its zero state by .ic. The locked row bias_startup
 (at most 1000 us, the slowest case) is held at every crossing. The slowest
-case is the en edge at ff_cold_high, 975 us, against the sign-off corners'
-412 to 434 us, because the resized MOS core there takes 834 us to leave its
-zero state. It leaves 2.5% of the limit.
+case is the en edge at ff_cold_high, 975 us, because the resized MOS core
+there takes 834 us to leave its zero state. It leaves 2.5% of the limit.
+The other crossings take 393 to 662 us.
 
 .. list-table::
    :header-rows: 1
@@ -444,9 +445,9 @@ zero state. It leaves 2.5% of the limit.
      - MOS core from zero
      - ready
    * - ss_hot_low
-     - 423 us
+     - 424 us
      - 325 us
-     - 423 us
+     - 424 us
      - 11 us
      - 279 us
      - 101 us
@@ -459,10 +460,10 @@ zero state. It leaves 2.5% of the limit.
      - 732 us
    * - ff_hot_low
      - 393 us
-     - 304 us
+     - 305 us
      - 393 us
      - 8 us
-     - 307 us
+     - 308 us
      - 90 us
    * - ss_cold_high
      - 662 us
@@ -482,20 +483,23 @@ zero state. It leaves 2.5% of the limit.
      - 460 us
      - 460 us
      - 414 us
-     - 11 us
+     - 12 us
      - 420 us
      - 231 us
 
 8. Unit OTA
 ===========
 
-The ota bench runs the unit from an ideal 60 nA tail diode. It has no row;
-the table holds it to the architecture's budget lines (g of 100 nS, gain of
-70 dB or more, gm within 1% over +-100 mV at four times the tail). The gain
-falls under 70 dB at both 3.6 V crossings, to 69.8 dB (ff_cold_high and
-ss_cold_high), as it does at ff_hot (68.1 dB), and gm moves 1.09 to 1.58%,
-more than 1% at every crossing; both stay listed in signoff/pending. The
-single offset figure is the systematic offset, without mismatch.
+The ota bench runs the unit from an ideal 60 nA tail diode. It has no row,
+and the table holds it to the architecture's budget lines (g of 100 nS,
+gain of 70 dB or more, gm within 1% over +-100 mV at four times the tail).
+The 70 dB gain line is met at every crossing, the lowest gain being 82.3 dB
+at ff_cold_high, while the 1% line for gm at four times the tail is missed
+at every crossing (1.05 to 1.53%) and stays listed in ``signoff/pending``.
+The unit's g runs from 86.3 nS at ss_hot_low to 103.9 nS at ff_cold_high,
+and the mirror pole from 100 to 116 kHz. The single offset figure is the
+systematic offset, without mismatch, which is -0.045 to -0.488 mV and
+largest at ff_cold_high.
 
 .. list-table::
    :header-rows: 1
@@ -507,41 +511,41 @@ single offset figure is the systematic offset, without mismatch.
      - mirror pole
      - gm over +-100 mV, 4x tail
    * - ss_hot_low
-     - 85.9 nS
-     - 74.8 dB
-     - -0.398 mV
-     - 1.94e+05 Hz
-     - 1.09 %
+     - 86.3 nS
+     - 96.9 dB
+     - -0.045 mV
+     - 1.02e+05 Hz
+     - 1.05 %
    * - ff_cold_high
-     - 105.3 nS
-     - 69.8 dB
-     - -0.899 mV
-     - 2.17e+05 Hz
-     - 1.58 %
+     - 103.9 nS
+     - 82.3 dB
+     - -0.488 mV
+     - 1.14e+05 Hz
+     - 1.53 %
    * - ff_hot_low
-     - 89.8 nS
-     - 74.6 dB
-     - -0.453 mV
-     - 1.92e+05 Hz
-     - 1.21 %
+     - 89.9 nS
+     - 93.9 dB
+     - -0.068 mV
+     - 1e+05 Hz
+     - 1.16 %
    * - ss_cold_high
-     - 100.6 nS
-     - 69.8 dB
-     - -0.733 mV
-     - 2.2e+05 Hz
-     - 1.43 %
+     - 99.6 nS
+     - 82.9 dB
+     - -0.351 mV
+     - 1.16e+05 Hz
+     - 1.39 %
    * - ss_bcs
-     - 94.5 nS
-     - 74.1 dB
-     - -0.474 mV
-     - 2.1e+05 Hz
-     - 1.28 %
+     - 94.1 nS
+     - 92.9 dB
+     - -0.123 mV
+     - 1.1e+05 Hz
+     - 1.24 %
    * - ff_wcs
-     - 98.8 nS
-     - 73.9 dB
-     - -0.563 mV
-     - 2.07e+05 Hz
-     - 1.42 %
+     - 98.1 nS
+     - 91.2 dB
+     - -0.183 mV
+     - 1.09e+05 Hz
+     - 1.37 %
 
 9. Loop stability
 =================
@@ -549,7 +553,7 @@ single offset figure is the systematic offset, without mismatch.
 The stability bench breaks each filter loop and reads its phase margin,
 with the tails from the bias block and the DAC at codes 0 and 63. The locked
 rows stability_highpass, stability_lossy and stability_lossless (at least
-60 degrees) are held at every crossing, the lowest margin 82.0 degrees in
+60 degrees) are held at every crossing, the lowest margin 74.1 degrees in
 the highpass loop at ff_cold_high.
 
 .. list-table::
@@ -560,29 +564,29 @@ the highpass loop at ff_cold_high.
      - lossy loop, worst code
      - lossless loop, worst code
    * - ss_hot_low
-     - 84.2 deg
-     - 89.3 deg
-     - 89.4 deg
+     - 77.6 deg
+     - 88.9 deg
+     - 89.0 deg
    * - ff_cold_high
-     - 82.0 deg
-     - 89.1 deg
-     - 89.3 deg
+     - 74.1 deg
+     - 88.5 deg
+     - 88.7 deg
    * - ff_hot_low
-     - 82.4 deg
-     - 89.1 deg
-     - 89.3 deg
+     - 74.7 deg
+     - 88.5 deg
+     - 88.7 deg
    * - ss_cold_high
-     - 84.0 deg
-     - 89.3 deg
-     - 89.4 deg
+     - 77.3 deg
+     - 88.8 deg
+     - 89.0 deg
    * - ss_bcs
-     - 82.7 deg
-     - 89.2 deg
-     - 89.3 deg
+     - 75.2 deg
+     - 88.6 deg
+     - 88.8 deg
    * - ff_wcs
-     - 83.7 deg
-     - 89.3 deg
-     - 89.4 deg
+     - 76.8 deg
+     - 88.8 deg
+     - 88.9 deg
 
 10. Comparator
 ==============
@@ -593,8 +597,8 @@ bias block's vbias_a line. It prints the input difference at which the
 output flips, found in 0.1 mV steps, and the differential kick on the
 capacitor over one strobe, without mismatch. The project's rows
 comparator_trip (within +-1.5 mV) and comparator_kickback (within
-+-0.5 mV) are held at every crossing, with the trip point at 0.04 to
-0.11 mV and the kick within 0.011 mV.
++-0.5 mV) are held at every crossing, with the trip point at 0.026 to
+0.066 mV and the kick at -0.0040 to 0.0075 mV.
 
 .. list-table::
    :header-rows: 1
@@ -605,33 +609,33 @@ comparator_trip (within +-1.5 mV) and comparator_kickback (within
      - peak kick
      - decision
    * - ss_hot_low
-     - 0.103 mV
-     - -0.0012 mV
-     - 0.0020 mV
+     - 0.061 mV
+     - -0.0040 mV
+     - 0.0021 mV
      - 2.1 ns
    * - ff_cold_high
-     - 0.063 mV
-     - 0.0107 mV
-     - 0.0056 mV
-     - 0.8 ns
+     - 0.050 mV
+     - 0.0075 mV
+     - 0.0039 mV
+     - 0.9 ns
    * - ff_hot_low
-     - 0.038 mV
-     - 0.0105 mV
-     - 0.0231 mV
+     - 0.026 mV
+     - 0.0073 mV
+     - 0.0232 mV
      - 1.6 ns
    * - ss_cold_high
-     - 0.108 mV
-     - -0.0011 mV
-     - 0.0033 mV
+     - 0.066 mV
+     - -0.0040 mV
+     - 0.0034 mV
      - 1.2 ns
    * - ss_bcs
-     - 0.065 mV
-     - 0.0107 mV
-     - 0.0056 mV
-     - 1.5 ns
+     - 0.053 mV
+     - 0.0075 mV
+     - 0.0039 mV
+     - 1.6 ns
    * - ff_wcs
-     - 0.103 mV
-     - -0.0012 mV
+     - 0.062 mV
+     - -0.0040 mV
      - 0.0031 mV
      - 1.1 ns
 
@@ -641,15 +645,12 @@ comparator_trip (within +-1.5 mV) and comparator_kickback (within
 ``make crossings`` also runs the replica bench and the response bench at
 the six crossings. The response bench calibrates on the search's loop and
 reads the calibrated lowpass corner of the held channel. Every crossing is
-within 1.7% of 1 kHz (992.5 to 1016.6 Hz), against the 3% that Cr's
-equation is held to. The
-column hp - inn is the held channel's operating point. With the simulator's
-ground at inn it carries no shunt current, so the 32 to 50 uV at the fast
-crossings are the string's own leakage through its 50 Mohm. Against the
-run of these two benches on the same day with the earlier benches, the code
-moved from 47 to 46 at ss_hot_low (998.8 to 992.5 Hz) and from 12 to 13 at
-ff_hot_low (1006.4 to 1016.6 Hz), and the other four crossings kept their
-codes and corners (design notes, section 10.4).
+within 1.9% of 1 kHz (997.0 to 1018.5 Hz), and the bench's rows
+lowpass_corner (900 to 1100 Hz), highpass_corner and midband_gain are held
+at every crossing. The column hp - inn is the held channel's operating
+point. With the simulator's ground at inn it carries no shunt current, so
+the 32 to 50 uV at the fast crossings are the string's own leakage through
+its 50 Mohm.
 
 .. list-table::
    :header-rows: 1
@@ -660,42 +661,46 @@ codes and corners (design notes, section 10.4).
      - done after en
      - hp - inn
    * - ss_hot_low
-     - 46
-     - 992.5 Hz
-     - 2.500 ms
+     - 45
+     - 997.0 Hz
+     - 2.621 ms
      - 3.2 uV
    * - ff_cold_high
-     - 8
-     - 1006.8 Hz
-     - 3.200 ms
+     - 9
+     - 1014.7 Hz
+     - 3.322 ms
      - 40.8 uV
    * - ff_hot_low
-     - 13
-     - 1016.6 Hz
-     - 2.499 ms
+     - 12
+     - 1017.6 Hz
+     - 2.620 ms
      - 32.2 uV
    * - ss_cold_high
-     - 40
-     - 993.0 Hz
-     - 2.867 ms
+     - 41
+     - 997.1 Hz
+     - 2.987 ms
      - 0.0 uV
    * - ss_bcs
-     - 18
-     - 1004.0 Hz
-     - 2.560 ms
+     - 19
+     - 1018.5 Hz
+     - 2.683 ms
      - 0.0 uV
    * - ff_wcs
      - 31
-     - 998.5 Hz
-     - 2.652 ms
+     - 999.7 Hz
+     - 2.775 ms
      - 50.3 uV
 
 The replica bench runs six trials of the search's timing at code 32 with
 vcal = inn + 200 mV and prints the spread of vrep - vcal at their strobes,
 in codes, for the project's row replica_trial_spread (at most a third of
 a code), and the residual offset at the unit's input from two trials at
-vcal = inn. The row and the 60 uV line are held at every crossing. The
-last column is the reset switch's charge step on vrep at release.
+vcal = inn. The row is held at every crossing, with the largest spread
+0.035 codes at ff_cold_high, and the residual stays within the 60 uV line
+(-17.3 uV at ff_hot_low is the largest). The last column is the step on
+vrep at release, read back from the sixth trial's ramp. With the unit as
+built it carries the unit's lag behind the vs step as well as the reset
+switch's charge (design notes, section 12.6).
 
 .. list-table::
    :header-rows: 1
@@ -706,32 +711,32 @@ last column is the reset switch's charge step on vrep at release.
      - g 6T / Cr at code 32
      - step at release
    * - ss_hot_low
-     - 0.156 codes
-     - +5.3 uV
-     - 7.28
-     - -0.20 mV
+     - 0.026 codes
+     - -3.3 uV
+     - 7.33
+     - -1.13 mV
    * - ff_cold_high
-     - 0.103 codes
-     - +1.5 uV
-     - 9.96
-     - +0.34 mV
+     - 0.035 codes
+     - -10.9 uV
+     - 9.87
+     - -0.91 mV
    * - ff_hot_low
-     - 0.039 codes
-     - -7.0 uV
-     - 9.50
-     - -0.03 mV
+     - 0.011 codes
+     - -17.3 uV
+     - 9.56
+     - -1.21 mV
    * - ss_cold_high
-     - 0.095 codes
-     - +18.0 uV
-     - 7.58
-     - -0.01 mV
+     - 0.023 codes
+     - +8.4 uV
+     - 7.53
+     - -0.98 mV
    * - ss_bcs
-     - 0.048 codes
-     - -4.6 uV
+     - 0.014 codes
+     - -15.5 uV
      - 8.98
-     - +0.01 mV
+     - -1.14 mV
    * - ff_wcs
-     - 0.080 codes
-     - +10.4 uV
-     - 8.11
-     - -0.03 mV
+     - 0.021 codes
+     - +1.1 uV
+     - 8.09
+     - -1.02 mV

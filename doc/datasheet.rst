@@ -14,7 +14,7 @@ IHP SG13G2 from sg13_hv MOS, cap_cmim and rhigh on a 3.3 V supply, with its
 search logic on the chip's 1.2 V core supply.
 
 Unless a table says otherwise, every figure below comes from one run of
-.ci/run on a clean clone of commit e361716 (2026-12-23, 31 minutes on 8 cores),
+.ci/run on a clean clone of commit 1aa7365 (2026-12-23, 18.3 minutes on 8 cores),
 which ran ``signoff run`` on signoff/logvane.toml and
 signoff/hp_section.toml. In that run the highpass section and the unit OTA
 are simulated from their drawn layouts, extracted with capacitance only, and
@@ -26,7 +26,8 @@ this kind are marked *extracted*. Figures from the Python model are marked
 =========
 
 The channel is an OTA capacitance-simulator cascade. Every OTA is the same
-unit, a symmetrical mirror OTA with a PMOS input pair, and transconductance
+unit, a symmetrical mirror OTA with a PMOS input pair and cascoded NMOS and
+PMOS mirrors, and transconductance
 ratios come from repeated instances.
 
 * The highpass section is a CR highpass whose capacitor is multiplied by a
@@ -150,7 +151,7 @@ crossings document.
 While en is low, or dvdd is absent, the channel draws only leakage. When en
 rises, the bias block starts and raises ready. The search waits for the
 synchronised ready with the DAC at code 32, auto-zeroes the replica in the
-last four periods of a wait of five, then runs six trials of twelve periods
+last eight periods of a wait of nine, then runs six trials of twelve periods
 each, one per bit. In each trial the replica is reset for periods 0 to 4,
 auto-zeroed in periods 1 to 3, integrates in periods 5 to 10, and the
 comparator is strobed in period 11. A high comparator output means Gm/C is
@@ -189,9 +190,9 @@ from the edge on which the trial starts.
      - 0
      - 0
      - 0
-   * - wait periods 0 to 4
+   * - wait periods 0 to 8
      - 1
-     - 1 in 1 to 4
+     - 1 in 1 to 8
      - 0
      - 1
      - 1
@@ -245,43 +246,43 @@ and then measure the whole channel held at that code.
      - bench
    * - lowpass corner, calibrated
      - 900 to 1100 Hz
-     - 1006.2
-     - 1001.8
-     - 1015.9
+     - 1017.7
+     - 1012.6
+     - 1026.9
      - response
    * - highpass corner, untrimmed
      - 5.6 to 10.4 Hz
-     - 7.39
-     - 6.48
-     - 8.66
+     - 7.38
+     - 6.47
+     - 8.63
      - response
    * - midband gain at 100 Hz
      - 11 to 13 dB
+     - 11.85
+     - 11.85
      - 11.84
-     - 11.84
-     - 11.82
      - response
    * - calibration time, worst of four sequences
      - at most 5 ms
-     - 2.60
-     - 2.60
-     - 2.59
+     - 2.72
+     - 2.72
+     - 2.71
      - calibration
    * - THD at 5 mV peak and 25.5 Hz, worst of five DC states
      - at most -40 dB
-     - -68.4
-     - -59.9
-     - -63.2
+     - -70.0
+     - -59.5
+     - -64.9
      - thd
    * - output noise, 8 Hz to 1 kHz
      - at most 400 uV rms
-     - 145
-     - 140
-     - 154
+     - 126
+     - 122
+     - 135
      - noise
    * - active power, both supplies
      - at most 60 uW (tt)
-     - 16.9
+     - 21.5
      -
      -
      - power
@@ -289,43 +290,43 @@ and then measure the whole channel held at that code.
      - at most 200 nA (ff_hot)
      -
      -
-     - 5.98
+     - 6.52
      - powerdown
    * - channel gain at 25.5 Hz from the mill model, calibrating itself
      - 11 to 12.5 dB (tt), 10 to 13 dB
-     - 11.51
-     - 11.57
-     - 11.39
+     - 11.52
+     - 11.58
+     - 11.41
      - channel
    * - highpass loop phase margin
      - at least 60 deg
-     - 84.0
-     - 84.7
-     - 83.3
+     - 76.6
+     - 77.7
+     - 75.5
      - stability
    * - lossy loop phase margin, worst code
      - at least 60 deg
-     - 89.2
-     - 89.3
-     - 89.2
+     - 88.7
+     - 88.8
+     - 88.5
      - stability
    * - lossless loop phase margin, worst code
      - at least 60 deg
-     - 89.4
-     - 89.5
-     - 89.3
+     - 88.9
+     - 89.0
+     - 88.7
      - stability
    * - bias start-up, worst of enable and supply ramp
      - at most 1000 us
-     - 423
+     - 422
      - 434
-     - 412
+     - 413
      - startup
    * - model lowpass corner against the transistors'
      - at most 5%
-     - 0.019
-     - 0.035
-     - 0.031
+     - 0.001
+     - 0.020
+     - 0.012
      - model
    * - failed checks of the search's testbench
      - 0
@@ -347,7 +348,7 @@ and then measure the whole channel held at that code.
      - flow
    * - hold slack of the routed search, slow and fast, 5% derate
      - at least 0 ns
-     - 0.116
+     - 0.114
      -
      -
      - flow
@@ -383,43 +384,44 @@ bench's four sequences (*extracted*).
      - ss_cold
      - ff_hot
    * - lowpass corner at code 32
-     - 1054.5 Hz
-     - 921.5 Hz
-     - 1235.3 Hz
+     - 1058.2 Hz
+     - 920.5 Hz
+     - 1248.4 Hz
    * - calibrated code, supplies settled
-     - 26
-     - 44
+     - 27
+     - 46
      - 10
    * - calibrated lowpass corner
-     - 1006.2 Hz
-     - 1001.8 Hz
-     - 1015.9 Hz
+     - 1017.7 Hz
+     - 1012.6 Hz
+     - 1026.9 Hz
    * - done after en, supplies settled
-     - 2.590 ms, code 26
-     - 2.561 ms, code 44
-     - 2.591 ms, code 10
+     - 2.712 ms, code 27
+     - 2.683 ms, code 46
+     - 2.714 ms, code 10
    * - avdd ramping under en, done after avdd starts
-     - 2.480 ms, code 25
-     - 2.511 ms, code 43
-     - 2.480 ms, code 11
+     - 2.601 ms, code 27
+     - 2.633 ms, code 44
+     - 2.602 ms, code 10
    * - dvdd and en ramping, avdd up
-     - 2.601 ms, code 26
-     - 2.603 ms, code 43
-     - 2.570 ms, code 10
+     - 2.725 ms, code 28
+     - 2.724 ms, code 46
+     - 2.693 ms, code 9
    * - en low for 40 us during the search, done after its return
-     - 2.505 ms, code 27
-     - 2.474 ms, code 44
-     - 2.537 ms, code 10
+     - 2.628 ms, code 27
+     - 2.595 ms, code 44
+     - 2.657 ms, code 10
    * - whole top from the mill model, code and done
-     - 25, 2.590 ms
-     - 44, 2.561 ms
-     - 10, 2.592 ms
+     - 27, 2.713 ms
+     - 48, 2.682 ms
+     - 11, 2.713 ms
 
-The uncalibrated corner spreads from 921.5 to 1235.3 Hz over the corners, and the
-calibrated corner from 1001.8 to 1015.9 Hz. The whole top, with its highpass section
-in the deck, reaches the same code as the search's loop or one code from
-it. The calibration at the ends of the inn range and over 20 seeds at
-ss_cold and ff_hot is in the review runs document.
+The uncalibrated corner spreads from 920.5 to 1248.4 Hz over the corners, and the
+calibrated corner from 1012.6 to 1026.9 Hz. The whole top, with its highpass section
+in the deck, reaches the same code as the search's loop or one or two codes
+from it. The calibration at the ends of the inn range and over 20 seeds at
+ss_cold and ff_hot is in the review runs document, made on the first unit
+OTA and not yet rerun on the unit as built.
 
 .. figure:: calibration_tt.png
 
@@ -443,19 +445,19 @@ routed netlist in the flow.
      - figure
    * - last trial, replica and comparator on, both supplies
      - tt
-     - 16.91 uW
+     - 21.47 uW
    * - after done, both supplies
      - tt
-     - 13.29 uW
+     - 17.64 uW
    * - en low, avdd current
      - ff_hot
-     - 5.98 nA
+     - 6.52 nA
    * - dvdd absent, avdd current
      - ff_hot
-     - 5.83 nA
+     - 6.17 nA
    * - search logic at 32.768 kHz, OpenSTA's default activity
      - slow Liberty corner
-     - 0.204 uW
+     - 0.208 uW
 
 8. Linearity, noise and dynamic range
 =====================================
@@ -472,29 +474,29 @@ THD is at inn = 0.6 V and 0 mV, from the units' DC curves.
      - ss_cold
      - ff_hot
    * - inn 0.6 V, 0 mV
-     - -70.8 dB
-     - -60.0 dB
-     - -65.1 dB
-   * - inn 0.6 V, +5 mV
-     - -71.9 dB
-     - -59.9 dB
+     - -71.4 dB
+     - -59.7 dB
      - -66.7 dB
+   * - inn 0.6 V, +5 mV
+     - -70.6 dB
+     - -59.5 dB
+     - -67.3 dB
    * - inn 0.6 V, -5 mV
-     - -68.6 dB
-     - -59.9 dB
-     - -63.3 dB
+     - -70.0 dB
+     - -59.6 dB
+     - -64.9 dB
    * - inn 0.5 V, -5 mV
-     - -68.4 dB
-     - -59.9 dB
-     - -63.2 dB
+     - -70.0 dB
+     - -59.6 dB
+     - -64.9 dB
    * - inn 0.7 V, +5 mV
-     - -71.9 dB
-     - -59.9 dB
-     - -66.9 dB
+     - -70.6 dB
+     - -59.5 dB
+     - -67.3 dB
    * - model, inn 0.6 V, 0 mV
-     - -72.5 dB
-     - -74.1 dB
-     - -70.7 dB
+     - -76.3 dB
+     - -76.6 dB
+     - -74.7 dB
 
 The output noise splits by source as the model gives it below, beside the
 transistors' .noise figure. The stretch row dynamic_range (at least 40 dB)
@@ -509,33 +511,33 @@ is the input at -40 dB THD over the input at 0 dB SNR, on the model.
      - ss_cold
      - ff_hot
    * - output noise, transistors (*extracted*)
-     - 145 uV
-     - 140 uV
-     - 154 uV
-   * - output noise, model
-     - 144 uV
-     - 140 uV
-     - 154 uV
-   * - highpass units, model
-     - 52 uV
-     - 54 uV
-     - 54 uV
-   * - lossy integrator, model
+     - 126 uV
      - 122 uV
-     - 117 uV
-     - 131 uV
+     - 135 uV
+   * - output noise, model
+     - 126 uV
+     - 122 uV
+     - 135 uV
+   * - highpass units, model
+     - 45 uV
+     - 47 uV
+     - 46 uV
+   * - lossy integrator, model
+     - 106 uV
+     - 102 uV
+     - 115 uV
    * - lossless integrator, model
-     - 56 uV
-     - 54 uV
-     - 60 uV
+     - 49 uV
+     - 47 uV
+     - 53 uV
    * - highpass resistor, model
      - 9.0 uV
      - 8.9 uV
      - 9.0 uV
    * - dynamic range, model (stretch row, at least 40 dB)
-     - 57.1 dB
-     - 57.4 dB
-     - 56.9 dB
+     - 58.2 dB
+     - 58.6 dB
+     - 57.9 dB
 
 .. figure:: noise_density.png
 
@@ -562,52 +564,53 @@ corner and code. The model's figures stand beside the transistors' below.
      - ff_hot
    * - model's calibrated code
      - 25
-     - 42
-     - 10
+     - 43
+     - 9
    * - lowpass alone at that code, model
-     - 994.3 Hz
-     - 987.7 Hz
+     - 997.7 Hz
+     - 992.1 Hz
      - 1009.9 Hz
    * - lowpass alone at that code, transistors (*extracted* unit)
-     - 994.1 Hz
-     - 987.3 Hz
-     - 1009.6 Hz
+     - 997.7 Hz
+     - 991.9 Hz
+     - 1009.8 Hz
    * - model_agreement (at most 5%)
-     - 0.019%
-     - 0.035%
-     - 0.031%
+     - 0.001%
+     - 0.020%
+     - 0.012%
    * - whole channel's lowpass corner, model
-     - 997.8 Hz
-     - 988.9 Hz
-     - 1015.9 Hz
+     - 1001.5 Hz
+     - 994.0 Hz
+     - 1016.0 Hz
    * - lowpass corner at code 32, model
-     - 1054.7 Hz
-     - 921.2 Hz
-     - 1234.1 Hz
+     - 1058.5 Hz
+     - 920.0 Hz
+     - 1247.2 Hz
    * - highpass corner, model
-     - 7.35 Hz
-     - 6.43 Hz
-     - 8.62 Hz
+     - 7.33 Hz
+     - 6.41 Hz
+     - 8.59 Hz
    * - midband gain, model
-     - 11.84 dB
      - 11.85 dB
-     - 11.82 dB
+     - 11.85 dB
+     - 11.84 dB
    * - vrep - vcal at the strobe, model
-     - -1.00 mV
-     - -0.70 mV
-     - -0.17 mV
+     - -1.40 mV
+     - -0.72 mV
+     - -1.18 mV
    * - vrep - vcal at the strobe, transistors
-     - -1.63 mV
-     - -1.67 mV
-     - -0.91 mV
+     - -3.01 mV
+     - -2.56 mV
+     - -3.17 mV
 
-The model's code is one or two under the search's loop, because the
-replica's charge step at release is not modelled (design notes 13.1). The
-records too long for CI (THD against amplitude, long spectra, the
-calibration over a spread of g, and the corner at every code) are made by
-``make model-records`` and recorded in the review runs document, section 9.
-There the model calibrates to within 989 to 1000 Hz at tt for every unit's g
-scaled from 0.8 to 1.25 times, and reaches -40 dB THD at 38 to 41 mV peak.
+The model's code is one to three under the search's loop (27, 46 and 10),
+because the unit's lag at release and the reset switch's charge step are
+not modelled (design notes 12.6 and 13.1), so the transistors' ramp ends
+1.6 to 2.0 mV under the model's at the same code. The model bench reaches
+-40 dB THD at 38.2 to 40.3 mV peak. The records too long for CI (THD
+against amplitude, long spectra, the calibration over a spread of g, and
+the corner at every code) are made by ``make model-records`` and recorded
+in the review runs document, section 9, from the first unit OTA.
 
 10. Budgets
 ===========
@@ -625,17 +628,18 @@ figure. None of them moves a row of the specification.
      - measured
    * - unit offset
      - 1 mV rms
-     - 5.75 mV rms over 20 seeds at tt (*schematic*), 4.31 mV rms with a
-       pair twice as wide (design notes 12.3)
+     - 3.95 mV rms over 20 seeds at tt (*extracted*), against 5.75 mV rms
+       for the first unit (design notes 12.3)
    * - unit gm over +-100 mV at four times the tail
      - within 1%
-     - 1.22 to 1.41% (*schematic*, design notes 12.2)
-   * - unit DC gain
-     - 70 dB or more
-     - 68.1 dB at ff_hot (*schematic*, design notes 12.1)
+     - 1.16 to 1.39% at the three corners (*extracted*), out of reach while
+       the DAC's span and step rows hold (design notes 12.2)
    * - highpass section area
      - 0.04 mm2
-     - 0.127 mm2, drawn
+     - 0.189 mm2, drawn
+
+The unit's DC gain line (70 dB or more) is met, at 82.2 dB at ff_hot
+(*extracted*) and 82.3 dB or more at the crossings (*schematic*).
 
 11. Crossings and mismatch
 ==========================
@@ -654,72 +658,79 @@ each sample's corner and code (*extracted*).
      - corner
      - code
    * - 1
-     - 1035.2 Hz
-     - 31
+     - 994.0 Hz
+     - 26
      - 11
-     - 1001.4 Hz
-     - 28
+     - 1027.5 Hz
+     - 29
    * - 2
-     - 1060.5 Hz
-     - 33
+     - 1023.8 Hz
+     - 29
      - 12
-     - 1028.2 Hz
-     - 27
+     - 1037.0 Hz
+     - 29
    * - 3
-     - 1025.7 Hz
-     - 30
+     - 1040.5 Hz
+     - 31
      - 13
-     - 1018.4 Hz
-     - 25
+     - 995.7 Hz
+     - 22
    * - 4
-     - 997.5 Hz
-     - 26
+     - 1022.0 Hz
+     - 28
      - 14
-     - 993.2 Hz
-     - 25
+     - 1027.8 Hz
+     - 28
    * - 5
-     - 1007.5 Hz
-     - 25
+     - 1033.5 Hz
+     - 29
      - 15
-     - 987.2 Hz
-     - 24
+     - 1031.3 Hz
+     - 29
    * - 6
-     - 1023.4 Hz
-     - 27
+     - 1020.3 Hz
+     - 28
      - 16
-     - 1050.0 Hz
-     - 30
+     - 1024.5 Hz
+     - 27
    * - 7
-     - 1009.5 Hz
-     - 26
+     - 988.2 Hz
+     - 22
      - 17
-     - 1007.2 Hz
-     - 24
+     - 1019.7 Hz
+     - 25
    * - 8
-     - 1044.7 Hz
-     - 29
+     - 1059.0 Hz
+     - 31
      - 18
-     - 999.1 Hz
-     - 25
+     - 1024.9 Hz
+     - 28
    * - 9
-     - 1028.9 Hz
-     - 29
+     - 1043.2 Hz
+     - 31
      - 19
-     - 988.1 Hz
-     - 26
+     - 1046.5 Hz
+     - 30
    * - 10
-     - 1005.8 Hz
-     - 25
+     - 1033.7 Hz
+     - 27
      - 20
-     - 1008.5 Hz
-     - 25
+     - 1016.4 Hz
+     - 24
 
-The corners run from 987.2 to 1060.5 Hz and the codes from 24 to 33. Sample 2 calibrated to code 33 and 1060.5 Hz, outside the stretch row's 950 to 1050 Hz, so the stretch row is missed in that sample. A stretch row gates nothing and is never listed as pending. The other 19 samples are within it.
+The corners run from 988.2 to 1059.0 Hz and the codes from 22 to 31, with a
+mean of 1025.5 Hz, 0.8% above the corner without mismatch, and a standard
+deviation of 17.5 Hz (1.71%). Sample 8 calibrated to code 31 and 1059.0 Hz,
+outside the stretch row's 950 to 1050 Hz, so the stretch row is missed in
+that sample. A stretch row gates nothing and is never listed as pending.
+The other 19 samples are within it. The output offset runs from -13.3 to
++19.0 mV over the samples.
 
 Each block's shortest bench was also run at the crossings that the ranges
-allow (crossings document), and the calibration over 20 seeds at ss_cold
-and ff_hot, at the ends of the inn range, and with y started at either rail
-is in the review runs document.
+allow (crossings document), where the calibrated corner runs from 997.0 to
+1018.5 Hz. The calibration over 20 seeds at ss_cold and ff_hot, at the ends
+of the inn range, and with y started at either rail is in the review runs
+document, from the first unit OTA.
 
 12. Search logic
 ================
@@ -738,21 +749,21 @@ gates. The table gives the flow's figures.
    * - figure
      - value
    * - standard cells, fillers left out
-     - 172
+     - 186
    * - core area
-     - 7265 um2
+     - 7887 um2
    * - timed endpoints, setup and hold, at each corner
      - 65 and 65
    * - cell area, fillers left out
-     - 2591 um2
+     - 2747 um2
    * - worst setup slack, slow corner
      - 24413 ns
    * - worst hold slack, fast corner
-     - 0.116 ns
+     - 0.114 ns
    * - power at the slow corner, default activity
-     - 0.204 uW
+     - 0.208 uW
    * - worst done time in the testbench, ready up to 1 ms after en
-     - 3.41 ms
+     - 3.53 ms
 
 13. Layout
 ==========
@@ -762,8 +773,9 @@ a 3 by 7 array around Nb, a dummy column at each end and dummy rows above
 and below, and its ten 5 pF MIM units in a 2 by 5 common-centroid array
 over the 89 rhigh bars of R. It passes DRC and LVS in
 signoff/hp_section.toml, and its corner from the extracted layout is
-7.45 to 7.47 Hz at tt, 6.53 to 6.55 Hz at ss_cold and 8.67 to 8.75 Hz at ff_hot over the five DC states at tt, ss_cold and ff_hot. The unit OTA
-is one drawn cell, 1,413 um2, and the section 0.127 mm2 (311.5 by 406.5 um).
+7.44 to 7.46 Hz at tt, 6.52 to 6.53 Hz at ss_cold and 8.67 to 8.71 Hz at
+ff_hot over the five DC states. The unit OTA is one drawn cell of 3,257 um2
+(42.1 by 77.4 um), and the section takes 0.189 mm2 (422.5 by 446.7 um).
 
 .. figure:: hp_section_layout.png
 
@@ -781,8 +793,7 @@ is one drawn cell, 1,413 um2, and the section 0.127 mm2 (311.5 by 406.5 um).
 ==============
 
 The items still open are listed in signoff/pending, which CI prints. At
-this run they are the four budget lines of section 10 and the sign-off's
-CPU time, 9,724 CPU-seconds on two cores against 8,000 planned. Two of them, the
-unit's gain and linearity, can be met by a longer output mirror and a
-longer input pair at a larger tail, which the drawn unit does not have yet
-(design notes, section 12).
+this run they are the three budget lines of section 10 and the sign-off's
+wall time pinned to two cores, which has not been measured on the unit as
+built. The linearity line is out of reach while the DAC's span and step
+rows hold (design notes, section 12.2).

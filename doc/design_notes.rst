@@ -986,6 +986,13 @@ The search's flow took about 125 CPU-seconds of OpenROAD, Yosys and
 KLayout, and its testbenches a few seconds of Icarus, outside these sums.
 .ci/run as a whole took 9,985 CPU-seconds on two cores and 12,865 on eight.
 
+With the unit of section 12, the CI run of 1aa7365 on a clean clone took
+18.3 minutes (1,099 s) on another machine with 8 cores, and 7,621
+CPU-seconds for .ci/run as a whole (user and system time of every process,
+by /usr/bin/time, so the flow and the tests are in it). No wrapper logged
+the benches one by one in that run, and no run pinned to two cores was made
+on this design.
+
 11.7 Review decks that did not run
 ----------------------------------
 The inn-range review run stopped before simulating: its helper moves inn,
@@ -1007,7 +1014,7 @@ stacks) missed three of the unit's budget lines. The attempts in 12.1 to
 12.3 were copies of spice/ota.spice in a scratch tree, run by ``signoff sim
 signoff/logvane.toml ota --schematic`` at tt, ss_cold and ff_hot, or at tt
 over 20 seeds for the offset (2026-12-23). The unit was then redrawn as
-12.4 describes, and 12.5 to 12.8 record what the new unit moved elsewhere.
+12.4 describes, and 12.5 to 12.9 record what the new unit moved elsewhere.
 
 12.1 DC gain
 ------------
@@ -1156,9 +1163,11 @@ and 9.98 pF, under the 10.25 pF taken from node parasitics before, and Cp
 on vrep at 67 fF against the 110 fF estimated. The share of vs that reaches
 the pair was 98.4%. With these terms Cr is 37.45 um square, and the corner
 is 1017.7, 1012.6 and 1026.9 Hz at codes 27, 46 and 10 (response bench,
-extracted unit and section, 2026-12-23). The search's loop still ends one
-to two codes above the model's calibration (code 25 at tt, 1001.5 Hz),
-whose cause is not found.
+extracted unit and section, 2026-12-23). The search's loop ends one to
+three codes above the model's calibration (code 25 at tt, 1001.5 Hz). At
+the same code the transistors' ramp ends about one code under the model's,
+and the lag, which the model leaves out, is about 0.7 of a code of that
+(13.1). The rest is not found.
 
 12.7 Replica bench stopped at ff_hot
 ------------------------------------
@@ -1177,6 +1186,17 @@ string of 85 bars re-centred it. With the pair of 2 x 1/18 um the 85 bars
 gave 6.82, 7.79 and 9.11 Hz (hp_section bench, extracted), above the
 window's geometric middle, so the string keeps its 89 bars.
 
+12.9 Section area
+-----------------
+The plan held the section to 0.04 mm2 with C over R. Three layouts were
+drawn by layout/hp_section.py or a scratch copy of it. With the first unit
+the section took 0.127 mm2, and with the unit as built 0.189 mm2 (422.5 by
+446.7 um, DRC and LVS clean). A scratch copy without the dummy columns and
+rows took 0.149 mm2 by its bounding box, and was not checked or taken,
+because the dummies keep the edge units' surroundings like the inner ones'.
+The 21 units alone take 0.068 mm2 and the ten MIM plates 0.033 mm2, so the
+line cannot hold them even with the MIM over the units.
+
 13. Model, search and flow
 ==========================
 
@@ -1189,6 +1209,12 @@ transistors' at the same code, because the reset switch's charge step at
 release (about -0.5 mV on vrep) is not modelled. The lowpass corner is
 compared at the model's own code, where the model and the transistors agree
 within 0.04%, so the row does not see this.
+
+With the unit of section 12 the model calibrates to code 25, 43 and 9
+where the search's loop reaches 27, 46 and 10 (CI run of 1aa7365), and the
+model's ramp ends 1.6 to 2.0 mV above the transistors' at the same code.
+Most of the difference is the unit's lag at release (12.6), which the model
+leaves out as it leaves out the charge step.
 
 13.2 Highpass corner against its formula
 ----------------------------------------
@@ -1211,15 +1237,15 @@ calibrated corners (1006 to 1016 Hz in the CI run of 214bf5e) carry.
 ---------------------------------------
 The plan's calibration section gives 2 reset, 12 integrate and 1 strobe
 periods, vs = (vcal - inn)/16 and a wait of 16 periods, 108 in all. The
-search as built waits 5 periods and runs six trials of 12 (77 periods after
-the synchronised ready), with vs = (vcal - inn)/8 (9.1 and 9.3). The
+search as built waits 9 periods (12.5) and runs six trials of 12 (81
+periods after the synchronised ready), with vs = (vcal - inn)/8 (9.1 and 9.3). The
 search's testbench holds the sequence as built, in the datasheet's
 table. Two details differ from the plan's words as well:
 
 * az is low in the first period of the wait, because the sequencer reads the
   synchronised ready one edge after cal and yrel rise. Raising az on that
   edge would put it on the edge that gear stopped on (9.6), so the wait
-  auto-zeroes for four periods, and the RTL's comment now says so.
+  auto-zeroes for eight periods, and the RTL's comment now says so.
 * A fall of ready after done restarts the search, where the plan held the
   code until en falls. ready falls only when a bias core loses its current,
   and the code found before then no longer holds, so the search keeps this.

@@ -14,7 +14,10 @@ They worked concrete cases by hand and ran no simulation. A second review of
 the plan added cases C1 and C2. Each row below gives the failing case, its
 severity, the fix now in the design, and the test or run that covers it. A
 case that stays open is listed in ``signoff/pending``. The runs outside CI
-are recorded in the review runs document.
+are recorded in the review runs document. Those runs were made on the first
+unit OTA and have not been rerun on the unit with the cascoded output
+mirror (design notes, section 12). The CI benches named below run on the
+unit as built.
 
 .. list-table::
    :header-rows: 1

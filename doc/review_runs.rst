@@ -19,6 +19,11 @@ of them came before the replica's Cr was trimmed from 37.5 um to 36.5 um
 for the drawn unit (design notes, section 6.5), so their codes are those
 of the earlier Cr.
 
+Every run below was made on the first unit OTA. None has been rerun on the
+unit with the cascoded output mirror (design notes, section 12), which
+changed the unit's g, offset and mismatch, the search's wait and Cr, so
+their codes and corners describe the earlier design.
+
 1. Calibration over 20 seeds at ss_cold (R11)
 =============================================
 

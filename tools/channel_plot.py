@@ -43,7 +43,7 @@ def main(argv=None):
     axis.plot(time * 1e3, output * 1e3, label="out - inn", linewidth=0.8)
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("mV")
-    axis.set_title("Logvane channel at tt, schematic, calibrating from enable at 50 us")
+    axis.set_title("Logvane channel at tt, extracted section and unit, calibrating from enable at 50 us")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

@@ -31,15 +31,15 @@ sets a 6-bit current DAC so that a replica integrator's Gm/C matches the
 ```
 
 Every OTA is the unit cell `ota`, a symmetrical mirror OTA with a PMOS input
-pair. Transconductance ratios come from repeated instances. The whole channel is
+pair and cascoded NMOS and PMOS mirrors. Transconductance ratios come from repeated instances. The whole channel is
 referenced to inn, so out minus inn is the filtered inp minus inn.
 
 ## 2. Results
 
 The channel meets every row of the specification at the three sign-off
 corners. The table gives the worst corner of each row, from one run of
-.ci/run on a clean clone of commit e361716 (2026-12-23, empty HOME,
-31 minutes on 8 cores), in which `signoff run` gave SIGNOFF PASS on
+.ci/run on a clean clone of commit 1aa7365 (2026-12-23, empty HOME,
+18.3 minutes on 8 cores), in which `signoff run` gave SIGNOFF PASS on
 signoff/hp_section.toml and SIGNOFF PASS on signoff/logvane.toml. The
 highpass section and the unit OTA are simulated from their drawn layouts,
 extracted with capacitance only, and every other block from its schematic.
@@ -49,39 +49,36 @@ flow, the mismatch samples and the layout.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| lowpass corner, calibrated | 900 to 1100 Hz | 1015.9 Hz (ff_hot) | response |
-| highpass corner, untrimmed | 5.6 to 10.4 Hz | 6.48 Hz (ss_cold) | response |
-| midband gain at 100 Hz | 11 to 13 dB | 11.82 dB (ff_hot) | response |
-| calibration time | at most 5 ms | 2.60 ms (ss_cold) | calibration |
-| THD at 5 mV peak, 25.5 Hz | at most -40 dB | -59.9 dB (ss_cold) | thd |
-| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 154 uV rms (ff_hot) | noise |
-| active power | at most 60 uW | 16.9 uW (tt) | power |
-| power-down current | at most 200 nA | 5.98 nA (ff_hot) | powerdown |
-| channel gain from the mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.39 dB (ff_hot) | channel |
-| phase margins, three loops | at least 60 deg | 83.3 deg (ff_hot, highpass loop) | stability |
+| lowpass corner, calibrated | 900 to 1100 Hz | 1026.9 Hz (ff_hot) | response |
+| highpass corner, untrimmed | 5.6 to 10.4 Hz | 6.47 Hz (ss_cold) | response |
+| midband gain at 100 Hz | 11 to 13 dB | 11.84 dB (ff_hot) | response |
+| calibration time | at most 5 ms | 2.72 ms (tt) | calibration |
+| THD at 5 mV peak, 25.5 Hz | at most -40 dB | -59.5 dB (ss_cold) | thd |
+| output noise, 8 Hz to 1 kHz | at most 400 uV rms | 135 uV rms (ff_hot) | noise |
+| active power | at most 60 uW | 21.5 uW (tt) | power |
+| power-down current | at most 200 nA | 6.52 nA (ff_hot) | powerdown |
+| channel gain from the mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.41 dB (ff_hot) | channel |
+| phase margins, three loops | at least 60 deg | 75.5 deg (ff_hot, highpass loop) | stability |
 | bias start-up | at most 1000 us | 434 us (ss_cold) | startup |
-| model against transistors, lowpass corner | at most 5% | 0.035 % (ss_cold) | model |
+| model against transistors, lowpass corner | at most 5% | 0.020 % (ss_cold) | model |
 | search testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
-| routed search: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | 24413 ns, 0.116 ns, 0 (slow, fast) | flow |
+| routed search: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | 24413 ns, 0.114 ns, 0 (slow, fast) | flow |
 
 The stretch rows gate nothing. Over 20 fixed seeds at tt the calibrated
-lowpass corner ran from 987.2 to 1060.5 Hz against 950 to 1050 Hz, sample 2
-at code 33 being the one outside (datasheet, section 11), and the
-model's dynamic range is 56.9 to 57.4 dB (at least 40 dB). The items still
-open are in signoff/pending, which CI prints: the budget lines that the
-unit OTA and the drawn section miss (doc/budgets.rst and design notes,
-section 12), and the sign-off's CPU time, which lands within CI's 120
-minutes on two cores but over the 8,000 CPU-seconds planned.
+lowpass corner ran from 988.2 to 1059.0 Hz against 950 to 1050 Hz, with a
+mean of 1025.5 Hz and a standard deviation of 1.71%, sample 8 at code 31
+being the one outside (datasheet, section 11), and the model's dynamic
+range is 57.9 to 58.6 dB (at least 40 dB). The items still open are in
+signoff/pending, which CI prints: the budget lines that the unit OTA and
+the drawn section miss (doc/budgets.rst and design notes, section 12),
+and the sign-off's wall time pinned to two cores, which has not been
+measured on this design.
 
-The sign-off's CPU time is summed over every ngspice run by a wrapper outside
-the repository that logs each run's user and system time. In the run above
-(8 cores) it came to 12,592 CPU-seconds, and .ci/run as a whole to 12,865
-(user and system). The run of 67b9bbf pinned to two cores (`taskset -c 0,1`)
-took 85.4 minutes and 9,724 CPU-seconds of ngspice (9,985 for the whole
-run), within CI's 120 minutes. That run failed one figure, the comparator
-bench's at ss_cold, which e361716 mends (design notes, section 11.5), and
-ran every other bench and fault. The per-bench times are in design notes,
-section 11.6.
+.ci/run as a whole took 1,099 s of wall time and 7,621 CPU-seconds (user
+and system, every process it started, by /usr/bin/time) in the run above,
+on a machine with 8 cores. The last run pinned to two cores
+(`taskset -c 0,1`) was made on the first unit OTA at 67b9bbf and took
+85.4 minutes.
 
 ### The highpass section as drawn
 
@@ -95,14 +92,14 @@ the section's corner at every corner and its planted layout fault (SIGNOFF PASS)
 
 | cell | area | wiring capacitance |
 |---|---|---|
-| ota | 1,413 um2 | 171 fF |
-| hp_section | 126,625 um2 (311.5 by 406.5 um) | 6,694 fF |
+| ota | 3,257 um2 (42.1 by 77.4 um) | 250 fF |
+| hp_section | 188,731 um2 (422.5 by 446.7 um) | 8,662 fF |
 
 ![highpass section layout](doc/hp_section_layout.png)
 
 The channel at typical, calibrating itself from enable and fed by the
-two-vane mill model, is shown below (channel bench at tt in the run at
-e12e95e, extracted section and unit; plotted by
+two-vane mill model, is shown below (channel bench at tt in the CI run of
+1aa7365, extracted section and unit; plotted by
 `tools/channel_plot.py --no-run --record` from that run's record).
 
 ![channel at tt](doc/channel_tt.png)
@@ -128,8 +125,8 @@ The channel top `logvane` (spice/logvane.spice) has the following ports.
 inn sits at 0.6 V, lower than the 1.5 V first planned, because the highpass
 section's four-times unit needs a VSG of about 1.3 V and its PMOS tail must
 stay in saturation at avdd = 3.0 V. With inn at 0.7 V and +5 mV DC the tail
-keeps 0.65 V over its saturation voltage at ss_cold (hp_section bench,
-extracted section, CI run at fd46836).
+keeps 0.71 V over its saturation voltage at ss_cold (hp_section bench,
+extracted section, CI run of 1aa7365).
 
 ## 4. Use
 
