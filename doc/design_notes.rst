@@ -1126,8 +1126,10 @@ integrators' band.
 
 12.4 The unit as built
 ----------------------
-The unit keeps the first unit's pair and tail and its 2:1 NMOS mirror, now
-of 6/40 and 3/40 um single-finger devices, with NMOS cascodes of 4/2 um.
+The unit keeps the first unit's tail and its 2:1 NMOS mirror, now of 6/40
+and 3/40 um single-finger devices, with NMOS cascodes of 4/2 um. Its pair
+is 2 x 1/18 um against 2 x 1/20 um before, which keeps g at 96 nS with the
+new mirror and sets the exponent of 12.2.
 The PMOS mirror is cascoded by two 2/2 um devices, with xpd's gate on
 xpdc's drain, so td and to stand at the same voltage. Two branches at half
 the tail bias the cascodes: a 1/40 um PMOS on vbias into a 1/30 um NMOS
