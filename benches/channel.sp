@@ -18,7 +18,7 @@ rinn  inn_src  inn 1k
 bcal  vcal_src 0 v = 0.8 * min(1, v(avdd) / {0.9 * vdd})
 rcal  vcal_src vcal 1k
 
-* ---- bench clock, stopped at 3.03 ms, seven periods after the latest done
+* ---- bench clock, stopped at 3.03 ms, eight periods after the latest done
 * The search holds its code after done and no analog block uses the clock,
 * so stopping it lets the 160 ms record take long time steps. The gain is
 * taken over the last two periods, after the highpass has settled for 75 ms.

@@ -110,58 +110,52 @@ def loop_netlist(folder):
     return path
 
 
-# The section's 21 units hang 60 tail-sized gates (their tails and the 1/40
-# devices of their cascode bias) on vbias_a and 3 on vbias_b, with 20 and 1
-# sets of bias branches drawing from avdd. Each group below is one wide
-# device for all the units' like devices, so the bias lines see the same
-# gate area in the same operating regions.
-HIGHPASS_LOAD = """
-.subckt highpass_load inn vbias_a vbias_b avdd vss
+# Each unit's devices that load its bias line or draw from avdd, as (name,
+# drain, gate, source, body, type, width a unit in um, length in um). A
+# group of units is one wide device for each of these, so the bias lines see
+# the same gate area in the same operating regions: the tail and the 1/40
+# device of the cascode bias (three tail-sized gates), both input halves at
+# inn, both diode loads and the two cascode bias branches.
+UNIT_LOAD = (
+    ("xt",  "tail", "bias", "avdd", "avdd", "pmos", 1,  20),
+    ("xp",  "sink", "inn",  "tail", "tail", "pmos", 2,  36),
+    ("xd",  "sink", "sink", "vss",  "vss",  "nmos", 12, 40),
+    ("xs",  "vcn",  "bias", "avdd", "avdd", "pmos", 1,  40),
+    ("xk",  "vcn",  "vcn",  "vss",  "vss",  "nmos", 1,  30),
+    ("xc",  "vcp",  "vcn",  "vss",  "vss",  "nmos", 1,  30),
+    ("xq1", "cj",   "vcp",  "avdd", "avdd", "pmos", 1,  30),
+    ("xq2", "vcp",  "vcp",  "cj",   "avdd", "pmos", 1,  30),
+)
+SHARED_NETS = ("inn", "avdd", "vss")
 
-* ---- Na: 20 tails, 40 input halves at inn, 40 diode loads
-xta      tail_a   vbias_a  avdd     avdd    sg13_hv_pmos  w=20u  l=20u   $ 20 unit tails
-xpa      sink_a   inn      tail_a   tail_a  sg13_hv_pmos  w=40u  l=36u   $ 40 input halves of 1/36
-xda      sink_a   sink_a   vss      vss     sg13_hv_nmos  w=240u l=40u   $ 40 diode loads of 6/40
 
-* ---- Na: 20 cascode bias branches
-xsa      vcn_a    vbias_a  avdd     avdd    sg13_hv_pmos  w=20u  l=40u   $ 20 devices at each place
-xka      vcn_a    vcn_a    vss      vss     sg13_hv_nmos  w=20u  l=30u
-xca      vcp_a    vcn_a    vss      vss     sg13_hv_nmos  w=20u  l=30u
-xqa1     cj_a     vcp_a    avdd     avdd    sg13_hv_pmos  w=20u  l=30u
-xqa2     vcp_a    vcp_a    cj_a     avdd    sg13_hv_pmos  w=20u  l=30u
+def unit_load(count, bias, suffix=""):
+    """Lines of one group of count units on the bias line, its nets and names marked by suffix."""
+    def net(name):
+        if name == "bias":
+            return bias
+        return name if name in SHARED_NETS or not suffix else f"{name}_{suffix}"
 
-* ---- Nb: one unit's tail, input pair, loads and bias branches
-xtb      tail_b   vbias_b  avdd     avdd    sg13_hv_pmos  w=1u   l=20u
-xpb      sink_b   inn      tail_b   tail_b  sg13_hv_pmos  w=2u   l=36u   $ 2 input halves of 1/36
-xdb      sink_b   sink_b   vss      vss     sg13_hv_nmos  w=12u  l=40u   $ 2 diode loads of 6/40
-xsb      vcn_b    vbias_b  avdd     avdd    sg13_hv_pmos  w=1u   l=40u
-xkb      vcn_b    vcn_b    vss      vss     sg13_hv_nmos  w=1u   l=30u
-xcb      vcp_b    vcn_b    vss      vss     sg13_hv_nmos  w=1u   l=30u
-xqb1     cj_b     vcp_b    avdd     avdd    sg13_hv_pmos  w=1u   l=30u
-xqb2     vcp_b    vcp_b    cj_b     avdd    sg13_hv_pmos  w=1u   l=30u
+    lines = []
+    for name, drain, gate, source, body, kind, width, length in UNIT_LOAD:
+        device = name[:2] + suffix + name[2:]
+        lines.append(f"{device:<8} {net(drain):<8} {net(gate):<8} {net(source):<8} {net(body):<7} "
+                     f"sg13_hv_{kind}  w={count * width}u l={length}u")
+    return lines
 
-.ends highpass_load
-"""
 
-# The two integrators' six units hang 18 tail-sized gates on vtail. With hp
-# held, every input sits at inn.
-LOWPASS_LOAD = """
-.subckt lowpass_load inn vtail avdd vss
+# The section's 21 units: Na on vbias_a and Nb on vbias_b.
+HIGHPASS_LOAD = "\n".join([
+    "", ".subckt highpass_load inn vbias_a vbias_b avdd vss", "",
+    "* ---- Na: 20 units", *unit_load(20, "vbias_a", "a"), "",
+    "* ---- Nb: one unit", *unit_load(1, "vbias_b", "b"), "",
+    ".ends highpass_load", ""])
 
-* ---- six tails, 12 input halves at inn, 12 diode loads
-xt       tail     vtail    avdd     avdd    sg13_hv_pmos  w=6u   l=20u   $ 6 unit tails
-xp       sink     inn      tail     tail    sg13_hv_pmos  w=12u  l=36u   $ 12 input halves of 1/36
-xd       sink     sink     vss      vss     sg13_hv_nmos  w=72u  l=40u   $ 12 diode loads of 6/40
-
-* ---- six cascode bias branches
-xs       vcn      vtail    avdd     avdd    sg13_hv_pmos  w=6u   l=40u
-xk       vcn      vcn      vss      vss     sg13_hv_nmos  w=6u   l=30u
-xc       vcp      vcn      vss      vss     sg13_hv_nmos  w=6u   l=30u
-xq1      cj       vcp      avdd     avdd    sg13_hv_pmos  w=6u   l=30u
-xq2      vcp      vcp      cj       avdd    sg13_hv_pmos  w=6u   l=30u
-
-.ends lowpass_load
-"""
+# The two integrators' six units on vtail. With hp held, every input sits at inn.
+LOWPASS_LOAD = "\n".join([
+    "", ".subckt lowpass_load inn vtail avdd vss", "",
+    "* ---- six units", *unit_load(6, "vtail"), "",
+    ".ends lowpass_load", ""])
 
 
 def loop_text(channel, top):

@@ -21,7 +21,7 @@ xinm2     dm    inm   jm   tail  sg13_hv_pmos w=1u l=18u
 * Halving the mirror gives g = 96 nS at a 60 nA tail. The mirror sets most
 * of the offset and of g's mismatch, so its area is large. W/L of 1/13
 * leaves the sinks saturated at 0.17 V.
-xdp       dp    dp    vss  vss   sg13_hv_nmos w=6u l=40u   $ 240 um2, mirror pole near 110 kHz
+xdp       dp    dp    vss  vss   sg13_hv_nmos w=6u l=40u   $ 240 um2, mirror pole near 100 kHz
 xdm       dm    dm    vss  vss   sg13_hv_nmos w=6u l=40u
 xsp       sp    dp    vss  vss   sg13_hv_nmos w=3u l=40u
 xsm       sm    dm    vss  vss   sg13_hv_nmos w=3u l=40u
@@ -31,7 +31,8 @@ xcp       out   vcn   sp   vss   sg13_hv_nmos w=4u l=2u    $ out within 1% of it
 xcm       g7    vcn   sm   vss   sg13_hv_nmos w=4u l=2u    $ same drain voltage as xcp, no systematic offset
 
 * ---- pmos mirror to out, low-voltage cascode
-* The cascode lifts the gain at ff_hot from 68 dB to 80 dB.
+* The cascode holds the gain at ff_hot near 80 dB, where the plain mirror of
+* 1/20 um alone gave 68 dB.
 xpd       td    g7    avdd avdd  sg13_hv_pmos w=1u l=20u
 xpo       to    g7    avdd avdd  sg13_hv_pmos w=1u l=20u
 xpdc      g7    vcp   td   avdd  sg13_hv_pmos w=2u l=2u    $ holds td and to alike, 0.27 V or more
