@@ -795,5 +795,6 @@ ff_hot over the five DC states. The unit OTA is one drawn cell of 3,257 um2
 The items still open are listed in signoff/pending, which CI prints. At
 this run they are the three budget lines of section 10 and the sign-off's
 wall time pinned to two cores, which has not been measured on the unit as
-built. The linearity line is out of reach while the DAC's span and step
+built, and the replica bench, which simulates the replica's unit from its
+schematic. The linearity line is out of reach while the DAC's span and step
 rows hold (design notes, section 12.2).

@@ -71,8 +71,9 @@ being the one outside (datasheet, section 11), and the model's dynamic
 range is 57.9 to 58.6 dB (at least 40 dB). The items still open are in
 signoff/pending, which CI prints: the budget lines that the unit OTA and
 the drawn section miss (doc/budgets.rst and design notes, section 12),
-and the sign-off's wall time pinned to two cores, which has not been
-measured on this design.
+the sign-off's wall time pinned to two cores, which has not been
+measured on this design, and the replica bench, which simulates its unit
+from the schematic.
 
 .ci/run as a whole took 1,099 s of wall time and 7,621 CPU-seconds (user
 and system, every process it started, by /usr/bin/time) in the run above,
