@@ -11,6 +11,14 @@ RAMP_S = 100e-6
 PULSE_AT = 1.5e-3
 PULSE_S = 40e-6
 
+# en's edge time at each power-down after done, all in one transient
+DUTY_EDGES = {"duty_20ns": 20e-9, "duty_20us": 20e-6}
+
+# room for three searches of the calibration_time row's 5 ms and the power-downs
+DONE_LIMIT_S = 5e-3
+DUTY_STOP_S = (common.EN_AT + (len(DUTY_EDGES) + 1) * DONE_LIMIT_S
+               + sum(common.EN_HOLD_S + common.EN_OFF_S + 2 * edge for edge in DUTY_EDGES.values()))
+
 
 def scenarios(env):
     vdd, dvdd = env["VDD"], env["DVDD"]
@@ -38,9 +46,18 @@ def main():
     times, codes = {}, {}
     for name, scenario in scenarios(env).items():
         codes[name], times[name] = common.calibrate(env, f"calibration_{name}", **scenario)
+    spread = max(codes.values()) - min(codes.values())
+
+    # supplies up and en rises, then en falls 20 us after each done and rises 1 ms later
+    cycles = common.calibrate_again(env, "calibration_duty", DUTY_EDGES, stop_s=DUTY_STOP_S)
+    for name, (code, time) in zip(["duty_first", *DUTY_EDGES], cycles):
+        codes[name], times[name] = code, time
+
     figures = {"t_done_ms": common.measure.worst(times.values(), "max")}
     figures["code"] = codes["settled"]
-    figures["code_spread"] = max(codes.values()) - min(codes.values())
+    figures["code_spread"] = spread
+    figures["duty_code_change"] = common.measure.worst(
+        [abs(codes[name] - codes["duty_first"]) for name in DUTY_EDGES], "max")
     figures["reruns"] = len(common.RERUNS)
     for name in times:
         figures[f"t_done_{name}_ms"] = times[name]

@@ -276,26 +276,6 @@ def supplies(env, avdd=None, dvdd=None, inp=None, inn=INN, ground="0"):
 CLOCK_EDGE_S = 5e-6
 
 
-def clock(env, stop_s=None):
-    """The bench clock through 1 kohm, with 5 us edges; it stops at stop_s if given.
-
-    Each corner of the pulse is a breakpoint, after which ngspice restarts
-    from a tenth of its last step and at most doubles it. With 10 ns edges a
-    quiet period of the loop's transient took 42 steps, with 5 us edges 28 to
-    31 (design notes 9.9). Each edge still crosses dvdd/2, where the search's
-    input bridge switches, at a multiple of the half period.
-    """
-    period = 1 / CLOCK_HZ
-    edge = CLOCK_EDGE_S
-    lines = [f"vclkp clk_run 0 pulse(0 {env['DVDD']} {period / 2 - edge / 2:.12g} {edge:g} {edge:g} "
-             f"{period / 2 - edge:.12g} {period:.12g})"]
-    if stop_s is None:
-        lines.append("rclk clk_run clk 1k")
-    else:
-        lines += [f"bclk clk_src 0 v = time < {stop_s} ? v(clk_run) : 0", "rclk clk_src clk 1k"]
-    return lines
-
-
 def ramp(start_s, level, rise_s=10e-9):
     if start_s <= 0:
         return f"pwl(0 0 {rise_s} {level})"
@@ -303,14 +283,16 @@ def ramp(start_s, level, rise_s=10e-9):
 
 
 def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6e-3, whole=False,
-                     wave="calibration_wave.txt"):
+                     wave="calibration_wave.txt", reenable=None):
     """The search's loop, or the whole top, from power-up until done.
 
     Prints t_done_ms and the code bits. Every node starts at 0 V and the
     supplies rise over SUPPLY_RISE, because the operating point of the
     unpowered channel with its search does not converge. t_done_ms counts
     from start_s, when the scenario enables the channel. Without whole, the
-    highpass section is left out (loop_netlist).
+    highpass section is left out (loop_netlist). With reenable, a dict of
+    labels and edge times, the deck runs on after done through one power-down
+    and enable for each label, in the order given (reenable_sources).
     """
     avdd = avdd or ramp(0, env["VDD"], SUPPLY_RISE)
     dvdd = dvdd or ramp(0, env["DVDD"], SUPPLY_RISE)
@@ -322,8 +304,9 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         lines = includes(env, ["search"])
         lines.append(f".include {loop_netlist(env['DIR'])}")
     lines = [f"* Logvane {title} at {env['CORNER']}"] + lines
-    lines += supplies(env, avdd, dvdd, inp=INN) + clock(env) + [
-        f"ven en_src 0 {en or ramp(EN_AT, env['DVDD'])}",
+    lines += supplies(env, avdd, dvdd, inp=INN) + crossing_clock(env) + [
+        f"ven {'en_first' if reenable else 'en_src'} 0 {en or ramp(EN_AT, env['DVDD'])}",
+        *reenable_sources(env, reenable or {}),
         "ren en_src en 1k",
         f"xdut inp inn out vcal clk en done code0 code1 code2 code3 code4 code5 avdd dvdd 0 {top}",
         "cout out 0 100f",
@@ -334,6 +317,10 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
         # gave, at the CPU time that reltol=1e-3 took with trtol=1 (design
         # notes, bridge edges and trtol).
         f"set xtrtol={CALIBRATION_TRTOL}",
+    ]
+    if reenable:
+        return lines + reenable_control(env, reenable, start_s, stop_s, wave) + [".endc", ".end"]
+    lines += [
         f"stop when v(done) > {env['DVDD'] / 2}",
         # Between clock edges the step ran at the maximum step. Half a clock
         # period leaves the code and t_done as they were at 1 us.
@@ -357,9 +344,122 @@ def calibration_deck(env, en=None, avdd=None, dvdd=None, start_s=EN_AT, stop_s=6
     return lines
 
 
-def code_from(found, dvdd):
+# ---- power-down and enable after done
+
+EN_HOLD_S = 20e-6
+EN_OFF_S = 1e-3
+CROSSING_LAG_S = 1e-9
+
+
+def crossing_clock(env):
+    """The bench clock through 1 kohm, with 5 us edges and a corner 1 ns after each dvdd/2 crossing.
+
+    Each corner of the waveform is a breakpoint, after which ngspice
+    restarts from a tenth of its last step and at most doubles it. With
+    10 ns edges a quiet period of the loop's transient took 42 steps, with
+    5 us edges 28 to 31 (design notes 9.9). The search's input bridge reads
+    the clock at the simulator's time points only, so without the corner it
+    saw a 5 us edge up to 2.4 us late, and the replica's ramp between the
+    reset and strobe edges ran from 180.9 to 185.1 us against 183.1 us.
+    """
+    period, edge, level = 1 / CLOCK_HZ, CLOCK_EDGE_S, env["DVDD"]
+    start = period / 2 - edge / 2
+    lag = CROSSING_LAG_S
+    corners = [(0, 0), (start, 0), (period / 2 + lag, level * (edge / 2 + lag) / edge),
+               (start + edge, level), (period - edge / 2, level),
+               (period + lag, level * (edge / 2 - lag) / edge), (period + edge / 2, 0), (start + period, 0)]
+    points = " ".join(f"{time:.15g} {value:.15g}" for time, value in corners)
+    return [f"vclkp clk_run 0 pwl({points}) r={start:.15g}", "rclk clk_run clk 1k"]
+
+
+def reenable_sources(env, reenable):
+    """en's power-downs after done, as XSPICE gates on done; one for each label.
+
+    en falls EN_HOLD_S after each done with the label's edge time, and rises
+    with it again EN_OFF_S after done falls, when the search has seen en
+    low. The k-th power-down sets flag k when it ends, so the next done
+    starts the next one, and done after the last sets duty_finished.
+    ngspice stopped with "timestep too small" on the search's edges after
+    en's edges were made by pulses altered in pauses of the transient, and
+    ran through the same en with no pause, so en is made in the circuit.
+    """
+    if not reenable:
+        return []
+    half = env["DVDD"] / 2
+    lines = [
+        "* ---- power-downs after done",
+        "aduty_done [done] [duty_done] duty_sense",
+        f".model duty_sense adc_bridge in_low={half:g} in_high={half:g}",
+        "aduty_held duty_done duty_held duty_hold",
+        f".model duty_hold d_buffer rise_delay={EN_HOLD_S:g} fall_delay={EN_OFF_S:g}",
+        "aduty_off duty_held duty_off duty_invert",
+        ".model duty_invert d_inverter rise_delay=1n fall_delay=1n",
+        "aduty_one duty_flag0 duty_high",
+        ".model duty_high d_pullup",
+        ".model duty_flag d_dff clk_delay=1n ic=0",
+        ".model duty_gate d_nand rise_delay=1n fall_delay=1n",
+        ".model duty_and d_and rise_delay=1n fall_delay=1n",
+    ]
+    for index, (label, edge_s) in enumerate(reenable.items(), 1):
+        lines += [
+            f"aduty_flag{index} duty_flag{index - 1} duty_off null null duty_flag{index} duty_clear{index} duty_flag",
+            f"aduty_gate{index} [duty_held duty_flag{index - 1} duty_clear{index}] duty_gate{index} duty_gate",
+            f"aduty_edge{index} [duty_gate{index}] [en_{label}] duty_edge{index}",
+            f".model duty_edge{index} dac_bridge out_low=0 out_high={env['DVDD']:g} "
+            f"t_rise={edge_s:g} t_fall={edge_s:g}",
+        ]
+    level = "v(en_first)"
+    for label in reenable:
+        level = f"min({level}, v(en_{label}))"
+    lines += [
+        f"ben en_src 0 v = {level}",
+        f"aduty_last [duty_done duty_flag{len(reenable)}] duty_last duty_and",
+        "aduty_stop [duty_last] [duty_finished] duty_level",
+        ".model duty_level dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n",
+    ]
+    return lines
+
+
+def reenable_control(env, reenable, start_s, stop_s, wave):
+    """Control lines of a deck with power-downs after done (reenable_sources).
+
+    The transient pauses only after the last done, since a pause between
+    searches was followed by "timestep too small" on the search's edges.
+    Each later done time counts from the start of en's rise before it.
+    Prints t_done_ms and codeN_v, and t_done_LABEL_ms and LABEL_codeN_v
+    for each label, the code read 5 us after its done.
+    """
+    half = env["DVDD"] / 2
+    lines = [
+        "stop when v(duty_finished) > 0.5",
+        f"tran 1u {stop_s} 0 {MAX_STEP_S} uic",
+        f"meas tran t_done_s when v(done)={half} rise=1",
+        "let t_done_ms = (t_done_s - %g) * 1e3" % start_s,
+        "print t_done_ms",
+    ]
+    for index, (label, edge_s) in enumerate(reenable.items(), 2):
+        lines += [
+            f"meas tran {label}_en_s when v(en_src)={half} rise={index}",
+            f"meas tran t_done_{label}_s when v(done)={half} rise={index}",
+            f"let t_done_{label}_ms = (t_done_{label}_s - {label}_en_s + {edge_s / 2:g}) * 1e3",
+            f"print t_done_{label}_ms",
+        ]
+    lines += [
+        f"let t_read = t_done_{list(reenable)[-1]}_s + 5u",
+        "delete all",
+        "stop when time > $&t_read",
+        "resume",
+    ]
+    for prefix, done in [("", "t_done_s")] + [(f"{label}_", f"t_done_{label}_s") for label in reenable]:
+        lines.append(f"let {prefix}t_read = {done} + 5u")
+        lines += [f"meas tran {prefix}code{bit}_v find v(code{bit}) at=$&{prefix}t_read" for bit in range(CODE_BITS)]
+    lines.append(f"wrdata {wave} v(xdut.xchannel.vrep) v(vcal) v(inn) v(xdut.strobe) v(done) v(en)")
+    return lines
+
+
+def code_from(found, dvdd, prefix=""):
     try:
-        return sum((1 << bit) for bit in range(CODE_BITS) if found[f"code{bit}_v"] > dvdd / 2)
+        return sum((1 << bit) for bit in range(CODE_BITS) if found[f"{prefix}code{bit}_v"] > dvdd / 2)
     except KeyError as error:
         raise BenchError(f"code bit {error} not printed") from None
 
@@ -370,6 +470,20 @@ def calibrate(env, name="calibration", **scenario):
     if "t_done_ms" not in found:
         raise BenchError(f"{name}: done never rose")
     return code_from(found, env["DVDD"]), found["t_done_ms"]
+
+
+def calibrate_again(env, name, reenable, **scenario):
+    """Run the search transient with en low after each done; return (code, t_done_ms) of each enable."""
+    lines = calibration_deck(env, wave=f"{name}_wave.txt", reenable=reenable, **scenario)
+    found = run_power_up(env, name, lines)
+    results = []
+    for label in ["", *reenable]:
+        prefix = f"{label}_" if label else ""
+        time = f"t_done_{prefix}ms"
+        if time not in found:
+            raise BenchError(f"{name}: done never rose" + (f" after the enable {label}" if label else ""))
+        results.append((code_from(found, env["DVDD"], prefix), found[time]))
+    return results
 
 
 def held_channel(env, code, hprel=1, ground="0"):

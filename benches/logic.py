@@ -24,6 +24,10 @@ CELL_MODELS = [os.path.join(CELLS, "verilog", "sg13g2_stdcell.v"),
 TOOLS = ("iverilog", "vvp", "yosys")
 TIMEOUT_S = 600
 
+CHECKS = ("sequence", "final_code", "done_time", "restart_en", "restart_ready", "restart_ready_wait",
+          "restart_ready_done")
+DISTURBANCES = ("undisturbed", "en_fall", "ready_fall", "ready_fall_wait", "ready_fall_done")
+
 SYNTHESIS = """\
 read_slang {rtl} --top sar
 synth -top sar -flatten
@@ -57,15 +61,34 @@ def count(text, name, marker):
     return value
 
 
+def value(text, name, pattern):
+    """The one "name = value" line of a transcript, its value matching pattern."""
+    lines = [line for line in text.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
+    if len(lines) != 1:
+        raise LogicError(f"{name}: {len(lines)} lines, expected one")
+    match = re.match(rf"^{name} = ({pattern})$", lines[0])
+    if not match:
+        raise LogicError(f"{name}: garbled line {lines[0]!r}")
+    return float(match.group(1))
+
+
 def search_figures(text):
     figures = {"failures": count(text, "failures", "FAILED ")}
-    for name, pattern in (("runs", r"\d+"), ("done_worst_ms", r"\d+\.\d+")):
-        match = re.search(rf"^{name} = ({pattern})$", text, re.M)
-        if not match:
-            raise LogicError(f"{name}: no line")
-        figures[name] = float(match.group(1))
-    if figures["runs"] == 0:
-        raise LogicError("no search was run")
+    for check in CHECKS:
+        figures[f"failures_{check}"] = count(text, f"failures_{check}", f"FAILED {check}: ")
+    if sum(figures[f"failures_{check}"] for check in CHECKS) != figures["failures"]:
+        raise LogicError(f"failures = {figures['failures']} is not the sum of its checks")
+
+    figures["runs"] = value(text, "runs", r"\d+")
+    for disturbance in DISTURBANCES:
+        figures[f"runs_{disturbance}"] = value(text, f"runs_{disturbance}", r"\d+")
+    if sum(figures[f"runs_{disturbance}"] for disturbance in DISTURBANCES) != figures["runs"]:
+        raise LogicError(f"runs = {figures['runs']:.0f} is not the sum of its disturbances")
+    if any(figures[f"runs_{disturbance}"] == 0 for disturbance in DISTURBANCES):
+        raise LogicError("a disturbance was never run")
+
+    for name in ("done_worst_ms", "restart_worst_ms"):
+        figures[name] = value(text, name, r"\d+\.\d+")
     return figures
 
 
@@ -133,11 +156,16 @@ def main():
     unknown_gates = unknown_outputs(run(folder, "reset_gates", ["vvp", "-n", "reset_gates.vvp"]))
 
     print(f"failures = {search['failures']}")
+    for check in CHECKS:
+        print(f"failures_{check} = {search[f'failures_{check}']}")
     print(f"unknown_outputs = {unknown_rtl + unknown_gates}")
     print(f"unknown_outputs_rtl = {unknown_rtl}")
     print(f"unknown_outputs_gates = {unknown_gates}")
     print(f"runs = {search['runs']:.0f}")
+    for disturbance in DISTURBANCES:
+        print(f"runs_{disturbance} = {search[f'runs_{disturbance}']:.0f}")
     print(f"done_worst_ms = {search['done_worst_ms']:.4f}")
+    print(f"restart_worst_ms = {search['restart_worst_ms']:.4f}")
     return 0
 
 

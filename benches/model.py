@@ -11,6 +11,7 @@ import resource
 import sys
 
 import common
+import response
 
 sys.path.insert(0, os.path.join(common.ROOT, "model"))
 import channel  # noqa: E402
@@ -39,6 +40,8 @@ AZ_FROM, AZ_TO = 1, 4
 RESET_TO = 5
 STROBE_AT = 11
 TRIAL_PERIODS = 12
+# the reset switch's step is read after its charge has settled
+RELEASE_READ_S = 2e-6
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
@@ -162,7 +165,7 @@ def capacitances(cells, mim_values, vrep_node, comparator):
 # ---- decks
 # ==============================================================================
 
-def supplies(env, stiff_inn=False):
+def supplies(env, stiff_inn=False, vcal_step_v=common.VCAL - common.INN):
     inn = [f"vinn    inn_src 0 {common.INN}", "rinn    inn_src inn 1k"]
     if stiff_inn:
         inn = [f"vinn    inn 0 {common.INN}"]
@@ -171,7 +174,7 @@ def supplies(env, stiff_inn=False):
         f"vavdd   avdd    0 {env['VDD']}",
         f"vdvdd   dvdd    0 {env['DVDD']}",
         *inn,
-        f"vcal    cal_src 0 {common.VCAL}",
+        f"vcal    cal_src 0 {common.INN + vcal_step_v:.6g}",
         "rcal    cal_src vcal 1k",
         f"ven     en_src  0 {env['VDD']}",
         "ren     en_src  en 1k",
@@ -309,7 +312,9 @@ def blocks_deck(env, shapes):
     cap_lets += [f"print cap{index}" for index in range(len(shapes))]
     cap_lets += [f"let c_vrep = imag({INJECT_A:g} / v(vrep)[2]) / {omega:.9g}",
                  f"let preamp_gain = real(v(xcmpo.pa)[0] - v(xcmpo.pb)[0]) / {COMPARATOR_AC_V:g}",
-                 "print c_vrep preamp_gain"]
+                 "let preamp_ac = v(xcmpo.pa)[2] - v(xcmpo.pb)[2]",
+                 f"let preamp_delay = -imag(preamp_ac) / real(preamp_ac) / {omega:.9g}",
+                 "print c_vrep preamp_gain preamp_delay"]
     lines += small_signal(SEARCH_UNITS, cap_on, cap_off, cap_lets)
     lines += sweeps_and_noise(SEARCH_UNITS, "model_blocks")
 
@@ -323,7 +328,7 @@ def blocks_deck(env, shapes):
 
 
 def dac_deck(env):
-    """The search's unit on the DAC, its g at each fitted code."""
+    """The search's unit on the DAC, its g at 100 Hz and b at 10 kHz at each fitted code."""
     lines = [f"* Logvane model DAC codes at {env['CORNER']}"] + common.includes(env, [])
     lines += supplies(env) + bias_and_dac(env, static_code(env, SEARCH_CODE)) + fixture_sources()
     lines += unit_fixture("search", "vtail")
@@ -332,7 +337,9 @@ def dac_deck(env):
     for code in DAC_CODES:
         for bit in range(common.CODE_BITS):
             lines.append(f"alter vcode{bit} dc = {env['VDD'] if (code >> bit) & 1 else 0}")
-        lines += [f"ac lin 1 {G_HZ:g} {G_HZ:g}", f"let g_code{code} = real(i(vosearch))", f"print g_code{code}"]
+        lines += [f"ac lin 1 {G_HZ:g} {G_HZ:g}", f"let g_code{code} = real(i(vosearch))", f"print g_code{code}",
+                  f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+                  f"let b_code{code} = imag(i(vosearch)) / {2 * math.pi * CAP_HZ:.9g}", f"print b_code{code}"]
     return lines + [".endc", ".end"]
 
 
@@ -380,11 +387,12 @@ def pwl(start, changes, edge=EDGE_S):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def trial_deck(env, codes):
+def trial_deck(env, codes, vcal_step_v=common.VCAL - common.INN):
     """The replica's trials in the search's timing from an auto-zeroed start, one a code.
 
     The comparator is the replica's load and is never strobed, as in the
-    replica bench, so vrep - vcal is read at the strobe's time.
+    replica bench, so vrep - vcal is read at the strobe's time, and also
+    RELEASE_READ_S after the reset's release.
     """
     period = 1 / common.CLOCK_HZ
     start = lambda trial: TRIAL_START_S + trial * TRIAL_PERIODS * period
@@ -402,7 +410,7 @@ def trial_deck(env, codes):
         az += [(t + AZ_FROM * period, dvdd), (t + AZ_TO * period, 0.0)]
         rst.append((t + RESET_TO * period, 0.0))
     lines = [f"* Logvane model replica trials at {env['CORNER']}, codes {' '.join(map(str, codes))}"]
-    lines += common.includes(env, []) + supplies(env)
+    lines += common.includes(env, []) + supplies(env, vcal_step_v=vcal_step_v)
     code_lines = []
     for bit in range(common.CODE_BITS):
         code_lines += [f"vcode{bit}  code{bit}_s 0 {pwl(env['VDD'] * ((codes[0] >> bit) & 1), code_changes[bit])}",
@@ -437,11 +445,12 @@ def trial_deck(env, codes):
         "print ready_v",
     ]
     for trial in range(len(codes)):
-        at = start(trial) + STROBE_AT * period - 50e-9
-        lines += [f"meas tran vrep_{trial} find v(vrep) at={at:.9g}",
-                  f"meas tran vcal_{trial} find v(vcal) at={at:.9g}",
-                  f"let trial{trial}_mv = 1e3 * (vrep_{trial} - vcal_{trial})",
-                  f"print trial{trial}_mv"]
+        for name, at in (("trial", start(trial) + STROBE_AT * period),
+                         ("release", start(trial) + RESET_TO * period + RELEASE_READ_S)):
+            lines += [f"meas tran vrep_{name}{trial} find v(vrep) at={at:.9g}",
+                      f"meas tran vcal_{name}{trial} find v(vcal) at={at:.9g}",
+                      f"let {name}{trial}_mv = 1e3 * (vrep_{name}{trial} - vcal_{name}{trial})",
+                      f"print {name}{trial}_mv"]
     return lines + [".endc", ".end"]
 
 
@@ -510,11 +519,12 @@ def blocks(env):
     codes = common.run(env, "model_dac", dac_deck(env))
     check_ready(env, codes, "model_dac")
     mim_values = {shape: need(found, [f"cap{index}"], "model_blocks")[0] for index, shape in enumerate(shapes)}
-    r_segment, preamp_dc, divider, c_vrep, preamp_gain = need(
-        found, ["r_segment", "preamp_dc", "divider", "c_vrep", "preamp_gain"], "model_blocks")
+    r_segment, preamp_dc, divider, c_vrep, preamp_gain, preamp_delay = need(
+        found, ["r_segment", "preamp_dc", "divider", "c_vrep", "preamp_gain", "preamp_delay"], "model_blocks")
     comparator = need(found, [f"c_comparator{index}" for index in range(len(RAMP_LEVELS))], "model_blocks")
     units, fits = unit_records(env, found, SEARCH_UNITS, "model_blocks")
     g_codes = need(codes, [f"g_code{code}" for code in DAC_CODES], "model_dac")
+    b_codes = need(codes, [f"b_code{code}" for code in DAC_CODES], "model_dac")
     parameters = {
         "corner": env["CORNER"],
         "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "nan")),
@@ -523,11 +533,29 @@ def blocks(env):
         "r_highpass_ohm": R_SEGMENTS * r_segment,
         # the preamplifier's output balances where vrep - vcal = -dc / gain
         "comparator_offset_v": -preamp_dc / preamp_gain,
+        "comparator_delay_s": preamp_delay,
         "capacitance_f": capacitances(cells, mim_values, c_vrep, comparator),
-        "dac": {"codes": list(DAC_CODES), "g_s": g_codes},
+        "dac": {"codes": list(DAC_CODES), "g_s": g_codes, "b_f": b_codes},
         "units": units,
     }
+    parameters.update(release(env, parameters))
     return parameters, fits, plain(cells["channel"], "lp")
+
+
+def release(env, parameters):
+    """Deck four: a trial at mid code with vcal at inn, for the reset's step and the auto-zero's residual.
+
+    With no vs, vrep moves only by the reset switch's charge at release and
+    then ramps on the offset that the auto-zero leaves.
+    """
+    found = common.run_power_up(env, "model_release", trial_deck(env, [SEARCH_CODE], vcal_step_v=0.0))
+    check_ready(env, found, "model_release")
+    early, late = (1e-3 * value for value in need(found, ["release0_mv", "trial0_mv"], "model_release"))
+    slope = (late - early) / (channel.RAMP_PERIODS / common.CLOCK_HZ - RELEASE_READ_S)
+    capacitance = channel.replica_capacitance({"capacitance_f": parameters["capacitance_f"],
+                                               "units": parameters["units"]})
+    return {"release_step_v": early - slope * RELEASE_READ_S,
+            "replica_residual_v": slope * capacitance / parameters["units"]["search"]["g_s"]}
 
 
 def at_code(env, code, lp_wire):
@@ -571,21 +599,43 @@ def main():
     if model["code"] != code:
         raise common.BenchError(f"calibrated code {model['code']} against {code} before the lowpass run")
 
-    codes = [code, code + 1] if code < (1 << common.CODE_BITS) - 1 else [code]
-    measured = trials(env, codes)
+    # ---- the transistors' own calibration: the search's loop, then the held channel at its code
+    loop_code, loop_done_ms = common.calibrate(env, "model_loop")
+    calibrated = response.response(env, loop_code, "model_ac_loop")
 
-    signed = 100 * (model["f_lp_lowpass_hz"] - transistors["f_lp_transistor_hz"]) / transistors["f_lp_transistor_hz"]
-    figures = {"f_lp_error_pct": abs(signed), "f_lp_signed_error_pct": signed}
+    # ---- the replica's ramp at the loop's code and the next, one code being their difference
+    last = (1 << common.CODE_BITS) - 1
+    ramp_codes = [loop_code, loop_code + 1] if loop_code < last else [loop_code - 1, loop_code]
+    measured = trials(env, ramp_codes)
+    fit = channel.dac_fit(parameters["dac"]["codes"], parameters["dac"]["g_s"])
+    step = parameters["vcal_step_v"]
+    modelled = [1e3 * (channel.replica_at(search_parameters, fit, trial) - step) for trial in ramp_codes]
+    code_mv = measured[1] - measured[0]
+    if code_mv <= 0:
+        raise common.BenchError(f"the replica's ramp does not rise with code: {measured} mV at {ramp_codes}")
+    at_loop = ramp_codes.index(loop_code)
+
+    signed = 100 * (model["f_lp_hz"] - calibrated["f_lp_hz"]) / calibrated["f_lp_hz"]
+    lowpass = 100 * (model["f_lp_lowpass_hz"] - transistors["f_lp_transistor_hz"]) / transistors["f_lp_transistor_hz"]
+    figures = {"f_lp_error_pct": abs(signed), "f_lp_signed_error_pct": signed,
+               "code_error": abs(model["code"] - loop_code),
+               "ramp_error_codes": abs(modelled[at_loop] - measured[at_loop]) / code_mv}
     figures.update(model)
+    figures.update({"loop_code": loop_code, "loop_t_done_ms": loop_done_ms,
+                    "f_lp_loop_transistor_hz": calibrated["f_lp_hz"],
+                    "f_hp_loop_transistor_hz": calibrated["f_hp_hz"],
+                    "gain_loop_transistor_db": calibrated["gain_db"],
+                    "replica_loop_mv": modelled[at_loop], "replica_loop_transistor_mv": measured[at_loop],
+                    "replica_code_transistor_mv": code_mv,
+                    "f_lp_lowpass_error_pct": lowpass})
     figures.update(transistors)
-    figures["replica_transistor_mv"] = measured[0]
-    if len(measured) > 1:
-        figures["replica_next_transistor_mv"] = measured[1]
     caps = parameters["capacitance_f"]
     figures.update({f"{name}_pf": 1e12 * caps[key] for name, key in
                     (("c", "c_multiplied"), ("c1", "c1"), ("c2", "c2"), ("cr", "cr"))})
     figures["r_highpass_mohm"] = 1e-6 * parameters["r_highpass_ohm"]
     figures["comparator_offset_mv"] = 1e3 * parameters["comparator_offset_v"]
+    figures["comparator_delay_us"] = 1e6 * parameters["comparator_delay_s"]
+    figures["release_step_mv"] = 1e3 * parameters["release_step_v"]
     for name, error in fits.items():
         figures[f"noise_fit_{name}_pct"] = error
     figures["reruns"] = len(common.RERUNS)

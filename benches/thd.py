@@ -14,9 +14,10 @@ PEAK_V = 5e-3
 SETTLE_PERIODS = 1
 PERIODS = 2
 NOMINAL_HP_HZ = 8.0
-# 196 points a period of the signal; the harmonics to the fifth are read
-# from a uniform resampling of the record (measure.harmonics). At 100 us the
-# worst state at tt gave -68.45 dB against -68.43 dB here.
+# 196 points a period of the signal; the harmonics to the fifth are fitted
+# on a uniform resampling of the record (measure.decay_fit). At 100 us the
+# worst state at tt gave -68.45 dB against -68.43 dB here by the mean-only
+# FFT, and at 50 us the worst at ss_cold gave -75.43 dB by the fit, as here.
 MAX_STEP_S = 200e-6
 
 # ---- DC states: name, inn, inp - inn
@@ -38,7 +39,9 @@ OUTPUT_FLOOR_V = 0.5
 
 def thd_deck(env, code, inn, offset_v, name):
     # The sine starts at the phase where a first-order highpass at the nominal
-    # corner is already in its steady state, so the record needs little settling.
+    # corner is already in its steady state. The drawn section's corner is not
+    # the nominal one, and what is left of its mode is fitted out beside the
+    # harmonics (measure.decay_fit).
     phase_deg = -math.degrees(math.atan(NOMINAL_HP_HZ / SIGNAL_HZ))
     stop = (SETTLE_PERIODS + PERIODS) / SIGNAL_HZ
     return common.held_deck(
@@ -54,7 +57,7 @@ def thd_deck(env, code, inn, offset_v, name):
 
 
 def thd(env, code, inn, offset_v, name):
-    """THD in dB and the state's DC levels and swing extremes, by figure name."""
+    """THD in dB, the highpass mode fitted out of it, and the DC levels and swing extremes, by figure name."""
     found = common.run_held(env, name, thd_deck(env, code, inn, offset_v, name))
     expected = ["hp_inn_uv", "y_inn_mv"] + [f"{net}_{sense}_v" for net in SWING_NETS for sense in ("min", "max")]
     missing = [key for key in expected if key not in found]
@@ -62,8 +65,17 @@ def thd(env, code, inn, offset_v, name):
         raise common.BenchError(f"{name}: {', '.join(missing)} not printed")
     time, value = common.measure.read_columns(os.path.join(env["DIR"], f"{name}.txt"), 2)
     result = {key: found[key] for key in expected}
-    result["thd_db"] = common.measure.thd_db(time, value, SIGNAL_HZ, PERIODS)
+    fit = common.measure.decay_fit(time, value, SIGNAL_HZ, PERIODS)
+    result["thd_db"] = common.measure.thd_from(fit.amplitudes)
+    result["hp_mode_uv"] = 1e6 * fit.decay_v
+    result["hp_mode_hz"] = 1 / (2 * math.pi * fit.tau_s)
     return result
+
+
+def state_levels(state, result):
+    """The state's DC levels and highpass mode, by figure name."""
+    return {f"hp_inn_{state}_uv": result["hp_inn_uv"], f"y_inn_{state}_mv": result["y_inn_mv"],
+            f"hp_mode_{state}_uv": result["hp_mode_uv"], f"hp_mode_{state}_hz": result["hp_mode_hz"]}
 
 
 def floor_margin_mv(levels, floor_v=OUTPUT_FLOOR_V):
@@ -81,8 +93,7 @@ def all_states():
     figures = {"thd_db": common.measure.worst([result["thd_db"] for result in results.values()], "max")}
     figures.update({f"thd_{state}_db": result["thd_db"] for state, result in results.items()})
     for state, result in results.items():
-        figures[f"hp_inn_{state}_uv"] = result["hp_inn_uv"]
-        figures[f"y_inn_{state}_mv"] = result["y_inn_mv"]
+        figures.update(state_levels(state, result))
     figures["code"] = code
     common.print_figures(figures)
     return 0
@@ -98,8 +109,7 @@ def end_states():
             continue
         result = thd(env, code, inn, offset_v, f"thd_{state}")
         figures[f"thd_{state}_db"] = result["thd_db"]
-        figures[f"hp_inn_{state}_uv"] = result["hp_inn_uv"]
-        figures[f"y_inn_{state}_mv"] = result["y_inn_mv"]
+        figures.update(state_levels(state, result))
         for net in SWING_NETS:
             figures[f"{net}_min_{state}_v"] = result[f"{net}_min_v"]
             figures[f"{net}_max_{state}_v"] = result[f"{net}_max_v"]

@@ -161,9 +161,16 @@ to centre that truncation. After the sixth trial done rises, the replica is
 held in reset, the comparator and divider are off, and hp is released. y is
 released at ready, so the highpass has settled while the search runs.
 
-A fall of en, or of ready, at any time restarts the search from its wait. The
-search's control outputs follow the sequence below, in clock periods counted
-from the edge on which the trial starts.
+A fall of en at any time restarts the search from its wait at once. A fall
+of ready passes through its synchroniser first. cal and yrel fall on the
+second edge after it, and on the third the search restarts with done low,
+the code at 32 and the replica in reset, as in the row before ready. After
+done, hprel therefore stays high for one period after yrel falls, and a
+fall of ready in the last two periods of the sixth trial lets done rise for
+one or two periods before it falls. The search runs its wait and trials
+again from the next rise of ready, and done rises 2.53 ms after it. The
+search's control outputs follow the sequence below, in clock periods
+counted from the edge on which the trial starts.
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +197,13 @@ from the edge on which the trial starts.
      - 0
      - 0
      - 0
+   * - from the second edge after ready falls to the third
+     - as before
+     - as before
+     - as before
+     - 0
+     - 0
+     - as before
    * - wait periods 0 to 8
      - 1
      - 1 in 1 to 8
@@ -737,7 +751,8 @@ document, from the first unit OTA.
 
 The search is rtl/sar.sv, synthesised and placed by the kit's stock
 OpenROAD flow (flow/flow.py) with the platform's slow and fast Liberty and a
-5% derate. Its testbench runs 945 searches around a
+5% derate. Its testbench runs 1,140 searches, 345 of them with en or ready
+falling in the wait, in the trials or after done, around a
 behavioural replica and comparator over the DAC's g against code at the
 three corners, and the reset test runs on the RTL and on the synthesised
 gates. The table gives the flow's figures.
@@ -764,6 +779,8 @@ gates. The table gives the flow's figures.
      - 0.208 uW
    * - worst done time in the testbench, ready up to 1 ms after en
      - 3.53 ms
+   * - worst done time after a fall of ready, from its last rise
+     - 2.53 ms
 
 13. Layout
 ==========

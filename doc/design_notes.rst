@@ -1204,19 +1204,38 @@ line cannot hold them even with the MIM over the units.
 
 13.1 Model's code under the search's
 ------------------------------------
-The model calibrates to code 25, 42 and 10 at tt, ss_cold and ff_hot, where
-the search's loop reaches 26, 44 and 10 (model bench, extracted section and
-unit, 2026-12-23). The model's replica ramp ends 0.6 to 1.0 mV above the
-transistors' at the same code, because the reset switch's charge step at
-release (about -0.5 mV on vrep) is not modelled. The lowpass corner is
-compared at the model's own code, where the model and the transistors agree
-within 0.04%, so the row does not see this.
+The model calibrated to code 25, 42 and 10 at tt, ss_cold and ff_hot with
+the first unit, where the search's loop reached 26, 44 and 10, and to 25,
+43 and 9 against 27, 46 and 10 with the unit of section 12 (CI run of
+1aa7365). model_agreement compared the lowpass at the model's own code, so
+no term of the model's calibration could move it: with five ramp periods in
+place of six the model's code moved from 26 to 50 and the row still read
+about 0.02%.
 
-With the unit of section 12 the model calibrates to code 25, 43 and 9
-where the search's loop reaches 27, 46 and 10 (CI run of 1aa7365), and the
-model's ramp ends 1.6 to 2.0 mV above the transistors' at the same code.
-Most of the difference is the unit's lag at release (12.6), which the model
-leaves out as it leaves out the charge step.
+A saved loop run at tt showed the cause. At code 27 vrep stood 0.61 mV over
+vcal at the strobe, and the comparator still read it as low, although its
+bench trips at 0.1 mV. Its preamplifier follows the ramp with a delay of
+0.83 us (two 1.25 Mohm stages, the second loaded by its 0.4 pF hold
+capacitors), so at 1.09 mV/us it decides on vrep as it stood 0.9 mV
+earlier. The same run's ramp, read against a straight line, showed three
+terms that the model left out as well: the reset switch steps vrep by about
++0.9 mV at release, the unit's current lags the vs step by about 2.3 us
+(-b/g of its transconductance at 10 kHz), and the auto-zero leaves about
+-40 uV at the unit's input.
+
+The model now takes each term from a block run of its own bench: the
+preamplifier's delay from its phase at 10 kHz, the lag at each DAC code
+from the search unit's b and g, and the release step and residual from a
+trial with vcal at inn. With them the model calibrates to 27, 45 and 10
+against the loop's 27, 46 and 10. Its ramp at the loop's code lies 0.18,
+0.07 and 0.03 codes from the transistors', and its calibrated corner
+1018.0, 1006.8 and 1027.1 Hz lies 0.03, 0.58 and 0.03% from theirs (model
+bench runs at each corner, extracted section and unit, 2026-12-23). At
+ss_cold the transistors' ramp at code 46 ends 0.08 mV over the model's
+threshold and the loop still kept the code, so there the two stand one
+code apart. Cr's equation (9.4 and 12.6) leaves the
+preamplifier's delay and the residual out, which is part of why the
+calibrated corner sits 1 to 3% over 1 kHz.
 
 13.2 Highpass corner against its formula
 ----------------------------------------
@@ -1251,7 +1270,9 @@ table. Two details differ from the plan's words as well:
 * A fall of ready after done restarts the search, where the plan held the
   code until en falls. ready falls only when a bias core loses its current,
   and the code found before then no longer holds, so the search keeps this.
-  The testbench drops ready only during the search.
+  The testbench drops ready in each period of the wait, during the trials
+  and zero to thirty periods after done, and checks each restart against
+  its reference sequence.
 
 13.5 Reset test on the gates
 ----------------------------
@@ -1268,3 +1289,65 @@ and every other rule is clean. With pins on the east and west edges, the
 clk pin sat beside the power ring's via stacks and left one Metal3 spacing
 error that held detailed routing for 25 iterations, so the pins are placed
 on the north and south edges.
+
+14. Honest figures of the benches
+=================================
+
+14.1 THD record and the highpass's own mode
+-------------------------------------------
+The thd bench starts its sine at the phase at which a first-order highpass
+at 8 Hz is already in its steady state, and it settles for one period. The
+drawn section's corner is 7.4, 6.5 and 8.7 Hz at tt, ss_cold and ff_hot,
+so the section's own mode is still present at the window's start, 203 to
+206 uV at ss_cold. Because only the mean was removed, the mode leaked into
+every harmonic bin, and every state at ss_cold read -59.5 to -59.7 dB (thd
+bench, extracted section and unit, 2026-12-23). The measurement now fits a
+constant, one decaying exponential and the harmonics by least squares,
+with the time constant found by the fit. At ss_cold the states then read
+-75.4 to -76.8 dB, and the fitted corners come out at 6.52 to 6.54 Hz.
+Records run on to seven periods, after the mode had decayed, read within
+0.2 dB of the fit at ss_cold, tt and two mismatch seeds. Settling five time
+constants instead would have cost 7 to 55 CPU-seconds more for each state,
+and the fit costs 0.27 CPU-seconds for each corner. The mean-only reading
+could also read too well: in one seed the mode partly cancelled the second
+harmonic and the old figure was 1.5 dB better than the settled record's.
+
+14.2 Clock edges seen late by the search
+----------------------------------------
+In a calibration transient with en low for 1 ms after done and a second
+enable, the second search at tt ended at code 25 against 27 for the first.
+The search's input bridge reads the clock only at the simulator's time
+points, so it registered the 5 us clock edges 0.02 to 2.4 us after their
+dvdd/2 crossings. The replica's ramp between the reset and strobe edges
+then lasted from 180.9 to 185.1 us against 183.1 us, up to 0.7 of a code.
+With a clock corner 1 ns after each crossing, every ramp lasted 183.105 us,
+and both searches read the same level at each code within 0.05 mV and
+ended at code 27 (scratch copies of the calibration bench's duty-cycle
+deck at tt, extracted section and unit). Every calibration deck now uses
+that clock. A first search took 7,397 time points against 6,970 with the
+plain pulse. The channel, power and powerdown decks keep their own pulse
+clocks, which are not corrected.
+
+14.3 Timestep too small after pauses of the transient
+-----------------------------------------------------
+The first duty-cycle deck made en's power-downs by altering pulse sources
+while the transient was paused at each done. At tt, gear stopped with
+"timestep too small" 0.81 ms after the second enable, on a code bit's
+shifter where the first trial ends. The charge-tolerance rerun stopped
+0.82 ms after the third enable, and backward Euler stopped in the first
+search. The same en written as a fixed PWL, with no pause, ran through in
+gear. The deck now makes en in the circuit: XSPICE logic on done takes en
+low 20 us after done and high again 1 ms after done falls, and the
+transient pauses only after the last done. At tt, ss_cold and ff_hot it
+ran in gear with no rerun and ended at the same code on all three enables.
+
+14.4 Channel settling after done
+--------------------------------
+hp is released at done, and the output's 25.5 Hz amplitude then settles
+with the highpass's time constant. The channel bench prints the time after
+done from which every one-period window's amplitude stays within 1% of the
+record's last two periods, counted at the window's end: 103.9, 139.5 and
+101.5 ms at tt, ss_cold and ff_hot (channel bench, extracted section and
+unit, 2026-12-23). At ss_cold that leaves about 20 ms of the 160 ms record,
+and the gain is read from a window that starts 79 ms after done, before the
+output has settled within 1%.

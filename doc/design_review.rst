@@ -295,3 +295,55 @@ operating points. Each row names the run that covers it.
        operating point is still found by Newton.
      - hp_inn_uv and y_inn_mv printed by the response, thd, noise and
        hp_section benches at every corner.
+   * - R24
+     - model_agreement compared the model's lowpass with the transistors'
+       at the model's own code, so no term of the model's calibration
+       entered it. With five ramp periods in place of six the model's code
+       moved from 26 to 50 and the row still read about 0.02%.
+     - high
+     - The model bench runs the search's loop and a held AC deck at the
+       loop's code, and compares the model's calibrated whole-channel
+       corner with the transistors'. The model now carries the
+       preamplifier's delay, the unit's lag at release, the reset switch's
+       step and the auto-zero's residual (design notes 13.1).
+     - Model bench at every corner: model_agreement, model_code (codes
+       within 1) and model_ramp (ramp within a third of a code);
+       tests/test_model.py moves the ramp's periods and Cr and checks the
+       code against the equations.
+   * - R25
+     - The thd bench started its sine at the phase of an ideal 8 Hz
+       highpass and took out only the mean, so the section's own mode
+       (about 200 uV at the window's start at ss_cold, where the corner is
+       6.5 Hz) leaked into every harmonic bin and every state read about
+       -60 dB there.
+     - medium
+     - The measurement fits a constant, one decaying exponential and the
+       harmonics by least squares, with the time constant found by the
+       fit. Records run on until the mode had decayed read within 0.2 dB
+       of the fit.
+     - thd bench at tt, ss_cold and ff_hot (every state's mode and fitted
+       corner printed); ``make review-thd-seeds``; tests/test_measure.py
+       with a known mode at three corners beside -70 dBc harmonics.
+   * - R27
+     - The budgets document quoted an older run than the one it named, the
+       datasheet's open items gave a CPU figure not of their named run,
+       and the search's testbench dropped ready only during the search.
+     - low
+     - Every figure names the run that made it. The testbench drops ready
+       in each period of the wait and zero to thirty periods after done.
+     - Reading of the README, datasheet and budgets against their named
+       runs; logic bench (restart_ready_wait and restart_ready_done,
+       counted in logic.failures).
+   * - R28
+     - No bench ran the product's duty cycle, en falling after done and a
+       second enable, and with 20 us en edges gear stopped with "timestep
+       too small" 7 us into en's fall. Nothing reported the 25.5 Hz gain's
+       settling after done, about 100 ms.
+     - low
+     - The calibration bench runs en low 20 us after done for 1 ms, with
+       20 ns and then 20 us edges, in one transient whose en is made in
+       the circuit (design notes 14.3). Every calibration deck's clock puts
+       a time point just after each edge's crossing (14.2).
+     - Calibration bench at every corner: duty_cycle_code (second and third
+       codes within 1 of the first) and their done times in
+       calibration_time; channel bench prints t_settle_ms.

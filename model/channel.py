@@ -48,7 +48,8 @@ UNIT_KEYS = ("g_s", "g_minus_s", "b_plus_f", "b_minus_f", "g_out_s", "c_in_f", "
 UNIT_CURVES = (("curve_vd_v", "curve_i_a"), ("output_v", "output_i_a"))
 CAPACITANCES = ("c_multiplied", "c_y", "c_hp", "c1", "c2", "lp_wire", "out_wire", "out_load",
                 "cr", "c_az", "vrep_node", "nout_wire", "ninm_wire", "comparator_ramp")
-SCALARS = ("temperature_c", "vcal_step_v", "replica_divider", "r_highpass_ohm", "comparator_offset_v")
+SCALARS = ("temperature_c", "vcal_step_v", "replica_divider", "r_highpass_ohm", "comparator_offset_v",
+           "comparator_delay_s", "release_step_v", "replica_residual_v")
 
 
 class ModelError(ValueError):
@@ -81,6 +82,7 @@ def check_parameters(parameters, units=UNIT_NAMES, where="parameters"):
     codes, g = series(dac, "codes", "g_s", f"{where}: dac", minimum=2)
     if len(set(codes)) != len(codes) or min(g) <= 0:
         raise ModelError(f"{where}: dac codes repeat or g is not positive")
+    series(dac, "codes", "b_f", f"{where}: dac", minimum=2)
     table = section(parameters, "units", where)
     for name in units:
         unit = section(table, name, f"{where}: units")
@@ -347,13 +349,12 @@ def search(too_high, bits=CODE_BITS):
 
 
 def replica_input(parameters):
-    """Input that the replica's unit integrates: vs less its coupling onto caz, plus the residual."""
+    """Input that the replica's unit integrates: vs less its coupling onto caz, plus the auto-zero's residual."""
     caps, unit = parameters["capacitance_f"], parameters["units"]["search"]
     vs = parameters["vcal_step_v"] * parameters["replica_divider"]
     # the vs step reaches caz through the pair's gates and tail
     share = unit["c_couple_f"] / (caps["c_az"] + unit["c_in_f"] + caps["ninm_wire"])
-    # the auto-zero loop's finite gain leaves offset / gain at the input
-    residual = unit["offset_v"] * unit["g_out_s"] / unit["g_s"]
+    residual = parameters["replica_residual_v"]
     return vs * (1 - share) + residual, share, residual
 
 
@@ -375,18 +376,40 @@ def replica_capacitance(parameters):
     return caps["vrep_node"] + caps["comparator_ramp"] + parameters["units"]["search"]["c_out_f"] + caps["nout_wire"]
 
 
-def replica_ramp(parameters, g):
-    """vrep - inn at the strobe for a unit of small-signal g."""
+def replica_lag(parameters, code):
+    """Lag of the search unit's current behind the vs step at a code, -b/g from the DAC's codes.
+
+    A step of v into a transconductance g + j omega b delivers g v t + b v of
+    charge once its poles have settled, so the ramp runs -b/g late.
+    """
+    dac = parameters["dac"]
+    lag = -np.asarray(dac["b_f"], float) / np.asarray(dac["g_s"], float)
+    return float(np.interp(code, dac["codes"], lag))
+
+
+def replica_ramp(parameters, g, lag_s=0.0, at_s=RAMP_PERIODS / CLOCK_HZ):
+    """vrep - inn at_s after the reset's release, for a unit of small-signal g whose current lags by lag_s."""
     g_out = parameters["units"]["search"]["g_out_s"]
-    duration = RAMP_PERIODS / CLOCK_HZ
-    return ramp_voltage(replica_current(parameters, g), g_out, replica_capacitance(parameters), duration)
+    ramp = ramp_voltage(replica_current(parameters, g), g_out, replica_capacitance(parameters), at_s - lag_s)
+    return parameters["release_step_v"] + ramp
+
+
+def trial_too_high(parameters, g, code):
+    """The comparator's decision: its preamplifier passes vrep on later by its delay."""
+    at_s = RAMP_PERIODS / CLOCK_HZ - parameters["comparator_delay_s"]
+    threshold = parameters["vcal_step_v"] + parameters["comparator_offset_v"]
+    return bool(replica_ramp(parameters, g, replica_lag(parameters, code), at_s) > threshold)
+
+
+def replica_at(parameters, fit, code):
+    """vrep - inn at the strobe for the search unit at a code."""
+    return replica_ramp(parameters, dac_g(fit, code), replica_lag(parameters, code))
 
 
 def calibrate(parameters):
     """The search on the model's replica: code, trials and the DAC fit."""
     fit = dac_fit(parameters["dac"]["codes"], parameters["dac"]["g_s"])
-    threshold = parameters["vcal_step_v"] + parameters["comparator_offset_v"]
-    code, trials = search(lambda trial: replica_ramp(parameters, dac_g(fit, trial)) > threshold)
+    code, trials = search(lambda trial: trial_too_high(parameters, dac_g(fit, trial), trial))
     return {"code": code, "trials": trials, "fit": fit}
 
 
@@ -735,14 +758,16 @@ def evaluate(parameters, distortion_records=True):
     figures["f_hp_formula_hz"] = highpass_corner(parameters["r_highpass_ohm"], gm_a, gm_b, caps["c_multiplied"], g_y)
     figures["k_ratio"] = gm_a / gm_b
 
-    # ---- replica at the calibrated code and the next
+    # ---- replica at the calibrated code and the next, vrep - vcal at the strobe
     g, step = dac_g(fit, code), parameters["vcal_step_v"]
     _, share, residual = replica_input(parameters)
     capacitance = replica_capacitance(parameters)
-    crossing_s = crossing_time(replica_current(parameters, g), units["search"]["g_out_s"], capacitance,
-                               step + parameters["comparator_offset_v"])
-    figures.update({"replica_mv": 1e3 * (replica_ramp(parameters, g) - step),
-                    "replica_next_mv": 1e3 * (replica_ramp(parameters, dac_g(fit, code + 1)) - step),
+    crossing_s = replica_lag(parameters, code) + crossing_time(
+        replica_current(parameters, g), units["search"]["g_out_s"], capacitance,
+        step + parameters["comparator_offset_v"] - parameters["release_step_v"])
+    figures.update({"replica_mv": 1e3 * (replica_at(parameters, fit, code) - step),
+                    "replica_next_mv": 1e3 * (replica_at(parameters, fit, code + 1) - step),
+                    "replica_lag_us": 1e6 * replica_lag(parameters, code),
                     "replica_crossing_periods": crossing_s * CLOCK_HZ,
                     "replica_share_pct": 100 * share, "replica_residual_uv": 1e6 * residual,
                     "cp_vrep_ff": 1e15 * (capacitance - caps["cr"])})

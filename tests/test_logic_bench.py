@@ -27,21 +27,49 @@ def case(name):
 def test_passing_search():
     figures = logic.search_figures(case("logic_search_pass.txt"))
     assert figures["failures"] == 0
-    assert figures["runs"] == 945
-    assert figures["done_worst_ms"] == pytest.approx(3.4103)
+    assert all(figures[f"failures_{check}"] == 0 for check in logic.CHECKS)
+    assert figures["runs"] == 1140
+    assert [figures[f"runs_{disturbance}"] for disturbance in logic.DISTURBANCES] == [795, 75, 75, 135, 60]
+    assert figures["done_worst_ms"] == pytest.approx(3.5324)
+    assert figures["restart_worst_ms"] == pytest.approx(2.5253)
 
 
 def test_failing_search_counts_every_check():
     figures = logic.search_figures(case("logic_search_fail.txt"))
-    assert figures["failures"] == 4
+    assert figures["failures"] == 10
+    assert [figures[f"failures_{check}"] for check in logic.CHECKS] == [1, 2, 1, 0, 1, 3, 2]
     assert figures["done_worst_ms"] == pytest.approx(5.021)
 
 
 @pytest.mark.parametrize("name", ["logic_search_garbled.txt", "logic_search_missing.txt",
-                                  "logic_search_miscount.txt"])
+                                  "logic_search_miscount.txt", "logic_search_kind_swapped.txt",
+                                  "logic_search_unknown_kind.txt"])
 def test_broken_search_transcript_fails(name):
     with pytest.raises(logic.LogicError):
         logic.search_figures(case(name))
+
+
+@pytest.mark.parametrize("line", ["failures_restart_ready_wait = 0", "failures_restart_ready_done = 0",
+                                  "runs_ready_fall_wait = 135", "runs_ready_fall_done = 60",
+                                  "restart_worst_ms = 2.5253"])
+def test_search_summary_line_missing_fails(line):
+    text = case("logic_search_pass.txt")
+    assert line + "\n" in text
+    with pytest.raises(logic.LogicError):
+        logic.search_figures(text.replace(line + "\n", ""))
+
+
+def test_search_runs_not_adding_up_fails():
+    text = case("logic_search_pass.txt").replace("runs_ready_fall_done = 60", "runs_ready_fall_done = 59")
+    with pytest.raises(logic.LogicError):
+        logic.search_figures(text)
+
+
+def test_search_without_new_disturbance_fails():
+    text = (case("logic_search_pass.txt").replace("runs = 1140", "runs = 1005")
+            .replace("runs_ready_fall_wait = 135", "runs_ready_fall_wait = 0"))
+    with pytest.raises(logic.LogicError):
+        logic.search_figures(text)
 
 
 def test_repeated_failures_line_fails():
@@ -51,7 +79,7 @@ def test_repeated_failures_line_fails():
 
 
 def test_search_without_runs_fails():
-    text = case("logic_search_pass.txt").replace("runs = 945", "runs = 0")
+    text = case("logic_search_pass.txt").replace("runs = 1140", "runs = 0")
     with pytest.raises(logic.LogicError):
         logic.search_figures(text)
 

@@ -127,6 +127,111 @@ def test_thd_short_record_fails():
         measure.thd_db(time, np.sin(2 * np.pi * 25.5 * time), 25.5, 4)
 
 
+def channel_record(corner_hz, mode_v, steps=600):
+    """Three periods of a 20 mV sine with -70 dBc of second and third and a decaying highpass mode.
+
+    mode_v is the mode at the start of the last two periods.
+    """
+    f0 = 25.5
+    time = np.linspace(0, 3 / f0, steps)
+    harmonic = 0.02 * 10 ** (-70 / 20)
+    wave = (0.02 * np.sin(2 * np.pi * f0 * time + 0.4) + harmonic * np.sin(4 * np.pi * f0 * time + 1.1)
+            + harmonic * np.cos(6 * np.pi * f0 * time - 0.7) + 3e-4)
+    wave += mode_v * np.exp(-2 * np.pi * corner_hz * (time - 1 / f0))
+    return time, wave, 20 * math.log10(math.sqrt(2) * harmonic / 0.02)
+
+
+@pytest.mark.parametrize("corner_hz, mode_v", [(6.5, 200e-6), (8.7, -200e-6), (7.4, 60e-6)])
+def test_thd_with_a_decaying_mode(corner_hz, mode_v):
+    time, wave, expected = channel_record(corner_hz, mode_v)
+    assert expected == pytest.approx(-66.99, abs=0.01)
+    assert measure.thd_db(time, wave, 25.5, 2) == pytest.approx(expected, abs=0.1)
+    fit = measure.decay_fit(time, wave, 25.5, 2)
+    assert fit.decay_v == pytest.approx(mode_v, rel=0.01)
+    assert 1 / (2 * math.pi * fit.tau_s) == pytest.approx(corner_hz, rel=0.01)
+    assert fit.amplitudes[0] == pytest.approx(0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("corner_hz", [6.5, 8.7])
+def test_mean_only_thd_reads_the_mode_as_distortion(corner_hz):
+    time, wave, expected = channel_record(corner_hz, 200e-6)
+    mean_only = measure.thd_from(measure.harmonics(time, wave, 25.5, 2))
+    assert mean_only > expected + 5
+    assert measure.thd_db(time, wave, 25.5, 2) < mean_only - 5
+
+
+def test_decay_fit_on_uneven_time_steps():
+    rng = np.random.default_rng(11)
+    f0 = 25.5
+    time = np.sort(np.concatenate([[0, 3 / f0], rng.uniform(0, 3 / f0, 3000)]))
+    wave = 0.02 * np.sin(2 * np.pi * f0 * time) + 2e-5 * np.sin(6 * np.pi * f0 * time)
+    wave += 2e-4 * np.exp(-2 * np.pi * 6.5 * time)
+    assert measure.thd_db(time, wave, f0, 2) == pytest.approx(-60.0, abs=0.2)
+
+
+def test_thd_takes_a_repeated_time_point():
+    time, wave, expected = channel_record(6.5, 200e-6)
+    time = np.insert(time, 300, time[300])
+    wave = np.insert(wave, 300, wave[300])
+    assert measure.thd_db(time, wave, 25.5, 2) == pytest.approx(expected, abs=0.1)
+
+
+def test_harmonics_in_order_of_their_number():
+    time = np.linspace(0, 0.2, 4001)
+    f0 = 25.5
+    wave = 0.02 * np.sin(2 * np.pi * f0 * time) + 0.0004 * np.sin(4 * np.pi * f0 * time)
+    wave += 0.0001 * np.sin(10 * np.pi * f0 * time)
+    for decaying in (False, True):
+        amplitudes = measure.harmonics(time, wave, f0, 4, decaying=decaying)
+        assert amplitudes == pytest.approx([0.02, 0.0004, 0, 0, 0.0001], abs=2e-6)
+
+
+def garbled(time, wave, fault):
+    time, wave = time.copy(), wave.copy()
+    if fault == "nan value":
+        wave[300] = np.nan
+    elif fault == "nan time":
+        time[300] = np.nan
+    elif fault == "unsorted time":
+        time[[300, 301]] = time[[301, 300]]
+    elif fault == "short value":
+        wave = wave[:-1]
+    elif fault == "two columns":
+        wave = np.column_stack([wave, wave])
+    return time, wave
+
+
+@pytest.mark.parametrize("fault", ["nan value", "nan time", "unsorted time", "short value", "two columns"])
+def test_thd_of_garbled_record_fails(fault):
+    time, wave = garbled(*channel_record(6.5, 200e-6)[:2], fault)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, wave, 25.5, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(time, wave, 25.5, 2)
+
+
+def test_thd_of_record_shorter_than_its_periods_fails():
+    time, wave, _ = channel_record(6.5, 200e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, wave, 25.5, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_fit(time[time < 1.9 / 25.5], wave[time < 1.9 / 25.5], 25.5, 2)
+
+
+@pytest.mark.parametrize("name", ["thd_one_column_wrdata.txt", "thd_ragged_wrdata.txt", "missing.txt"])
+def test_command_line_thd_of_bad_file_fails(name):
+    assert measure.main(["thd", os.path.join(CASES, name), "--f0", "25.5", "--periods", "2"]) == 1
+
+
+def test_command_line_thd(tmp_path, capsys):
+    time, wave, expected = channel_record(6.5, 200e-6)
+    path = tmp_path / "thd.txt"
+    np.savetxt(path, np.column_stack([time, wave]))
+    assert measure.main(["thd", str(path), "--f0", "25.5", "--periods", "2"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "thd_db" and float(value) == pytest.approx(expected, abs=0.1)
+
+
 # ---- noise
 
 def test_white_noise_integral():

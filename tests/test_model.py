@@ -155,19 +155,93 @@ def test_replica_ramp_at_its_target(parameters):
     search = parameters["units"]["search"]
     search.update(g_out_s=0.0, c_couple_f=0.0, c_out_f=0.0)
     parameters["capacitance_f"].update(vrep_node=2e-12, comparator_ramp=0.0, nout_wire=0.0)
+    parameters["release_step_v"] = 0.0
     # 25 mV for 6 periods onto 2 pF reaches 200 mV at g = 8 C / (6 T)
     g = 8 * 2e-12 * channel.CLOCK_HZ / 6
     assert channel.replica_ramp(parameters, g) == pytest.approx(0.2, rel=1e-9)
     assert channel.replica_ramp(parameters, 2 * g) == pytest.approx(0.4, rel=1e-9)
 
+    # a lag of one twelfth of the ramp takes that share off, and the release step adds on
+    lag = channel.RAMP_PERIODS / channel.CLOCK_HZ / 12
+    parameters["release_step_v"] = 1e-3
+    assert channel.replica_ramp(parameters, g, lag) == pytest.approx(0.2 * 11 / 12 + 1e-3, rel=1e-9)
+    assert channel.replica_ramp(parameters, g, 0.0, 0.5 * channel.RAMP_PERIODS / channel.CLOCK_HZ) == \
+        pytest.approx(0.1 + 1e-3, rel=1e-9)
+
+
+def test_lag_from_the_dac_codes(parameters):
+    dac = parameters["dac"]
+    assert channel.replica_lag(parameters, 32) == pytest.approx(2.2e-13 / 1.03e-7, rel=1e-12)
+    between = 0.5 * (2.4e-13 / 7.2e-8 + 2.3e-13 / 8.9e-8)
+    assert channel.replica_lag(parameters, 8) == pytest.approx(between, rel=1e-12)
+    dac["b_f"] = [-2.0e-13, -2.1e-13, -2.2e-13, -2.3e-13, -2.4e-13]
+    assert channel.replica_lag(parameters, 0) == pytest.approx(2.0e-13 / 7.2e-8, rel=1e-12)
+
+
+def ideal_replica(parameters, lag_s=0.0):
+    """The case's replica with a straight ramp: no output conductance, a lag of lag_s at every code."""
+    parameters = copy.deepcopy(parameters)
+    parameters["units"]["search"]["g_out_s"] = 0.0
+    dac = parameters["dac"]
+    dac["b_f"] = [-lag_s * g for g in dac["g_s"]]
+    return parameters
+
+
+def exact_code(parameters, lag_s=0.0):
+    """The code, not truncated, at which the comparator's view of the ramp meets its threshold."""
+    fit = channel.dac_fit(parameters["dac"]["codes"], parameters["dac"]["g_s"])
+    threshold = parameters["vcal_step_v"] + parameters["comparator_offset_v"] - parameters["release_step_v"]
+    duration = channel.RAMP_PERIODS / channel.CLOCK_HZ - parameters["comparator_delay_s"] - lag_s
+    g = threshold * channel.replica_capacitance(parameters) / (channel.replica_current(parameters, 1.0) * duration)
+    return (g / fit[0]) ** (1 / fit[1]) - channel.DAC_OFFSET_UNITS
+
 
 def test_calibration_on_the_case(parameters):
     result = channel.calibrate(parameters)
-    fit = result["fit"]
-    threshold = parameters["vcal_step_v"] + parameters["comparator_offset_v"]
-    code = result["code"]
-    assert channel.replica_ramp(parameters, channel.dac_g(fit, code)) <= threshold
-    assert channel.replica_ramp(parameters, channel.dac_g(fit, code + 1)) > threshold
+    fit, code = result["fit"], result["code"]
+    assert channel.trial_too_high(parameters, channel.dac_g(fit, code), code) is False
+    assert channel.trial_too_high(parameters, channel.dac_g(fit, code + 1), code + 1) is True
+
+    # the comparator's delay reads the ramp earlier, so a longer one lets more g pass
+    parameters["comparator_delay_s"] = 20e-6
+    assert channel.calibrate(parameters)["code"] > code + 3
+
+
+@pytest.mark.parametrize("lag_s", [0.0, 2e-6])
+def test_code_follows_its_equation(parameters, lag_s):
+    parameters = ideal_replica(parameters, lag_s)
+    exact = exact_code(parameters, lag_s)
+    assert 1 < exact < 62
+    assert channel.calibrate(parameters)["code"] == math.floor(exact)
+
+
+def test_moved_ramp_periods_move_the_code(parameters, monkeypatch):
+    # five ramp periods where six are designed need 6/5 of the g
+    parameters = ideal_replica(parameters)
+    before = channel.calibrate(parameters)["code"]
+    monkeypatch.setattr(channel, "RAMP_PERIODS", 5)
+    fit = channel.dac_fit(parameters["dac"]["codes"], parameters["dac"]["g_s"])
+    exact = exact_code(parameters)
+    delay = parameters["comparator_delay_s"] * channel.CLOCK_HZ
+    assert channel.dac_g(fit, exact) / channel.dac_g(fit, before) > (6 - delay) / (5 - delay) * 0.98
+    after = channel.calibrate(parameters)["code"]
+    assert after == math.floor(exact)
+    assert after - before > 10
+
+
+def test_moved_cr_moves_the_code(parameters):
+    # 3% more capacitance on vrep needs 3% more g, about two codes
+    parameters = ideal_replica(parameters)
+    before = channel.calibrate(parameters)["code"]
+    fit = channel.dac_fit(parameters["dac"]["codes"], parameters["dac"]["g_s"])
+    g_before = channel.dac_g(fit, exact_code(parameters))
+    added = 0.03 * channel.replica_capacitance(parameters)
+    parameters["capacitance_f"]["vrep_node"] += added
+    exact = exact_code(parameters)
+    assert channel.dac_g(fit, exact) / g_before == pytest.approx(1.03, rel=1e-9)
+    after = channel.calibrate(parameters)["code"]
+    assert after == math.floor(exact)
+    assert after > before
 
 
 # ---- noise

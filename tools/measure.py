@@ -10,6 +10,7 @@ an error, so that a bench that could not measure fails.
 """
 
 import argparse
+import collections
 import math
 import sys
 
@@ -100,25 +101,107 @@ def phase_margin(freq, loop_real, loop_imag):
 
 # ---- distortion
 
-def harmonics(time, value, fundamental_hz, periods, count=5):
-    """Amplitudes of the fundamental and its harmonics over the last whole periods."""
+# Time constants that the decaying term's search covers, in spans of the
+# window, and the points of its coarse grid
+DECAY_SPANS  = (0.01, 10.0)
+DECAY_GRID   = 41
+GOLDEN_STEPS = 40
+
+DecayFit = collections.namedtuple("DecayFit", "amplitudes decay_v tau_s")
+
+
+def record(time, value, repeats):
+    """A record's time and value as arrays; time may repeat a point only where repeats is set."""
     time = np.asarray(time, float)
     value = np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError(f"time of shape {time.shape} and value of shape {value.shape} are not one record")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("value that is not a number")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise MeasureError("time falls between two points")
+    if not repeats and np.any(steps == 0):
+        raise MeasureError("time does not rise at every point")
+    return time, value
+
+
+def window(time, value, fundamental_hz, periods, count=5):
+    """The last whole periods of a record on a uniform grid, as time from its start and values."""
+    time, value = record(time, value, repeats=True)
+    if not fundamental_hz > 0 or periods < 1 or periods != int(periods) or count < 1:
+        raise MeasureError(f"{periods} periods of {fundamental_hz} Hz to the harmonic {count}")
+    periods = int(periods)
     span = periods / fundamental_hz
     if time[-1] - time[0] < span * (1 - 1e-9):
         raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than {periods} periods")
     samples = 64 * periods * (count + 1)
-    grid = time[-1] - span + span * np.arange(samples) / samples
-    uniform = np.interp(grid, time, value)
-    spectrum = np.fft.rfft(uniform - uniform.mean()) * 2 / samples
-    return [abs(spectrum[periods * order]) for order in range(1, count + 1)]
+    offset = span * np.arange(samples) / samples
+    return offset, np.interp(time[-1] - span + offset, time, value)
+
+
+def decay_fit(time, value, fundamental_hz, periods, count=5):
+    """The harmonics of the last whole periods, fitted beside one decaying term.
+
+    A constant, an exponential and the fundamental with its harmonics are
+    fitted by least squares. The exponential's time constant is the one
+    whose fit leaves the least residual, found on a coarse grid and then by
+    golden section. Returns the amplitudes, the decaying term at the
+    window's start in V and its time constant in s.
+    """
+    offset, uniform = window(time, value, fundamental_hz, periods, count)
+    span = periods / fundamental_hz
+    phase = 2 * np.pi * fundamental_hz * np.outer(offset, np.arange(1, count + 1))
+    fixed = np.column_stack([np.ones_like(offset), np.cos(phase), np.sin(phase)])
+
+    def solve(log_tau):
+        basis = np.column_stack([fixed, np.exp(-offset / math.exp(log_tau))])
+        coefficients = np.linalg.lstsq(basis, uniform, rcond=None)[0]
+        residual = uniform - basis @ coefficients
+        return float(residual @ residual), coefficients
+
+    # coarse grid
+    grid = np.log(span * np.geomspace(*DECAY_SPANS, DECAY_GRID))
+    best = int(np.argmin([solve(log_tau)[0] for log_tau in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+
+    # golden section between the best point's neighbours
+    share = (math.sqrt(5) - 1) / 2
+    for _ in range(GOLDEN_STEPS):
+        left, right = high - share * (high - low), low + share * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    log_tau = (low + high) / 2
+    coefficients = solve(log_tau)[1]
+    amplitudes = np.hypot(coefficients[1:count + 1], coefficients[count + 1:2 * count + 1])
+    return DecayFit([float(a) for a in amplitudes], float(coefficients[-1]), math.exp(log_tau))
+
+
+def harmonics(time, value, fundamental_hz, periods, count=5, decaying=False):
+    """Amplitudes of the fundamental and its harmonics over the last whole periods.
+
+    Without decaying, only the mean is taken out before the FFT. With it,
+    they come from decay_fit.
+    """
+    if decaying:
+        return decay_fit(time, value, fundamental_hz, periods, count).amplitudes
+    _, uniform = window(time, value, fundamental_hz, periods, count)
+    spectrum = np.fft.rfft(uniform - uniform.mean()) * 2 / len(uniform)
+    return [float(abs(spectrum[int(periods) * order])) for order in range(1, count + 1)]
+
+
+def thd_from(amplitudes):
+    """THD in dB from the fundamental's amplitude and its harmonics'."""
+    if not amplitudes[0] > 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0])
 
 
 def thd_db(time, value, fundamental_hz, periods, count=5):
-    amplitudes = harmonics(time, value, fundamental_hz, periods, count)
-    if amplitudes[0] <= 0:
-        raise MeasureError("no fundamental")
-    return 20 * math.log10(math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0])
+    """THD of the last whole periods with a decaying term fitted out beside the harmonics."""
+    return thd_from(harmonics(time, value, fundamental_hz, periods, count, decaying=True))
 
 
 # ---- noise
@@ -192,6 +275,54 @@ def operating_point_fallbacks(path):
     return text.count("Transient op started")
 
 
+# ---- settling
+
+SETTLING_POINTS = 64
+
+
+def settling_time(time, value, fundamental_hz, start_s, tolerance=0.01, periods=2):
+    """Time after start_s from which the fundamental's amplitude stays within tolerance of its final value.
+
+    The record from start_s on is put on a grid of 64 points a period whose
+    last point lies one step before the record's end, and the amplitude is
+    read over every window of one period on that grid. The final value is
+    the amplitude over the record's last periods. A record whose last window
+    lies outside the tolerance, or whose last two windows one period apart
+    differ by more than it, has not settled within the record, which is an
+    error.
+    """
+    time, value = record(time, value, repeats=False)
+    if not (fundamental_hz > 0 and 0 < tolerance < 1 and periods >= 1 and periods == int(periods)):
+        raise MeasureError(f"{periods} periods of {fundamental_hz} Hz within {tolerance}")
+    points, periods = SETTLING_POINTS, int(periods)
+    period = 1 / fundamental_hz
+    step = period / points
+    count = int(math.floor((time[-1] - start_s) / step + 1e-9))
+    if start_s < time[0] or count < (periods + 1) * points:
+        raise MeasureError(f"record from {start_s:.4g} to {time[-1]:.4g} s is shorter than "
+                           f"{periods + 1} periods after its start")
+
+    # one-period windows by running sums of the value against the fundamental's phasor
+    grid = time[-1] - step * np.arange(count, 0, -1)
+    phasor = np.interp(grid, time, value) * np.exp(-2j * np.pi * fundamental_hz * grid)
+    total = np.concatenate([[0], np.cumsum(phasor)])
+    amplitude = 2 / points * np.abs(total[points:] - total[:-points])
+    final = 2 / (points * periods) * abs(total[-1] - total[-1 - points * periods])
+    if not final > 0:
+        raise MeasureError("no fundamental")
+
+    # The time of a window is its end, so the output has been within the
+    # tolerance over the whole period before the time returned.
+    ends = grid[:len(amplitude)] + period
+    outside = np.abs(amplitude - final) > tolerance * final
+    if outside[-1] or abs(amplitude[-1] - amplitude[-1 - points]) > tolerance * final:
+        raise MeasureError(f"amplitude not settled within {tolerance:.3g} of {final:.4g} "
+                           f"by the record's end at {time[-1]:.4g} s")
+    late = np.flatnonzero(outside)
+    first = late[-1] + 1 if len(late) else 0
+    return float(ends[first] - start_s)
+
+
 # ---- command line
 
 def main(argv=None):
@@ -260,3 +391,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+

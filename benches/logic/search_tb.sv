@@ -164,8 +164,13 @@ module search_tb;
     end
 
     // ---- sequence check, mid-period
+    // After a fall of ready in the wait or after done, the periods that
+    // differ count against that disturbance's own check.
     int    mismatches;
     string first_mismatch;
+    bit    after_fall;
+    int    fall_mismatches;
+    string first_fall_mismatch;
     string signal_name [8] = '{"hprel", "yrel", "cal", "strobe", "az", "rst", "done", "code"};
 
     function automatic string phase_name(input int at_phase);
@@ -192,24 +197,48 @@ module search_tb;
         want = {code_ref, done_ref, row, ready_sync_ref & ~done_ref, ready_sync_ref, done_ref};
         got  = {code, done, rst, az, strobe, cal, yrel, hprel};
         if (en !== 1'bx && got !== want) begin
-            if (mismatches == 0) begin
-                differ = "";
-                for (int index = 0; index < 7; index++)
-                    if (got[index] !== want[index])
-                        differ = {differ, $sformatf(" %s %b for %b", signal_name[index], got[index], want[index])};
-                if (got[12:7] !== want[12:7])
-                    differ = {differ, $sformatf(" code %0d for %0d", got[12:7], want[12:7])};
-                $sformat(first_mismatch, "at %0.1f us, %s:%s", $realtime / 1000.0, phase_name(phase), differ);
+            differ = "";
+            for (int index = 0; index < 7; index++)
+                if (got[index] !== want[index])
+                    differ = {differ, $sformatf(" %s %b for %b", signal_name[index], got[index], want[index])};
+            if (got[12:7] !== want[12:7])
+                differ = {differ, $sformatf(" code %0d for %0d", got[12:7], want[12:7])};
+            if (after_fall) begin
+                if (fall_mismatches == 0)
+                    $sformat(first_fall_mismatch, "at %0.1f us, %s:%s", $realtime / 1000.0, phase_name(phase), differ);
+                fall_mismatches++;
+            end else begin
+                if (mismatches == 0)
+                    $sformat(first_mismatch, "at %0.1f us, %s:%s", $realtime / 1000.0, phase_name(phase), differ);
+                mismatches++;
             end
-            mismatches++;
         end
     end
 
     // ---- runs
+    typedef enum int {UNDISTURBED, EN_FALL, READY_FALL, READY_FALL_WAIT, READY_FALL_DONE} disturbance_t;
+
+    localparam int KINDS        = 7;
+    localparam int DISTURBANCES = 5;
+    string kind_name [KINDS] = '{"sequence", "final_code", "done_time", "restart_en", "restart_ready",
+                                 "restart_ready_wait", "restart_ready_done"};
+    string disturbance_name [DISTURBANCES] = '{"undisturbed", "en_fall", "ready_fall", "ready_fall_wait",
+                                               "ready_fall_done"};
+    string restart_check [DISTURBANCES] = '{"", "restart_en", "restart_ready", "restart_ready_wait",
+                                            "restart_ready_done"};
+
     int      failures = 0;
+    int      failed [KINDS];
     int      runs = 0;
+    int      runs_of [DISTURBANCES];
     realtime worst_done = 0.0;
-    realtime enabled_at, done_at;
+    realtime worst_restart = 0.0;
+    realtime enabled_at, ready_rose_at, done_at;
+
+    initial begin
+        foreach (failed[kind]) failed[kind] = 0;
+        foreach (runs_of[disturbance]) runs_of[disturbance] = 0;
+    end
 
     always @(posedge done) done_at = $realtime;
 
@@ -221,11 +250,13 @@ module search_tb;
     endfunction
 
     task automatic fail(input string check, input string detail);
+        int kind = 0;
+        while (kind < KINDS && kind_name[kind] != check) kind++;
+        if (kind == KINDS) $fatal(1, "no check named %s", check);
+        failed[kind]++;
         failures++;
         $display("FAILED %s: %s", check, detail);
     endtask
-
-    typedef enum int {UNDISTURBED, EN_FALL, READY_FALL} disturbance_t;
 
     task automatic enable;
         @(posedge clk);
@@ -242,65 +273,138 @@ module search_tb;
         ready = 1'b0;
     endtask
 
+    // ready falls a quarter period after an edge, and the sequencer restarts
+    // on the third edge, when the outputs hold the row before ready.
+    task automatic drop_ready(input string check, input string where);
+        logic [12:0] held;
+        after_fall = 1;
+        ready      = 1'b0;
+        repeat (3) @(posedge clk);
+        #(QUARTER);
+        held = {code, done, rst, az, strobe, cal, yrel, hprel};
+        if (held !== {6'(FIRST_CODE), 7'b0_100_000})
+            fail(check, $sformatf("%s: after the fall code %0d, done %b, rst az strobe %b, cal yrel hprel %b",
+                                  where, held[12:7], held[6], held[5:3], held[2:0]));
+        if (code_ref !== 6'(FIRST_CODE) || done_ref || ready_sync_ref)
+            fail(check, $sformatf("%s: after the fall the reference holds code %0d, done %b, ready %b",
+                                  where, code_ref, done_ref, ready_sync_ref));
+        ready         = 1'b1;
+        ready_rose_at = $realtime;
+        done_at       = -1.0;
+    endtask
+
     // One search from en low to HOLD_PERIODS after done, and back to en low.
-    // disturb_after counts periods from ready's rise.
+    // disturb_after counts periods from ready's rise for a fall of en or of
+    // ready, is the wait period of a fall in the wait, and counts periods
+    // from done for a fall after done.
     task automatic search(input string label, input int at_corner, input real at_target, input bit with_noise,
                           input realtime ready_after, input disturbance_t disturbance, input int disturb_after,
                           output int final_code);
-        string where;
-        corner = at_corner;
-        target = at_target;
-        noisy  = with_noise;
+        string   where, check;
+        bit      from_ready;
+        realtime started_at;
+        corner     = at_corner;
+        target     = at_target;
+        noisy      = with_noise;
+        check      = restart_check[disturbance];
+        from_ready = disturbance != UNDISTURBED && disturbance != EN_FALL;
         runs++;
+        runs_of[disturbance]++;
         $sformat(where, "%s, %s, target %0.5f, ready after %0.0f us", label, corner_name[corner], target,
                  ready_after / 1000.0);
 
-        mismatches = 0;
-        done_at    = -1.0;
+        mismatches      = 0;
+        fall_mismatches = 0;
+        after_fall      = 0;
+        done_at         = -1.0;
         repeat (3) @(posedge clk);
         enable;
         #(ready_after);
-        ready = 1'b1;
+        ready         = 1'b1;
+        ready_rose_at = $realtime;
 
-        if (disturbance != UNDISTURBED) begin
-            repeat (disturb_after) @(posedge clk);
-            #(QUARTER);
-            if (done === 1'b1) fail(disturbance == EN_FALL ? "restart_en" : "restart_ready",
-                                    {where, ": done came before the fall"});
-            if (disturbance == EN_FALL) begin
-                disable_channel;
-                repeat (2) @(posedge clk);
-                enable;
-                #(ready_after);
-                ready = 1'b1;
-            end else begin
-                ready = 1'b0;
-                repeat (3) @(posedge clk);
+        // ---- disturbance
+        case (disturbance)
+            EN_FALL, READY_FALL: begin
+                repeat (disturb_after) @(posedge clk);
                 #(QUARTER);
-                ready = 1'b1;
+                if (done === 1'b1) fail(check, {where, ": done came before the fall"});
+                if (disturbance == EN_FALL) begin
+                    disable_channel;
+                    repeat (2) @(posedge clk);
+                    enable;
+                    #(ready_after);
+                end else begin
+                    ready = 1'b0;
+                    repeat (3) @(posedge clk);
+                    #(QUARTER);
+                end
+                ready         = 1'b1;
+                ready_rose_at = $realtime;
+                done_at       = -1.0;
             end
-            done_at = -1.0;
-        end
 
-        while (done !== 1'b1 && $realtime - enabled_at < DONE_TIMEOUT) @(posedge clk);
+            // the synchronised ready and wait period 0 start on the second edge
+            READY_FALL_WAIT: begin
+                repeat (2 + disturb_after) @(posedge clk);
+                #(QUARTER);
+                if (!ready_sync_ref || phase != disturb_after || done === 1'b1)
+                    fail(check, $sformatf("%s: the fall missed wait period %0d", where, disturb_after));
+                drop_ready(check, where);
+            end
+
+            READY_FALL_DONE: begin
+                while (done !== 1'b1 && $realtime - enabled_at < DONE_TIMEOUT) begin
+                    @(posedge clk);
+                    #(QUARTER);
+                end
+                repeat (disturb_after) begin
+                    @(posedge clk);
+                    #(QUARTER);
+                end
+                if (done !== 1'b1) fail(check, {where, ": done had not come before the fall"});
+                drop_ready(check, where);
+            end
+
+            default: ;
+        endcase
+
+        started_at = from_ready ? ready_rose_at : enabled_at;
+        while (done !== 1'b1 && $realtime - started_at < DONE_TIMEOUT) @(posedge clk);
         repeat (HOLD_PERIODS) @(posedge clk);
         #(QUARTER);
         final_code = $isunknown(code) ? -1 : code;
 
-        // done within the limit of the last rise of en; a fall of ready
-        // alone restarts later than en, so that run is not timed
-        if (done_at < 0.0)
-            fail("done_time", {where, ": done never came"});
-        else if (disturbance != READY_FALL) begin
-            if (done_at - enabled_at > worst_done) worst_done = done_at - enabled_at;
-            if (done_at - enabled_at > DONE_LIMIT)
-                fail("done_time", $sformatf("%s: done %0.3f ms after en", where, (done_at - enabled_at) / 1.0e6));
+        // ---- done time
+        // A fall of ready alone restarts later than en, so that run is timed
+        // from the last rise of ready.
+        if (!from_ready) begin
+            if (done_at < 0.0)
+                fail("done_time", {where, ": done never came"});
+            else begin
+                if (done_at - enabled_at > worst_done) worst_done = done_at - enabled_at;
+                if (done_at - enabled_at > DONE_LIMIT)
+                    fail("done_time", $sformatf("%s: done %0.3f ms after en", where, (done_at - enabled_at) / 1.0e6));
+            end
+        end else begin
+            if (done_at < 0.0)
+                fail(check, {where, ": done never came after ready rose again"});
+            else begin
+                if (done_at - ready_rose_at > worst_restart) worst_restart = done_at - ready_rose_at;
+                if (done_at - ready_rose_at > DONE_LIMIT)
+                    fail(check, $sformatf("%s: done %0.3f ms after ready rose again", where,
+                                          (done_at - ready_rose_at) / 1.0e6));
+            end
         end
 
+        // ---- sequence
         disable_channel;
         repeat (3) @(posedge clk);
         if (mismatches > 0)
             fail("sequence", $sformatf("%s: %0d periods differ, first %s", where, mismatches, first_mismatch));
+        if (fall_mismatches > 0)
+            fail(check, $sformatf("%s: %0d periods differ after the fall, first %s", where, fall_mismatches,
+                                  first_fall_mismatch));
     endtask
 
     // ---- final code over the whole range
@@ -340,6 +444,7 @@ module search_tb;
     task automatic restarts(input int at_corner);
         int  ideal [5] = '{0, 17, 32, 46, 63};
         int  after [5] = '{1, 3, 20, 45, 75};
+        int  after_done [4] = '{0, 1, 4, 30};
         int  reference, found;
         real at_target;
         for (int index = 0; index < 5; index++) begin
@@ -358,6 +463,20 @@ module search_tb;
                 if (found != reference)
                     fail("restart_ready", $sformatf("%s, target %0.5f, ready fall %0d periods after ready: code %0d, undisturbed %0d",
                                                     corner_name[at_corner], at_target, after[k], found, reference));
+            end
+            for (int period = 0; period < WAIT_PERIODS; period++) begin
+                search($sformatf("ready falls in wait period %0d", period), at_corner, at_target, 0, 110.0e3,
+                       READY_FALL_WAIT, period, found);
+                if (found != reference)
+                    fail("restart_ready_wait", $sformatf("%s, target %0.5f, ready fall in wait period %0d: code %0d, undisturbed %0d",
+                                                         corner_name[at_corner], at_target, period, found, reference));
+            end
+            for (int k = 0; k < 4; k++) begin
+                search($sformatf("ready falls %0d periods after done", after_done[k]), at_corner, at_target, 0,
+                       110.0e3, READY_FALL_DONE, after_done[k], found);
+                if (found != reference)
+                    fail("restart_ready_done", $sformatf("%s, target %0.5f, ready fall %0d periods after done: code %0d, undisturbed %0d",
+                                                         corner_name[at_corner], at_target, after_done[k], found, reference));
             end
         end
     endtask
@@ -379,7 +498,12 @@ module search_tb;
         end
 
         $display("runs = %0d", runs);
+        foreach (disturbance_name[disturbance])
+            $display("runs_%s = %0d", disturbance_name[disturbance], runs_of[disturbance]);
         $display("done_worst_ms = %0.4f", worst_done / 1.0e6);
+        $display("restart_worst_ms = %0.4f", worst_restart / 1.0e6);
+        foreach (kind_name[kind])
+            $display("failures_%s = %0d", kind_name[kind], failed[kind]);
         $display("failures = %0d", failures);
         $finish;
     end
