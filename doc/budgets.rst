@@ -20,8 +20,9 @@ figures describe the unit OTA as built, with the cascoded output mirror
    * - run
      - command and netlists
    * - sign-off
-     - ``.ci/run`` on a clean clone of commit 1aa7365, 18.3 minutes of wall
-       time and 7,621 CPU-seconds on 8 cores, with SIGNOFF PASS on
+     - ``.ci/run`` on a clean clone of commit 3c3ce4a with an empty HOME,
+       1,217 s of wall time on 8 cores and 7,419 CPU-seconds of user and
+       system time by /usr/bin/time, with SIGNOFF PASS on
        signoff/hp_section.toml and signoff/logvane.toml. The highpass section
        and the unit OTA are extracted from their layouts and every other block
        is its schematic. The replica bench runs the replica's unit from its
@@ -181,17 +182,22 @@ notes where a line names them.
        25 mV and the unit gains of section 4.
    * - residual replica offset after auto-zero
      - 0.5%
-     - Under 0.07% of vs at the corners and crossings, from the residuals of
-       section 4.
+     - Under 0.07% of vs at the corners and crossings, from the replica
+       bench's residuals of section 4. The model bench reads -34 to -54 uV
+       with the extracted unit, 0.13 to 0.22% of vs (sign-off, model bench).
+       Cr's equation leaves this term out.
    * - kickback and charge injection
      - 0.5%
      - The step on vrep at release is -1.07, -1.21 and -0.91 mV at tt, ss_cold
        and ff_hot (sign-off, replica bench, schematic) and -0.91 to -1.21 mV at
        the crossings (crossings, schematic), 0.45 to 0.61% of the 200 mV ramp.
        With the unit as built it is mostly the unit's lag behind the vs step
-       (design notes, section 12.6), for which Cr's equation takes 0.5%, and
-       the reset switch's charge is no longer read apart from it. After that
-       term the step is within 0.11% of the ramp. The comparator's kick over
+       (design notes, section 12.6), for which Cr's equation takes 0.5%.
+       After that term the step is within 0.11% of the ramp. The model bench
+       reads the two apart. The reset switch steps vrep by +0.71 to +1.21 mV
+       in its trial with vcal at inn, and the unit's current lags the vs step
+       by 2.06 to 2.53 us at the calibrated code (sign-off, model bench,
+       extracted section and unit). The comparator's kick over
        one strobe is -0.004 to +0.007 mV at the three corners (sign-off,
        comparator bench, schematic), under 0.004% of the ramp.
    * - corner terms, summed
@@ -207,22 +213,27 @@ notes where a line names them.
      - Not measured on its own.
    * - mismatch terms, RSS
      - 3.4%
-     - Over 20 seeds at tt, 988.2 to 1059.0 Hz with a mean of 1025.5 Hz and a
-       standard deviation of 1.71% (sign-off, response bench, extracted section
-       and unit). Three standard deviations, the measure of the two lines
-       above, come to 5.1% (*missed*). Sample 8 is outside the stretch row's
-       950 to 1050 Hz. Not rerun at ss_cold and ff_hot on the unit as built.
+     - Over 20 seeds at tt, 988.2 to 1050.4 Hz at codes 22 to 31, with a mean
+       of 1024.2 Hz and a standard deviation of 17.5 Hz or 1.71% (sign-off,
+       response bench, extracted section and unit). Three standard
+       deviations, the measure of the two lines above, come to 5.1%
+       (*missed*). Sample 8, at 1050.4 Hz, is outside the stretch row's 950
+       to 1050 Hz. Not rerun at ss_cold and ff_hot on the unit as built.
    * - worst case, corner sum plus mismatch RSS
      - 6.9%
-     - -1.2% to +5.9% from 1 kHz over the 20 seeds at tt (sign-off). Not rerun
+     - -1.2% to +5.0% from 1 kHz over the 20 seeds at tt (sign-off). Not rerun
        at ss_cold and ff_hot on the unit as built.
 
 Cr follows from its equation with no fitted value (design notes, section
-12.6). The search's loop ends one to three codes above the model's
-calibration at the same corner, whose codes are 25, 43 and 9 (sign-off,
-model bench). Part of that difference is the unit's lag at release, which
-the model leaves out, and the rest is not found (design notes, sections
-12.6 and 13.1).
+12.6). The model now carries the preamplifier's delay of 0.55 to 1.16 us,
+the unit's lag at release of 2.06 to 2.53 us, the reset switch's step at
+release of +0.71 to +1.21 mV and the auto-zero's residual of -34 to -54 uV
+at the unit's input (sign-off, model bench, extracted section and unit).
+With them the model calibrates to codes 27, 45 and 10 at tt, ss_cold and
+ff_hot, where the search's loop ends at 27, 46 and 10 (sign-off, model
+bench). Cr's equation leaves the preamplifier's delay and the residual out,
+which is part of why the calibrated corner sits 1 to 3% over 1 kHz (design
+notes, section 13.1).
 
 4. Unit OTA
 ===========
@@ -261,7 +272,9 @@ unit alone from an ideal 60 nA tail diode, with inm and the output held at
      - below 60 uV
      - -6.7, -4.8 and -11.1 uV at tt, ss_cold and ff_hot (sign-off, replica
        bench, schematic) and -17.3 to +8.4 uV at the crossings (crossings,
-       schematic)
+       schematic). The model bench reads -41.3, -33.6 and -54.3 uV at the
+       unit's input from its trial with vcal at inn (sign-off, model bench,
+       extracted unit).
    * - bias core currents
      - 100 nA each
      - rhigh core 98.9, 57.5 and 218.3 nA, MOS core 96.9, 84.7 and 118.8 nA at

@@ -14,7 +14,7 @@ IHP SG13G2 from sg13_hv MOS, cap_cmim and rhigh on a 3.3 V supply, with its
 search logic on the chip's 1.2 V core supply.
 
 Unless a table says otherwise, every figure below comes from one run of
-.ci/run on a clean clone of commit 1aa7365 (2026-12-23, 18.3 minutes on 8 cores),
+.ci/run on a clean clone of commit 3c3ce4a (2026-12-23, 20.3 minutes on 8 cores),
 which ran ``signoff run`` on signoff/logvane.toml and
 signoff/hp_section.toml. In that run the highpass section and the unit OTA
 are simulated from their drawn layouts, extracted with capacitance only, and
@@ -276,7 +276,7 @@ and then measure the whole channel held at that code.
      - 11.85
      - 11.84
      - response
-   * - calibration time, worst of four sequences
+   * - calibration time, worst of four sequences and two re-enables
      - at most 5 ms
      - 2.72
      - 2.72
@@ -284,9 +284,9 @@ and then measure the whole channel held at that code.
      - calibration
    * - THD at 5 mV peak and 25.5 Hz, worst of five DC states
      - at most -40 dB
-     - -70.0
-     - -59.5
-     - -64.9
+     - -72.9
+     - -75.4
+     - -68.2
      - thd
    * - output noise, 8 Hz to 1 kHz
      - at most 400 uV rms
@@ -336,11 +336,11 @@ and then measure the whole channel held at that code.
      - 434
      - 413
      - startup
-   * - model lowpass corner against the transistors'
+   * - model's calibrated lowpass corner against the transistors'
      - at most 5%
-     - 0.001
-     - 0.020
-     - 0.012
+     - 0.030
+     - 0.58
+     - 0.026
      - model
    * - failed checks of the search's testbench
      - 0
@@ -387,7 +387,10 @@ The two stretch rows follow in sections 9 and 11.
 The calibration moves the lowpass corner from its spread at code 32 to
 within a few percent of 1 kHz. The table gives the corner at code 32, the
 calibrated code and corner, and the done time of each of the calibration
-bench's four sequences (*extracted*).
+bench's sequences (*extracted*). The last two rows are the duty cycle: in
+one transient en falls 20 us after done, stays low for 1 ms and rises
+again, first with 20 ns edges and then with 20 us edges, and each done
+counts from the rise of en before it.
 
 .. list-table::
    :header-rows: 1
@@ -415,25 +418,40 @@ bench's four sequences (*extracted*).
      - 2.714 ms, code 10
    * - avdd ramping under en, done after avdd starts
      - 2.601 ms, code 27
-     - 2.633 ms, code 44
-     - 2.602 ms, code 10
+     - 2.631 ms, code 46
+     - 2.601 ms, code 10
    * - dvdd and en ramping, avdd up
-     - 2.725 ms, code 28
-     - 2.724 ms, code 46
-     - 2.693 ms, code 9
+     - 2.723 ms, code 27
+     - 2.723 ms, code 46
+     - 2.692 ms, code 10
    * - en low for 40 us during the search, done after its return
-     - 2.628 ms, code 27
-     - 2.595 ms, code 44
-     - 2.657 ms, code 10
+     - 2.626 ms, code 27
+     - 2.595 ms, code 46
+     - 2.656 ms, code 10
+   * - re-enabled 1 ms after done, 20 ns edges
+     - 2.642 ms, code 27
+     - 2.612 ms, code 46
+     - 2.673 ms, code 10
+   * - re-enabled 1 ms after done, 20 us edges
+     - 2.724 ms, code 27
+     - 2.724 ms, code 46
+     - 2.693 ms, code 10
    * - whole top from the mill model, code and done
      - 27, 2.713 ms
      - 48, 2.682 ms
      - 11, 2.713 ms
+   * - whole top, output's 25.5 Hz amplitude within 1% after done
+     - 103.9 ms
+     - 139.5 ms
+     - 101.5 ms
 
 The uncalibrated corner spreads from 920.5 to 1248.4 Hz over the corners, and the
-calibrated corner from 1012.6 to 1026.9 Hz. The whole top, with its highpass section
-in the deck, reaches the same code as the search's loop or one or two codes
-from it. The calibration at the ends of the inn range and over 20 seeds at
+calibrated corner from 1012.6 to 1026.9 Hz. Every sequence of the loop
+ends at the same code at each corner. The whole top, with its highpass
+section in the deck, reaches the same code as the search's loop or one or
+two codes from it. After done the output settles with the highpass's time
+constant, and the settling time is counted at the end of the first
+one-period window from which the amplitude stays within 1% (channel bench). The calibration at the ends of the inn range and over 20 seeds at
 ss_cold and ff_hot is in the review runs document, made on the first unit
 OTA and not yet rerun on the unit as built.
 
@@ -476,8 +494,12 @@ routed netlist in the flow.
 8. Linearity, noise and dynamic range
 =====================================
 
-The THD of each DC state is *extracted*, from the thd bench. The model's
-THD is at inn = 0.6 V and 0 mV, from the units' DC curves.
+The THD of each DC state is *extracted*, from the thd bench. The record
+holds two periods after one period of settling, and the highpass's own
+decaying mode is fitted out beside the harmonics (design notes 14.1). The
+mode's size at the window's start and its fitted corner are given below
+the states. The model's THD is at inn = 0.6 V and 0 mV, from the units' DC
+curves.
 
 .. list-table::
    :header-rows: 1
@@ -488,29 +510,37 @@ THD is at inn = 0.6 V and 0 mV, from the units' DC curves.
      - ss_cold
      - ff_hot
    * - inn 0.6 V, 0 mV
-     - -71.4 dB
-     - -59.7 dB
-     - -66.7 dB
+     - -76.2 dB
+     - -76.7 dB
+     - -74.1 dB
    * - inn 0.6 V, +5 mV
-     - -70.6 dB
-     - -59.5 dB
-     - -67.3 dB
+     - -75.9 dB
+     - -76.5 dB
+     - -75.8 dB
    * - inn 0.6 V, -5 mV
-     - -70.0 dB
-     - -59.6 dB
-     - -64.9 dB
+     - -73.0 dB
+     - -75.4 dB
+     - -68.1 dB
    * - inn 0.5 V, -5 mV
-     - -70.0 dB
-     - -59.6 dB
-     - -64.9 dB
+     - -72.9 dB
+     - -75.4 dB
+     - -68.2 dB
    * - inn 0.7 V, +5 mV
-     - -70.6 dB
-     - -59.5 dB
-     - -67.3 dB
+     - -75.9 dB
+     - -76.5 dB
+     - -75.7 dB
    * - model, inn 0.6 V, 0 mV
-     - -76.3 dB
-     - -76.6 dB
-     - -74.7 dB
+     - -76.5 dB
+     - -76.8 dB
+     - -74.9 dB
+   * - highpass mode at the window's start, five states
+     - 57 to 60 uV
+     - 203 to 206 uV
+     - -56 to -59 uV
+   * - its fitted corner
+     - 7.44 to 7.48 Hz
+     - 6.52 to 6.54 Hz
+     - 8.71 to 8.77 Hz
 
 The output noise splits by source as the model gives it below, beside the
 transistors' .noise figure. The stretch row dynamic_range (at least 40 dB)
@@ -549,9 +579,9 @@ is the input at -40 dB THD over the input at 0 dB SNR, on the model.
      - 8.9 uV
      - 9.0 uV
    * - dynamic range, model (stretch row, at least 40 dB)
-     - 58.2 dB
-     - 58.6 dB
-     - 57.9 dB
+     - 58.3 dB
+     - 58.7 dB
+     - 58.0 dB
 
 .. figure:: noise_density.png
 
@@ -564,9 +594,16 @@ is the input at -40 dB THD over the input at 0 dB SNR, on the model.
 model/channel.py computes the channel from its equations, with each unit's
 g, output admittance, offset and noise density, the DAC's g against code and
 the capacitors taken from block simulations at the same corner in the model
-bench. The bench then runs the two integrators with their bias at the
-model's calibrated code, so the lowpass corner is compared at the same
-corner and code. The model's figures stand beside the transistors' below.
+bench. The model calibrates itself on its own replica: the search unit's
+current at each trial code, lagging the vs step by -b/g, ramps vrep from the
+reset switch's step at release, and the comparator reads that ramp through
+its preamplifier's delay (design notes 13.1). The bench then runs the
+search's loop on the transistors and holds the whole channel at the loop's
+code, so model_agreement compares the two calibrated corners. The project's
+rows model_code (at most one code) and model_ramp (at most a third of a
+code) compare the codes and the replica's vrep - vcal at the strobe at the
+loop's code. The table gives the model's figures beside the transistors'
+(*model* and *extracted*).
 
 .. list-table::
    :header-rows: 1
@@ -576,30 +613,70 @@ corner and code. The model's figures stand beside the transistors' below.
      - tt
      - ss_cold
      - ff_hot
-   * - model's calibrated code
-     - 25
-     - 43
-     - 9
-   * - lowpass alone at that code, model
-     - 997.7 Hz
-     - 992.1 Hz
-     - 1009.9 Hz
-   * - lowpass alone at that code, transistors (*extracted* unit)
-     - 997.7 Hz
-     - 991.9 Hz
-     - 1009.8 Hz
+   * - calibrated code, model
+     - 27
+     - 45
+     - 10
+   * - calibrated code, search's loop on the transistors
+     - 27
+     - 46
+     - 10
+   * - calibrated lowpass corner, whole channel, model
+     - 1018.0 Hz
+     - 1006.8 Hz
+     - 1027.1 Hz
+   * - calibrated lowpass corner, whole channel, transistors
+     - 1017.7 Hz
+     - 1012.6 Hz
+     - 1026.9 Hz
    * - model_agreement (at most 5%)
-     - 0.001%
-     - 0.020%
-     - 0.012%
-   * - whole channel's lowpass corner, model
-     - 1001.5 Hz
-     - 994.0 Hz
-     - 1016.0 Hz
+     - 0.030%
+     - 0.58%
+     - 0.026%
+   * - vrep - vcal at the strobe at the loop's code, model
+     - 0.03 mV
+     - 1.43 mV
+     - -1.02 mV
+   * - vrep - vcal at the strobe at the loop's code, transistors
+     - 0.32 mV
+     - 1.34 mV
+     - -0.95 mV
+   * - one code of that ramp, transistors
+     - 1.60 mV
+     - 1.26 mV
+     - 2.11 mV
+   * - model_ramp (at most 0.333 codes)
+     - 0.18
+     - 0.07
+     - 0.03
+   * - preamplifier's delay, from its phase at 10 kHz
+     - 0.83 us
+     - 1.16 us
+     - 0.55 us
+   * - unit's lag at the calibrated code
+     - 2.26 us
+     - 2.06 us
+     - 2.53 us
+   * - reset switch's step at release
+     - 0.93 mV
+     - 0.71 mV
+     - 1.21 mV
+   * - auto-zero's residual at the unit's input
+     - -41 uV
+     - -34 uV
+     - -54 uV
+   * - lowpass alone at the model's code, model
+     - 1014.1 Hz
+     - 1004.9 Hz
+     - 1021.0 Hz
+   * - lowpass alone at the model's code, transistors
+     - 1013.9 Hz
+     - 1004.9 Hz
+     - 1020.6 Hz
    * - lowpass corner at code 32, model
      - 1058.5 Hz
-     - 920.0 Hz
-     - 1247.2 Hz
+     - 919.7 Hz
+     - 1247.5 Hz
    * - highpass corner, model
      - 7.33 Hz
      - 6.41 Hz
@@ -608,23 +685,15 @@ corner and code. The model's figures stand beside the transistors' below.
      - 11.85 dB
      - 11.85 dB
      - 11.84 dB
-   * - vrep - vcal at the strobe, model
-     - -1.40 mV
-     - -0.72 mV
-     - -1.18 mV
-   * - vrep - vcal at the strobe, transistors
-     - -3.01 mV
-     - -2.56 mV
-     - -3.17 mV
 
-The model's code is one to three under the search's loop (27, 46 and 10),
-because the unit's lag at release and the reset switch's charge step are
-not modelled (design notes 12.6 and 13.1), so the transistors' ramp ends
-1.6 to 2.0 mV under the model's at the same code. The model bench reaches
--40 dB THD at 38.2 to 40.3 mV peak. The records too long for CI (THD
-against amplitude, long spectra, the calibration over a spread of g, and
-the corner at every code) are made by ``make model-records`` and recorded
-in the review runs document, section 9, from the first unit OTA.
+At ss_cold the transistors' ramp at code 46, read through the
+preamplifier's delay, ends 0.08 mV over the threshold and the loop still
+kept the code, so the model calibrates one code lower there and its corner
+lies 0.6% under the transistors'. The model bench reaches -40 dB THD at
+38.8 to 40.7 mV peak. The records too long for CI (THD against amplitude,
+long spectra, the calibration over a spread of g, and the corner at every
+code) are made by ``make model-records`` and recorded in the review runs
+document, section 9, from the first unit OTA.
 
 10. Budgets
 ===========
@@ -675,11 +744,11 @@ each sample's corner and code (*extracted*).
      - 994.0 Hz
      - 26
      - 11
-     - 1027.5 Hz
-     - 29
+     - 1019.5 Hz
+     - 28
    * - 2
-     - 1023.8 Hz
-     - 29
+     - 1031.4 Hz
+     - 30
      - 12
      - 1037.0 Hz
      - 29
@@ -690,35 +759,35 @@ each sample's corner and code (*extracted*).
      - 995.7 Hz
      - 22
    * - 4
-     - 1022.0 Hz
-     - 28
+     - 1014.2 Hz
+     - 27
      - 14
-     - 1027.8 Hz
-     - 28
+     - 1019.6 Hz
+     - 27
    * - 5
-     - 1033.5 Hz
-     - 29
+     - 1025.5 Hz
+     - 28
      - 15
-     - 1031.3 Hz
-     - 29
+     - 1039.6 Hz
+     - 30
    * - 6
      - 1020.3 Hz
      - 28
      - 16
-     - 1024.5 Hz
-     - 27
+     - 1032.0 Hz
+     - 28
    * - 7
      - 988.2 Hz
      - 22
      - 17
-     - 1019.7 Hz
-     - 25
+     - 1011.3 Hz
+     - 24
    * - 8
-     - 1059.0 Hz
-     - 31
+     - 1050.4 Hz
+     - 30
      - 18
-     - 1024.9 Hz
-     - 28
+     - 1033.3 Hz
+     - 29
    * - 9
      - 1043.2 Hz
      - 31
@@ -726,23 +795,24 @@ each sample's corner and code (*extracted*).
      - 1046.5 Hz
      - 30
    * - 10
-     - 1033.7 Hz
-     - 27
+     - 1025.3 Hz
+     - 26
      - 20
      - 1016.4 Hz
      - 24
 
-The corners run from 988.2 to 1059.0 Hz and the codes from 22 to 31, with a
-mean of 1025.5 Hz, 0.8% above the corner without mismatch, and a standard
-deviation of 17.5 Hz (1.71%). Sample 8 calibrated to code 31 and 1059.0 Hz,
+The corners run from 988.2 to 1050.4 Hz and the codes from 22 to 31, with a
+mean of 1024.2 Hz, 0.6% above the corner without mismatch, and a standard
+deviation of 17.5 Hz (1.71%). Sample 8 calibrated to code 30 and 1050.4 Hz,
 outside the stretch row's 950 to 1050 Hz, so the stretch row is missed in
 that sample. A stretch row gates nothing and is never listed as pending.
 The other 19 samples are within it. The output offset runs from -13.3 to
 +19.0 mV over the samples.
 
 Each block's shortest bench was also run at the crossings that the ranges
-allow (crossings document), where the calibrated corner runs from 997.0 to
-1018.5 Hz. The calibration over 20 seeds at ss_cold and ff_hot, at the ends
+allow (crossings document, made before the calibration decks' clock was
+given its corners at the search's crossings, design notes 14.2), where the
+calibrated corner runs from 997.0 to 1018.5 Hz. The calibration over 20 seeds at ss_cold and ff_hot, at the ends
 of the inn range, and with y started at either rail is in the review runs
 document, from the first unit OTA.
 
@@ -810,8 +880,9 @@ ff_hot over the five DC states. The unit OTA is one drawn cell of 3,257 um2
 ==============
 
 The items still open are listed in signoff/pending, which CI prints. At
-this run they are the three budget lines of section 10 and the sign-off's
-wall time pinned to two cores, which has not been measured on the unit as
-built, and the replica bench, which simulates the replica's unit from its
-schematic. The linearity line is out of reach while the DAC's span and step
-rows hold (design notes, section 12.2).
+this run they are the three budget lines of section 10, the sign-off's wall
+time pinned to two cores, which has not been measured on the unit as built
+(20.3 minutes and 7,419 CPU-seconds on 8 cores in the run of this
+datasheet), and the replica bench, which simulates the replica's unit from
+its schematic. The linearity line is out of reach while the DAC's span and
+step rows hold (design notes, section 12.2).

@@ -720,17 +720,22 @@ numerical kind that 10.4 and 10.5 record.
 The review bench review_thd_seeds runs the thd bench's two end states
 (inn = 0.5 V with -5 mV, inn = 0.7 V with +5 mV) over fixed seeds and
 prints the THD and the lowest and highest y, lp and out of each. A first
-run of two seeds at tt (build/me/seeds2, extracted section and unit, the
-rest schematic, 1,225 CPU-seconds) gave the figures in the table below. At inn = 0.5 V
+run of two seeds at tt on the first unit (build/me/seeds2, extracted
+section and unit, the rest schematic, 1,225 CPU-seconds) gave the figures in the table below. At inn = 0.5 V
 the lowest of y, lp and out stood 57 and 52 mV under the unit's 0.5 V
 output floor, and THD stayed at -62.2 and -61.1 dB, against -69.3 dB
 without mismatch. No circuit change was made.
 
-The 20-seed run on the design of 4f50eb4 (review runs, section 7) put y
+The 20-seed run on the first unit, with the design of 4f50eb4 and only
+the mean taken out of the THD record (review runs, section 7), put y
 33 to 88 mV under the floor at inn = 0.5 V in every sample, with THD from
 -77.0 to -55.8 dB at that end and -76.7 to -57.3 dB at inn = 0.7 V, so
 the states hold the -40 dB limit with at least 15.8 dB to spare under
-mismatch, and the circuit stays as it is.
+mismatch, and the circuit stays as it is. On the unit as built, with the
+highpass's mode fitted out of the THD (14.1), the 20 seeds put y 43 to 75
+mV under the floor at inn = 0.5 V, with THD from -76.7 to -60.0 dB at that
+end and -76.7 to -62.3 dB at inn = 0.7 V (review runs, section 7,
+extracted section and unit, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -993,6 +998,14 @@ by /usr/bin/time, so the flow and the tests are in it). No wrapper logged
 the benches one by one in that run, and no run pinned to two cores was made
 on this design.
 
+The CI run of 3c3ce4a, which added the model bench's loop and held deck
+(about 100 CPU-seconds a corner against 30 before) and the calibration
+bench's duty cycle (about 250 a corner), took 20.3 minutes (1,217 s) on 8
+cores and 7,419 CPU-seconds for .ci/run as a whole on the same machine. No
+run pinned to two cores was made on this design. At 7,419 CPU-seconds two
+cores need at least 62 minutes, and the first unit's pinned run took 85.4
+minutes for 9,985.
+
 11.7 Review decks that did not run
 ----------------------------------
 The inn-range review run stopped before simulating: its helper moves inn,
@@ -1230,7 +1243,7 @@ trial with vcal at inn. With them the model calibrates to 27, 45 and 10
 against the loop's 27, 46 and 10. Its ramp at the loop's code lies 0.18,
 0.07 and 0.03 codes from the transistors', and its calibrated corner
 1018.0, 1006.8 and 1027.1 Hz lies 0.03, 0.58 and 0.03% from theirs (model
-bench runs at each corner, extracted section and unit, 2026-12-23). At
+bench in the CI run of 3c3ce4a, extracted section and unit). At
 ss_cold the transistors' ramp at code 46 ends 0.08 mV over the model's
 threshold and the loop still kept the code, so there the two stand one
 code apart. Cr's equation (9.4 and 12.6) leaves the
@@ -1301,10 +1314,11 @@ drawn section's corner is 7.4, 6.5 and 8.7 Hz at tt, ss_cold and ff_hot,
 so the section's own mode is still present at the window's start, 203 to
 206 uV at ss_cold. Because only the mean was removed, the mode leaked into
 every harmonic bin, and every state at ss_cold read -59.5 to -59.7 dB (thd
-bench, extracted section and unit, 2026-12-23). The measurement now fits a
+bench before the fit, extracted section and unit, 2026-12-23). The measurement now fits a
 constant, one decaying exponential and the harmonics by least squares,
 with the time constant found by the fit. At ss_cold the states then read
--75.4 to -76.8 dB, and the fitted corners come out at 6.52 to 6.54 Hz.
+-75.4 to -76.7 dB, and the fitted corners come out at 6.52 to 6.54 Hz (CI
+run of 3c3ce4a).
 Records run on to seven periods, after the mode had decayed, read within
 0.2 dB of the fit at ss_cold, tt and two mismatch seeds. Settling five time
 constants instead would have cost 7 to 55 CPU-seconds more for each state,
@@ -1324,7 +1338,9 @@ With a clock corner 1 ns after each crossing, every ramp lasted 183.105 us,
 and both searches read the same level at each code within 0.05 mV and
 ended at code 27 (scratch copies of the calibration bench's duty-cycle
 deck at tt, extracted section and unit). Every calibration deck now uses
-that clock. A first search took 7,397 time points against 6,970 with the
+that clock, and in the CI run of 3c3ce4a the calibration bench's four
+sequences and its re-enables ended at one code at each corner, where the
+four had spread by up to two codes in the CI run of 1aa7365. A first search took 7,397 time points against 6,970 with the
 plain pulse. The channel, power and powerdown decks keep their own pulse
 clocks, which are not corrected.
 
@@ -1347,7 +1363,7 @@ hp is released at done, and the output's 25.5 Hz amplitude then settles
 with the highpass's time constant. The channel bench prints the time after
 done from which every one-period window's amplitude stays within 1% of the
 record's last two periods, counted at the window's end: 103.9, 139.5 and
-101.5 ms at tt, ss_cold and ff_hot (channel bench, extracted section and
-unit, 2026-12-23). At ss_cold that leaves about 20 ms of the 160 ms record,
+101.5 ms at tt, ss_cold and ff_hot (channel bench in the CI run of 3c3ce4a,
+extracted section and unit). At ss_cold that leaves about 20 ms of the 160 ms record,
 and the gain is read from a window that starts 79 ms after done, before the
 output has settled within 1%.

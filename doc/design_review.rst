@@ -279,9 +279,11 @@ operating points. Each row names the run that covers it.
        K times 1.3 mV rms, so at inn = 0.5 V with -5 mV y can sit far
        under the unit's 0.5 V output floor.
      - medium
-     - No circuit change: over 20 seeds of the signed-off design y sat
+     - No circuit change: over 20 seeds of the first unit's design y sat
        33 to 88 mV under the floor at inn = 0.5 V and THD stayed at
-       -55.8 dB or better in both end states.
+       -55.8 dB or better in both end states. On the unit as built, with
+       the highpass's mode fitted out, y sat 43 to 75 mV under the floor
+       and THD stayed at -60.0 dB or better.
      - ``make review-thd-seeds``: thd's two end states over 20 seeds at
        tt, printing THD and the lowest y, lp and out.
    * - R23

@@ -11,18 +11,20 @@ repeated simulation, so they stay outside CI. Each is a make target that
 calls ``signoff sim`` on a bench of ``crossings/review.toml``, which includes
 the sign-off configuration and adds the review benches and their stretch
 rows. That configuration lives outside ``signoff/``, so CI never runs it,
-and its rows gate nothing. Every figure below is a schematic simulation with
-estimated wire loads, with the search in d_cosim, made on 2026-12-22. The
-unit OTA's own wire loads were removed from its schematic for its layout
-shortly after the first run (R11) started, so only that run has them. All
-of them came before the replica's Cr was trimmed from 37.5 um to 36.5 um
-for the drawn unit (design notes, section 6.5), so their codes are those
-of the earlier Cr.
+and its rows gate nothing. The first runs of sections 1 to 5 are schematic
+simulations with estimated wire loads, with the search in d_cosim, made on
+2026-12-22. The unit OTA's own wire loads were removed from its schematic
+for its layout shortly after the first run (R11) started, so only that run
+has them. Those runs came before the replica's Cr was trimmed from 37.5 um
+to 36.5 um for the drawn unit (design notes, section 6.5), so their codes
+are those of the earlier Cr. The later runs name their design, netlists
+and date.
 
-Every run below was made on the first unit OTA. None has been rerun on the
-unit with the cascoded output mirror (design notes, section 12), which
-changed the unit's g, offset and mismatch, the search's wait and Cr, so
-their codes and corners describe the earlier design.
+The THD end states over seeds (section 7) were rerun on the unit with the
+cascoded output mirror (design notes, section 12). Every other run below
+was made on the first unit OTA and was not rerun on the unit as built,
+which changed the unit's g, offset and mismatch, the search's wait and Cr,
+so their codes and corners describe the earlier design.
 
 1. Calibration over 20 seeds at ss_cold (R11)
 =============================================
@@ -613,14 +615,19 @@ review_thd_seeds --corner tt --samples 20``, the thd bench's two end states
 THD and the lowest and highest y, lp and out. The stretch rows
 review_thd_seeds_lo and review_thd_seeds_hi hold each THD at -40 dB.
 
-The run of 2026-12-23 (build/review/thd_seeds, ``-j 7``, 20 minutes of wall
-time, 7,791 CPU-seconds of ngspice) used the design of commit 4f50eb4 with
-the benches of design notes, section 9.9; extracted section and unit, the
-rest schematic. All 20 samples finished, none with a rerun. The table below
-was written by ``tools/review_table.py build/review/thd_seeds/spec/review_thd_seeds
---corners tt`` from the run's logs; the lowest and highest levels are
-against vss, and "lowest against 0.5 V" is the lowest of y, lp and out less
-the unit's 0.5 V output floor.
+The run on the unit as built was made on 2026-12-23 with ``signoff sim -j 2
+--out /work/scratch/runs/thd_seeds crossings/review.toml review_thd_seeds
+--corner tt --samples 20``, on the tree just before commit 3c3ce4a with that
+commit's THD measurement, which fits the highpass section's decaying mode
+out beside the harmonics (design notes, section 14.1). The section and the
+unit were extracted and every other block was its schematic. All 20
+samples finished, none with a rerun. The run took about 23 minutes of wall
+time by its files' times, and its CPU time was not recorded. The table
+below was written by ``tools/review_table.py`` from each sample's
+command.log. The lowest and highest levels are against vss, "lowest
+against 0.5 V" is the lowest of y, lp and out less the unit's 0.5 V output
+floor, and the mode is the decaying term that the fit took out of out -
+inn, at the start of the two periods read.
 
 .. list-table::
    :header-rows: 1
@@ -633,258 +640,309 @@ the unit's 0.5 V output floor.
      - lowest lp
      - lowest out
      - lowest against 0.5 V
+     - mode at 0.5 V
      - THD at 0.7 V
      - highest y
      - highest lp
      - highest out
+     - mode at 0.7 V
    * - tt
      - 1
-     - 25
+     - 26
      - -61.6 dB
      - 0.443 V
-     - 0.458 V
-     - 0.469 V
+     - 0.495 V
+     - 0.491 V
      - -57 mV
-     - -59.4 dB
+     - -37.2 uV
+     - -64.4 dB
      - 0.755 V
-     - 0.695 V
-     - 0.706 V
+     - 0.733 V
+     - 0.729 V
+     - -37.9 uV
    * - tt
      - 2
      - 29
-     - -64.7 dB
-     - 0.452 V
-     - 0.461 V
-     - 0.470 V
-     - -48 mV
      - -62.1 dB
-     - 0.778 V
-     - 0.698 V
-     - 0.708 V
+     - 0.425 V
+     - 0.495 V
+     - 0.489 V
+     - -75 mV
+     - 93.7 uV
+     - -65.2 dB
+     - 0.752 V
+     - 0.733 V
+     - 0.727 V
+     - 89.9 uV
    * - tt
      - 3
-     - 26
-     - -68.1 dB
-     - 0.437 V
-     - 0.484 V
-     - 0.479 V
-     - -63 mV
-     - -71.5 dB
-     - 0.760 V
-     - 0.723 V
-     - 0.718 V
+     - 31
+     - -69.1 dB
+     - 0.443 V
+     - 0.471 V
+     - 0.468 V
+     - -57 mV
+     - 48.6 uV
+     - -64.8 dB
+     - 0.765 V
+     - 0.709 V
+     - 0.706 V
+     - 49.3 uV
    * - tt
      - 4
-     - 27
-     - -68.1 dB
-     - 0.456 V
-     - 0.484 V
-     - 0.490 V
-     - -44 mV
-     - -68.8 dB
-     - 0.781 V
-     - 0.721 V
-     - 0.727 V
+     - 28
+     - -71.9 dB
+     - 0.429 V
+     - 0.477 V
+     - 0.478 V
+     - -71 mV
+     - 84.0 uV
+     - -66.5 dB
+     - 0.755 V
+     - 0.715 V
+     - 0.716 V
+     - 81.3 uV
    * - tt
      - 5
-     - 24
-     - -62.2 dB
-     - 0.463 V
-     - 0.492 V
+     - 29
+     - -67.2 dB
+     - 0.450 V
      - 0.490 V
-     - -37 mV
-     - -65.6 dB
-     - 0.785 V
-     - 0.730 V
+     - 0.487 V
+     - -50 mV
+     - 37.1 uV
+     - -72.8 dB
+     - 0.771 V
      - 0.728 V
+     - 0.725 V
+     - 38.5 uV
    * - tt
      - 6
-     - 25
-     - -63.7 dB
-     - 0.439 V
-     - 0.488 V
-     - 0.496 V
-     - -61 mV
-     - -64.5 dB
-     - 0.770 V
-     - 0.726 V
-     - 0.734 V
+     - 28
+     - -69.2 dB
+     - 0.427 V
+     - 0.484 V
+     - 0.481 V
+     - -73 mV
+     - 123.9 uV
+     - -75.5 dB
+     - 0.758 V
+     - 0.722 V
+     - 0.720 V
+     - 120.9 uV
    * - tt
      - 7
-     - 26
-     - -55.8 dB
-     - 0.452 V
-     - 0.518 V
-     - 0.520 V
-     - -48 mV
-     - -57.3 dB
-     - 0.773 V
-     - 0.755 V
-     - 0.758 V
+     - 22
+     - -61.8 dB
+     - 0.441 V
+     - 0.492 V
+     - 0.492 V
+     - -59 mV
+     - 49.9 uV
+     - -64.7 dB
+     - 0.764 V
+     - 0.730 V
+     - 0.730 V
+     - 49.4 uV
    * - tt
      - 8
-     - 26
-     - -62.5 dB
-     - 0.443 V
-     - 0.489 V
-     - 0.489 V
-     - -57 mV
-     - -66.0 dB
-     - 0.762 V
-     - 0.727 V
-     - 0.727 V
+     - 31
+     - -70.1 dB
+     - 0.457 V
+     - 0.486 V
+     - 0.487 V
+     - -43 mV
+     - 30.4 uV
+     - -76.4 dB
+     - 0.778 V
+     - 0.724 V
+     - 0.725 V
+     - 33.5 uV
    * - tt
      - 9
-     - 26
-     - -62.4 dB
-     - 0.453 V
-     - 0.486 V
-     - 0.490 V
-     - -47 mV
-     - -65.5 dB
-     - 0.778 V
+     - 31
+     - -65.6 dB
+     - 0.444 V
+     - 0.494 V
+     - 0.488 V
+     - -56 mV
+     - 80.0 uV
+     - -70.4 dB
+     - 0.770 V
+     - 0.732 V
      - 0.726 V
-     - 0.729 V
+     - 81.4 uV
    * - tt
      - 10
-     - 23
-     - -74.8 dB
-     - 0.467 V
-     - 0.479 V
-     - 0.489 V
-     - -33 mV
-     - -72.2 dB
-     - 0.783 V
-     - 0.717 V
-     - 0.727 V
+     - 27
+     - -66.0 dB
+     - 0.455 V
+     - 0.488 V
+     - 0.483 V
+     - -45 mV
+     - 4.0 uV
+     - -70.7 dB
+     - 0.773 V
+     - 0.725 V
+     - 0.721 V
+     - 6.1 uV
    * - tt
      - 11
-     - 28
-     - -67.5 dB
-     - 0.427 V
+     - 29
+     - -62.7 dB
+     - 0.449 V
+     - 0.493 V
      - 0.491 V
-     - 0.492 V
-     - -73 mV
-     - -71.5 dB
-     - 0.750 V
-     - 0.727 V
+     - -51 mV
+     - 47.7 uV
+     - -66.0 dB
+     - 0.772 V
+     - 0.731 V
      - 0.728 V
+     - 48.8 uV
    * - tt
      - 12
-     - 25
-     - -56.1 dB
+     - 29
+     - -76.7 dB
      - 0.441 V
-     - 0.516 V
-     - 0.511 V
+     - 0.480 V
+     - 0.481 V
      - -59 mV
-     - -57.6 dB
-     - 0.762 V
-     - 0.753 V
-     - 0.748 V
+     - 46.5 uV
+     - -71.7 dB
+     - 0.763 V
+     - 0.718 V
+     - 0.719 V
+     - 47.6 uV
    * - tt
      - 13
-     - 24
-     - -70.5 dB
-     - 0.446 V
-     - 0.476 V
-     - 0.479 V
-     - -54 mV
-     - -69.0 dB
-     - 0.770 V
-     - 0.713 V
-     - 0.716 V
+     - 22
+     - -60.0 dB
+     - 0.431 V
+     - 0.501 V
+     - 0.500 V
+     - -69 mV
+     - 67.9 uV
+     - -62.3 dB
+     - 0.756 V
+     - 0.740 V
+     - 0.739 V
+     - 65.8 uV
    * - tt
      - 14
-     - 30
-     - -64.5 dB
-     - 0.441 V
-     - 0.484 V
-     - 0.484 V
-     - -59 mV
-     - -63.7 dB
-     - 0.771 V
-     - 0.722 V
-     - 0.722 V
+     - 28
+     - -76.2 dB
+     - 0.452 V
+     - 0.478 V
+     - 0.486 V
+     - -48 mV
+     - 129.4 uV
+     - -69.7 dB
+     - 0.784 V
+     - 0.716 V
+     - 0.724 V
+     - 132.7 uV
    * - tt
      - 15
-     - 25
-     - -61.0 dB
-     - 0.436 V
-     - 0.498 V
-     - 0.504 V
-     - -64 mV
-     - -63.8 dB
-     - 0.757 V
-     - 0.736 V
-     - 0.741 V
+     - 29
+     - -75.1 dB
+     - 0.433 V
+     - 0.482 V
+     - 0.483 V
+     - -67 mV
+     - 36.7 uV
+     - -74.6 dB
+     - 0.754 V
+     - 0.720 V
+     - 0.720 V
+     - 34.4 uV
    * - tt
      - 16
-     - 26
-     - -64.8 dB
-     - 0.426 V
-     - 0.489 V
-     - 0.488 V
-     - -74 mV
-     - -69.6 dB
-     - 0.745 V
-     - 0.727 V
-     - 0.726 V
+     - 27
+     - -70.9 dB
+     - 0.439 V
+     - 0.472 V
+     - 0.470 V
+     - -61 mV
+     - 16.5 uV
+     - -66.1 dB
+     - 0.758 V
+     - 0.709 V
+     - 0.708 V
+     - 15.9 uV
    * - tt
      - 17
-     - 27
-     - -69.2 dB
-     - 0.438 V
-     - 0.483 V
-     - 0.487 V
-     - -62 mV
+     - 25
+     - -70.7 dB
+     - 0.426 V
+     - 0.482 V
+     - 0.481 V
+     - -74 mV
+     - 23.7 uV
      - -76.7 dB
-     - 0.758 V
+     - 0.746 V
      - 0.720 V
-     - 0.724 V
+     - 0.718 V
+     - 21.1 uV
    * - tt
      - 18
-     - 26
-     - -59.9 dB
-     - 0.412 V
+     - 28
+     - -60.8 dB
+     - 0.440 V
+     - 0.495 V
      - 0.494 V
-     - 0.493 V
-     - -88 mV
-     - -62.3 dB
-     - 0.737 V
-     - 0.733 V
+     - -60 mV
+     - 88.4 uV
+     - -63.3 dB
+     - 0.767 V
+     - 0.734 V
      - 0.732 V
+     - 88.1 uV
    * - tt
      - 19
      - 30
-     - -73.7 dB
-     - 0.454 V
-     - 0.480 V
-     - 0.478 V
-     - -46 mV
-     - -75.3 dB
-     - 0.771 V
-     - 0.719 V
-     - 0.717 V
+     - -68.4 dB
+     - 0.449 V
+     - 0.488 V
+     - 0.488 V
+     - -51 mV
+     - 21.8 uV
+     - -74.9 dB
+     - 0.769 V
+     - 0.725 V
+     - 0.725 V
+     - 22.5 uV
    * - tt
      - 20
-     - 23
-     - -77.0 dB
-     - 0.465 V
-     - 0.480 V
-     - 0.477 V
-     - -35 mV
-     - -72.1 dB
-     - 0.783 V
-     - 0.718 V
-     - 0.715 V
+     - 24
+     - -64.9 dB
+     - 0.433 V
+     - 0.488 V
+     - 0.490 V
+     - -67 mV
+     - 27.4 uV
+     - -69.2 dB
+     - 0.753 V
+     - 0.724 V
+     - 0.727 V
+     - 25.1 uV
 
-THD stayed at -55.8 dB or better at inn = 0.5 V and -57.3 dB or better at
-inn = 0.7 V, against the -40 dB limit, so no circuit change was made. At
-inn = 0.5 V every sample drove y under the unit's output floor, by 33 to
-88 mV (y from 0.412 to 0.467 V); lp fell to 0.458 to 0.518 V and out to
-0.469 to 0.520 V. The worst THD (seed 7, code 26) has y 48 mV under the
-floor. Without mismatch the worst of the thd bench's five states at tt is
--68.5 dB (CI run of 4f50eb4).
+No sample came over the -40 dB limit. THD stayed at -60.0 dB or better at
+inn = 0.5 V and -62.3 dB or better at inn = 0.7 V, so no circuit change was
+made. The worst, -60.0 dB at inn = 0.5 V in seed 13 (code 22), is real
+second harmonic. The bench's fit, run again on that sample's saved record,
+gives the second harmonic at -60.1 dB and the third at -75.9 dB, with
+67.9 uV of mode taken out. At inn = 0.5 V every sample drove y under the
+unit's output floor, by 43 to 75 mV (y from 0.425 to 0.457 V), and lp fell
+to 0.471 to 0.501 V and out to 0.468 to 0.500 V. At inn = 0.7 V the lowest of y, lp and out stayed 168 to
+200 mV over the floor. Without mismatch the worst of the thd bench's five
+states at tt is -72.9 dB (CI run of 3c3ce4a, extracted section and unit).
+
+The first run of this bench, on the first unit with the design of commit
+4f50eb4 and the mean taken out of the record in place of the fit, gave
+-55.8 dB or better at inn = 0.5 V and -57.3 dB or better at inn = 0.7 V,
+with y 33 to 88 mV under the floor (build/review/thd_seeds, 2026-12-23,
+extracted section and unit). It was not repeated with the fit.
 
 8. Sequences on the whole top (R21)
 ===================================

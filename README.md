@@ -38,8 +38,8 @@ referenced to inn, so out minus inn is the filtered inp minus inn.
 
 The channel meets every row of the specification at the three sign-off
 corners. The table gives the worst corner of each row, from one run of
-.ci/run on a clean clone of commit 1aa7365 (2026-12-23, empty HOME,
-18.3 minutes on 8 cores), in which `signoff run` gave SIGNOFF PASS on
+.ci/run on a clean clone of commit 3c3ce4a (2026-12-23, empty HOME,
+20.3 minutes on 8 cores), in which `signoff run` gave SIGNOFF PASS on
 signoff/hp_section.toml and SIGNOFF PASS on signoff/logvane.toml. The
 highpass section and the unit OTA are simulated from their drawn layouts,
 extracted with capacitance only, and every other block from its schematic.
@@ -52,30 +52,39 @@ flow, the mismatch samples and the layout.
 | lowpass corner, calibrated | 900 to 1100 Hz | 1026.9 Hz (ff_hot) | response |
 | highpass corner, untrimmed | 5.6 to 10.4 Hz | 6.47 Hz (ss_cold) | response |
 | midband gain at 100 Hz | 11 to 13 dB | 11.84 dB (ff_hot) | response |
-| calibration time | at most 5 ms | 2.72 ms (tt) | calibration |
-| THD at 5 mV peak, 25.5 Hz | at most -40 dB | -59.5 dB (ss_cold) | thd |
+| calibration time, power-up and two re-enables | at most 5 ms | 2.72 ms (tt) | calibration |
+| THD at 5 mV peak, 25.5 Hz | at most -40 dB | -68.2 dB (ff_hot) | thd |
 | output noise, 8 Hz to 1 kHz | at most 400 uV rms | 135 uV rms (ff_hot) | noise |
 | active power | at most 60 uW | 21.5 uW (tt) | power |
 | power-down current | at most 200 nA | 6.52 nA (ff_hot) | powerdown |
 | channel gain from the mill model | 11 to 12.5 dB (tt), 10 to 13 dB | 11.41 dB (ff_hot) | channel |
 | phase margins, three loops | at least 60 deg | 75.5 deg (ff_hot, highpass loop) | stability |
 | bias start-up | at most 1000 us | 434 us (ss_cold) | startup |
-| model against transistors, lowpass corner | at most 5% | 0.020 % (ss_cold) | model |
+| model against transistors, calibrated lowpass corner | at most 5% | 0.58 % (ss_cold) | model |
 | search testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
 | routed search: setup slack, hold slack, violations | at least 0 ns, 0 ns, 0 | 24413 ns, 0.114 ns, 0 (slow, fast) | flow |
 
+The model is compared with the transistors on their own calibrations: the
+model bench runs the search's loop and holds the channel at the loop's
+code. The project's rows on it hold at every corner. The model's code is
+within one of the loop's (27, 45 and 10 against 27, 46 and 10), and its
+ramp at the loop's code within 0.18 of a code of the transistors'. The
+calibration bench also powers the channel down for 1 ms after done and
+enables it again twice, with en edges of 20 ns and 20 us, and the code
+stays the same at every corner.
+
 The stretch rows gate nothing. Over 20 fixed seeds at tt the calibrated
-lowpass corner ran from 988.2 to 1059.0 Hz against 950 to 1050 Hz, with a
-mean of 1025.5 Hz and a standard deviation of 1.71%, sample 8 at code 31
+lowpass corner ran from 988.2 to 1050.4 Hz against 950 to 1050 Hz, with a
+mean of 1024.2 Hz and a standard deviation of 1.71%, sample 8 at code 30
 being the one outside (datasheet, section 11), and the model's dynamic
-range is 57.9 to 58.6 dB (at least 40 dB). The items still open are in
+range is 58.0 to 58.7 dB (at least 40 dB). The items still open are in
 signoff/pending, which CI prints: the budget lines that the unit OTA and
 the drawn section miss (doc/budgets.rst and design notes, section 12),
 the sign-off's wall time pinned to two cores, which has not been
 measured on this design, and the replica bench, which simulates its unit
 from the schematic.
 
-.ci/run as a whole took 1,099 s of wall time and 7,621 CPU-seconds (user
+.ci/run as a whole took 1,217 s of wall time and 7,419 CPU-seconds (user
 and system, every process it started, by /usr/bin/time) in the run above,
 on a machine with 8 cores. The last run pinned to two cores
 (`taskset -c 0,1`) was made on the first unit OTA at 67b9bbf and took
@@ -100,7 +109,7 @@ the section's corner at every corner and its planted layout fault (SIGNOFF PASS)
 
 The channel at typical, calibrating itself from enable and fed by the
 two-vane mill model, is shown below (channel bench at tt in the CI run of
-1aa7365, extracted section and unit; plotted by
+3c3ce4a, extracted section and unit; plotted by
 `tools/channel_plot.py --no-run --record` from that run's record).
 
 ![channel at tt](doc/channel_tt.png)
@@ -127,7 +136,7 @@ inn sits at 0.6 V, lower than the 1.5 V first planned, because the highpass
 section's four-times unit needs a VSG of about 1.3 V and its PMOS tail must
 stay in saturation at avdd = 3.0 V. With inn at 0.7 V and +5 mV DC the tail
 keeps 0.71 V over its saturation voltage at ss_cold (hp_section bench,
-extracted section, CI run of 1aa7365).
+extracted section, CI run of 3c3ce4a).
 
 ## 4. Use
 
