@@ -552,8 +552,7 @@ def release(env, parameters):
     check_ready(env, found, "model_release")
     early, late = (1e-3 * value for value in need(found, ["release0_mv", "trial0_mv"], "model_release"))
     slope = (late - early) / (channel.RAMP_PERIODS / common.CLOCK_HZ - RELEASE_READ_S)
-    capacitance = channel.replica_capacitance({"capacitance_f": parameters["capacitance_f"],
-                                               "units": parameters["units"]})
+    capacitance = channel.replica_capacitance(parameters)
     return {"release_step_v": early - slope * RELEASE_READ_S,
             "replica_residual_v": slope * capacitance / parameters["units"]["search"]["g_s"]}
 

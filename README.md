@@ -66,18 +66,20 @@ flow, the mismatch samples and the layout.
 
 The model is compared with the transistors on their own calibrations: the
 model bench runs the search's loop and holds the channel at the loop's
-code. The project's rows on it hold at every corner. The model's code is
-within one of the loop's (27, 45 and 10 against 27, 46 and 10), and its
-ramp at the loop's code within 0.18 of a code of the transistors'. The
-calibration bench also powers the channel down for 1 ms after done and
-enables it again twice, with en edges of 20 ns and 20 us, and the code
-stays the same at every corner.
+code. The project's rows on it hold at every corner in the same run. The
+model's code (*model*) is within one of the loop's (*extracted* section
+and unit): 27, 45 and 10 against 27, 46 and 10 at tt, ss_cold and ff_hot.
+Its ramp at the loop's code lies within 0.18 of a code of the
+transistors'. The calibration bench of the same run also powers the
+channel down for 1 ms after done and enables it again twice, with en edges
+of 20 ns and 20 us, and the code stays the same at every corner
+(*extracted*).
 
-The stretch rows gate nothing. Over 20 fixed seeds at tt the calibrated
-lowpass corner ran from 988.2 to 1050.4 Hz against 950 to 1050 Hz, with a
+The stretch rows gate nothing. In the same run, over 20 fixed seeds at tt
+(*extracted* section and unit), the calibrated lowpass corner ran from 988.2 to 1050.4 Hz against 950 to 1050 Hz, with a
 mean of 1024.2 Hz and a standard deviation of 1.71%, sample 8 at code 30
 being the one outside (datasheet, section 11), and the model's dynamic
-range is 58.0 to 58.7 dB (at least 40 dB). The items still open are in
+range (*model*) is 58.0 to 58.7 dB (at least 40 dB). The items still open are in
 signoff/pending, which CI prints: the budget lines that the unit OTA and
 the drawn section miss (doc/budgets.rst and design notes, section 12),
 the sign-off's wall time pinned to two cores, which has not been
