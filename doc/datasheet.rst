@@ -880,9 +880,10 @@ ff_hot over the five DC states. The unit OTA is one drawn cell of 3,257 um2
 ==============
 
 The items still open are listed in signoff/pending, which CI prints. At
-this run they are the three budget lines of section 10, the sign-off's wall
-time pinned to two cores, which has not been measured on the unit as built
-(20.3 minutes and 7,419 CPU-seconds on 8 cores in the run of this
-datasheet), and the replica bench, which simulates the replica's unit from
-its schematic. The linearity line is out of reach while the DAC's span and
+this run they are the three budget lines of section 10, the replica bench,
+which simulates the replica's unit from its schematic, and the channel,
+power and powerdown decks' plain clock pulses (design notes, section 14.2).
+.ci/run took 20.3 minutes on 8 cores in the run of this datasheet, and
+59.7 minutes pinned to two cores on a clean clone of 8cb90ff, whose
+changes from it are in documents and one argument of the model bench. The linearity line is out of reach while the DAC's span and
 step rows hold (design notes, section 12.2).

@@ -996,15 +996,15 @@ With the unit of section 12, the CI run of 1aa7365 on a clean clone took
 CPU-seconds for .ci/run as a whole (user and system time of every process,
 by /usr/bin/time, so the flow and the tests are in it). No wrapper logged
 the benches one by one in that run, and no run pinned to two cores was made
-on this design.
+at that commit.
 
 The CI run of 3c3ce4a, which added the model bench's loop and held deck
 (about 100 CPU-seconds a corner against 30 before) and the calibration
 bench's duty cycle (about 250 a corner), took 20.3 minutes (1,217 s) on 8
-cores and 7,419 CPU-seconds for .ci/run as a whole on the same machine. No
-run pinned to two cores was made on this design. At 7,419 CPU-seconds two
-cores need at least 62 minutes, and the first unit's pinned run took 85.4
-minutes for 9,985.
+cores and 7,419 CPU-seconds for .ci/run as a whole on the same machine. A
+clean clone of 8cb90ff (the same benches and figures) pinned to two cores
+by taskset -c 0,1 took 59.7 minutes (3,584 s) and 6,794 CPU-seconds on
+that machine, against the first unit's 85.4 minutes for 9,985.
 
 11.7 Review decks that did not run
 ----------------------------------

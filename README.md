@@ -82,15 +82,17 @@ being the one outside (datasheet, section 11), and the model's dynamic
 range (*model*) is 58.0 to 58.7 dB (at least 40 dB). The items still open are in
 signoff/pending, which CI prints: the budget lines that the unit OTA and
 the drawn section miss (doc/budgets.rst and design notes, section 12),
-the sign-off's wall time pinned to two cores, which has not been
-measured on this design, and the replica bench, which simulates its unit
-from the schematic.
+the replica bench, which simulates its unit from the schematic, and the
+channel, power and powerdown decks, whose clock is the plain pulse that
+the search can see late (design notes, section 14.2).
 
 .ci/run as a whole took 1,217 s of wall time and 7,419 CPU-seconds (user
 and system, every process it started, by /usr/bin/time) in the run above,
-on a machine with 8 cores. The last run pinned to two cores
-(`taskset -c 0,1`) was made on the first unit OTA at 67b9bbf and took
-85.4 minutes.
+on a machine with 8 cores. A clean clone of 8cb90ff, whose changes from
+3c3ce4a are in documents and one argument of the model bench, ran .ci/run
+pinned to two cores (`taskset -c 0,1`) in 3,584 s (59.7 minutes) and
+6,794 CPU-seconds on the same machine, with SIGNOFF PASS on both
+configurations and every row's figure as in the run above.
 
 ### The highpass section as drawn
 
